@@ -1,0 +1,150 @@
+Design review record
+====================
+
+We keep one row here for every finding of the design review of the plan, with the failing case that the review gives, the fix or the reason for none, and the test or run that covers it. A finding counts as covered only when that test or run exists and passes, so the last column gives the status as it stands.
+
+The first issue contains the PAUK primitives mos, switch_pair, isolated_nmos and cap_array, and the cell pump_core, which is drawn and taken through DRC, LVS and PEX by the signoff command. It also contains the layout isolation check, which proves that every NMOS over nBuLay lies inside a closed NWell and nBuLay ring at least 0.62 um wide, and its fault isolation_ring_dropped. None of these runs a transient, so no finding is covered by a simulation yet. The locked rows and corners changed by R6, R9 and R10 are in place in the locked limits file, but nothing measures them until the driver and latch benches exist.
+
+Findings of the design review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 14 12 27 22 20
+
+   * - ID
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - Level-shifter cascode overstressed at every CON transition
+     - Breaks the stress row and blocks the design.
+     - In a PG pull-down stack with 2 pF on the output, the cascode (gate at GND) sees VDD plus the magnitude of VNEG while the output is still at VDD. Schematic checks gave 2.1 to 2.3 V at 1.32 V and 1.7 to 1.9 V at 1.08 V, at tt, ss and ff, for any sizes.
+     - Every PG and SG transition passes through GND, break-before-make, timed from the output. Dynamic cascode bias is the alternative.
+     - The stress row over both CON transitions at the fastest edges at 1.32 V, and a toggle case in the level-shifter tests. Not built: comes with level_shifter and the driver bench with its stress measurement.
+   * - R2
+     - Pump core overstressed and junctions forward biased at start-up
+     - Breaks the stress row at 1.32 V and weakens the latch-up argument.
+     - From VNEG at 0 V, N1 to N2 reaches 2 VDD minus the magnitude of VNEG(t), which at 1.32 V gave 2.08 V with 0.3 ns edges, 1.71 V with 1 ns and 1.34 V with 2 ns. The isolated NMOS n+ sits 0.79 V below its p-well at the first edge, and the settled core still reaches 1.43 to 1.55 V.
+     - The buffer edge rate is a stress parameter, and a soft start is expected. Stress and junction forward bias are taken over the whole run, and the optimiser runs a start-up from 0 V at ff_cold, 1.32 V.
+     - The stress row with start-up, the forward-bias figure and the optimiser's start-up condition. Not built: the soft start comes with clock_buffer, the stress measurement and the forward-bias figure with the driver bench, and the start-up condition with the optimiser. The isolation check proves the closed ring around the isolated p-well that the latch-up argument rests on, and it measures no forward bias.
+   * - R3
+     - The recycling pulse runs a reverse loop through the pump
+     - Breaks ripple and vneg for a weak S3, and weakens the t_r study and the stretch row.
+     - During EN the core keeps MP1 and MN2 on, so S3 closes the loop GND, MP1, C1, A, S3, B, C2, MN2, VNEG. At tt, 1.08 V, S3 at 1 kOhm with t_r of 0.3 ns raised supply by 19 % and lost 46 mV of VNEG, and a 0.5 ns VDD/2 plateau at ff_hot, 1.32 V raised ripple from 18 to 29 mV.
+     - S3 much stronger than the pump switches (100 Ohm with t_r of 0.05 to 0.25 ns cut supply by 18 % for a loss of 6 to 10 mV), and t_r near the sharing time constant and under the reversion one, both stated. Gating the pump switches off during EN stays a design option.
+     - The recycling-time study, which records supply, VNEG and ripple against t_r with both RCs from the extracted netlist. Not built: comes with clock_buffer_recycling and the recycling-time study.
+   * - R4
+     - A and B skew breaks ripple and supply
+     - Breaks the ripple and supply rows.
+     - At ss_cold, 1.32 V, B late by 0.5 ns (1 % of the period) raised ripple from 16 to 66 mV and supply from 57 to 130 uA, and ripple reached 74 mV at ff_hot. A skew of 100 ps cost about 1 mV.
+     - Skew under about 100 ps both ways at every corner after extraction, from matched paths off one CLK edge. Letting each falling edge lead was rejected, because with both phases low MP1 empties C1 into ground.
+     - The skew figure printed by the driver bench, and a bench test with a deliberate skew. Not built: comes with clock_buffer and the driver bench.
+   * - R5
+     - The driver bench and CI do not fit in time
+     - Blocks CI.
+     - Four devices at a 20 ps step took 17.6 s for 4 us, and 64 devices about 540 us per time point before parasitics. An 8 us fine-step run takes over 200 s, so 45 driver runs need about 80 minutes on 2 cores before fault rebuilds are counted.
+     - The driver bench runs in phases (coarse start-up, fine settled window from the start-up state, transitions), the fine step comes from a convergence run, the fault rebuilds are counted, and the first measured times go into doc/ci_budget.md.
+     - The convergence run under studies/ and doc/ci_budget.md with the run that measured each figure. Not built: the convergence run comes with the driver bench. doc/ci_budget.md holds only this issue's steps, and its full-CI figures come with the driver bench and the spec runs.
+   * - R6
+     - The start-up figure passes a slow or dead pump
+     - Weakens a proof.
+     - Taken against the mean of a window inside the run, a pump with a 20 us time constant reached 90 % of a -0.35 V mean at 5.7 us and passed. A pump dead at 1.32 V passed every 1.32 V row, because vneg was judged at 1.08 V only.
+     - The run fails when VNEG still moves by more than 1 % at its end, and the vneg row holds at 1.32 V too.
+     - The locked rows, which are in place (vneg at 1.08 and 1.32 V, and a startup row that fails a VNEG still moving by more than 1 %). Bench tests with a slow and a dead pump are not built and come with the driver bench.
+   * - R7
+     - A quarter-width charge-transfer PMOS is unlikely to fail vneg
+     - Weakens a proof.
+     - MP1 and MP2 only reset N1 and N2 to ground, with a time constant of a few nanoseconds against a 25 ns half period. At ss_cold, 1.08 V, a quarter of 20 um gave -1.015 V and a quarter of 25 um gave -1.004 V, and the row fails only below about 0.6 um.
+     - None to the design, which is never weakened to catch a fault. The pick reports the model's VNEG for a quarter width, and an uncaught fault is listed as a miss.
+     - The fault transfer_pmos_quarter in every signoff run, and the pick's budget table. Not built: the fault comes with switch_driver and the driver bench (it must fail spec:vneg), and the model's figure with the optimiser.
+   * - R8
+     - The optimiser looked at 4 of 18 conditions, and the wrong four
+     - Weakens a proof.
+     - Ripple binds at ss at 1.32 V (18 mV at the starting point with ideal edges), and with recycling ff_hot loses more VNEG than ss_cold (-0.891 V against -0.931 V at 1.08 V). Neither condition was among the four, and the pick was never checked at the others.
+     - Five named conditions (ss_cold and ss_hot at 1.08 V, and ss_cold, ff_hot and ff_cold from 0 V at 1.32 V), with the finalists checked at all 18 before the pick.
+     - The optimiser report. Not built: comes with the optimiser.
+   * - R9
+     - The locked corners could not show the recycling delay spread
+     - Weakens a proof.
+     - rppd runs 234 to 286 Ohm/sq and the MIM 0.9 to 1.1 times nominal. With high resistance paired with low MIM and the reverse, an RC delay stayed within 1 % of nominal at every corner, while its real spread is 0.81 to 1.21.
+     - The locked corners pair both passives high at ss_hot and both low at ff_cold, and the crossings run adds hot at 1.08 V with both high.
+     - The locked corners, which are in place (ss_hot with resistor and MIM at wcs, ff_cold with both at bcs). The crossings run is not built and comes with the corner-crossings run after clock_buffer_recycling.
+   * - R10
+     - The mismatch row and the plan disagreed on the held VNEG
+     - Breaks a row.
+     - The plan held VNEG at -0.85 V and the locked row at -1.08 V, so a bench built from the plan would have measured under a condition the row does not name.
+     - The locked row holds VNEG at -0.85 V, the weakest VNEG that the vneg row allows.
+     - The latch bench. The locked row is in place. The latch bench is not built and comes with level_shifter.
+
+Second review of the plan
+-------------------------
+
+A second review of the plan was made by reading it, and nothing was simulated. Its four cases are entered below. A part that is not built carries the rule it must follow when it lands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 36 36
+
+   * - Case
+     - Where in the plan
+     - Failing case
+     - Status
+   * - 1. On-path and off-path body bias swapped
+     - Block, CON truth table and bias rule, and the rails row.
+     - At CON = 0 the off P path has PG at VNEG and PB at GND. The case holds that an RF swing below about -0.6 V on the off switch's drain forward biases its n+ to p-body junction and clips, and that the on path's body at VNEG raises its threshold and puts 2.6 V from gate to body at 1.32 V, against 1.65 V. The rails row measures against the same table, so it would pass. The case proposes on-path body at GND and off-path body at VNEG and attributes that rule to the paper.
+     - Wrong. The paper gives the plan's rule and the plan's CON = 0 row (see below). The proposed on-path body at GND is in neither reference, the 1.65 V limit binds the block's own devices and not the antenna switch, and the CON table is part of the locked specification, which the project cannot change.
+   * - 2. A timed soft start does not cover a late or restarted clock
+     - Pump core start-up, and the start-up phase of the driver bench.
+     - With the pump settled at 1.32 V, CLK stops and iload (20 uA) empties 45 pF from 1.3 V in about 3 us. When CLK returns, VNEG is near 0 V but a soft start timed from VDD or from the first edge has expired, so full edges put up to 2.08 V across MN1 and MP2. The bench starts once with CLK from t = 0, so the stress row passes.
+     - Not built yet (clock_buffer, clock_buffer_recycling and the driver bench). The soft start must be released by the level of VNEG, not by a timer, and must engage again whenever the magnitude of VNEG falls back below that level. The driver bench must add a first CLK edge well after VDD and a 10 us CLK stop from the settled state followed by a restart, with stress_v and the forward-bias figure taken over both. The added simulated time counts against the bench's 45 s.
+   * - 3. No bench checks the latch power-up state
+     - Level shifter, and the driver and latch benches.
+     - The plan requires the latch to resolve to CON from any start, because VNEG is at 0 V at power-up. The latch bench holds VNEG at -0.85 V throughout, and the driver bench measures the rails only after CON has toggled, which forces the latch. A latch that powers up in the wrong state and recovers only on a toggle passes both.
+     - Not built yet (level_shifter and the latch bench). The latch bench must also ramp VNEG from 0 V to -0.85 V with CON held at 0 and at 1, the latch preset to the opposite state, and count the outputs in rail_error_mv. The outputs must be measured only after VNEG is held at -0.85 V, because the rails_mismatch row names that condition.
+   * - 4. The pump PMOS junctions conduct at start-up
+     - Pump core (PMOS wells at GND) and the forward-bias figure of the driver bench.
+     - With VNEG near 0 V, a rising A lifts N1 on an empty C1 to about 1.28 V above GND. The p+ of MP1 at N1 is then above its n-well at GND, the junction conducts and the parasitic vertical pnp injects into the substrate. MP2 at N2 is the same on the other phase. The forward-bias figure watches only the isolated NMOS junctions.
+     - Not built yet (the forward-bias figure comes with the driver bench). The figure must include the p+ to n-well junctions of MP1 and MP2, with a limit of FIGURE-PENDING V that the soft start must hold. The VSS p+ substrate ring around the pump is already in the plan and comes with the guard-ring primitive and charge_pump. See the start-up simulation below.
+
+Case 1 against the references
+-----------------------------
+
+The paper "A Low Power Antenna Switch Controller IC Adopting Input-coupled Current Starved Ring Oscillator and Hardware Efficient Level Shifter", section II, states the bias rule directly. In translation, for the antenna switch to sit in its correct operating region, the on-state FET's gate must be biased at +VDD and its body at -VDD, and the off-state FET's gate at -VDD and its body at GND. Its worked example of the level shifter gives the same table. With CON at GND, PG and SB go to -VDD, while SG and PB go to +VDD and GND. This is the plan's CON = 0 row, so the plan and the rails row follow the paper exactly, and the case's reading of the paper is wrong.
+
+The dissertation "A CMOS Radio-Frequency Front-End for Multi-Standard Wireless Communications" takes a different rule for its own SOI switch. Section 5.2, table 3, holds the body of every switch FET at -2 V in every state, with the gate at 2.5 V when on and -2 V when off. Its on path therefore has a negative body, as in the plan, and neither reference puts the on-path body at GND.
+
+The device physics of the case is partly sound.
+
+- Off path. An off NMOS whose body is held at GND does forward bias its n+ to p-body junction when its drain swings below about -0.6 V, and the dissertation (section 2.3.1.3) describes the same clipping for a grounded body. Whether a real switch clips depends on its stack depth and body network, because a stack divides the swing among its off FETs (paper, section I). Both belong to the antenna switch, which is outside the block and every bench.
+- On path. A body at VNEG raises the threshold and the on-resistance, a cost that the paper accepts. With the channel inverted, the extra reverse body bias drops mostly across the depletion layer, and the oxide carries about VGS. The 1.65 V limit of the stress row binds the thin-oxide devices of the block, and the antenna switch is not one of them. The dissertation's own switch runs 4.5 V from gate to body on its on path.
+
+If a switch needs its off-path body at VNEG, the table must change, and that is a change to the locked specification, not to the driver.
+
+Start-up simulation of pump_core
+--------------------------------
+
+FIGURE-PENDING: the values below come from a start-up simulation of pump_core from VNEG at 0 V and are not yet entered.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Quantity
+     - Value
+   * - Netlist (schematic or extracted), corner and supply
+     - FIGURE-PENDING
+   * - Buffer edge time
+     - FIGURE-PENDING ns
+   * - Peak forward bias, p+ to n-well of MP1
+     - FIGURE-PENDING V
+   * - Peak forward bias, p+ to n-well of MP2
+     - FIGURE-PENDING V
+   * - Time of the peak after the first CLK edge
+     - FIGURE-PENDING ns
+   * - Limit that the soft start must hold
+     - FIGURE-PENDING V
+   * - Command and commit of the run
+     - FIGURE-PENDING

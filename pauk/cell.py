@@ -1,0 +1,107 @@
+from dataclasses import dataclass
+
+import klayout.db as db
+
+from pauk import layers
+
+
+class ParameterError(ValueError):
+    pass
+
+
+def require(condition, parameter, value, limit):
+    if not condition:
+        raise ParameterError(f"{parameter} = {value} is outside its limit ({limit})")
+
+
+def number_name(value):
+    text = f"{value:g}"
+    return text.replace(".", "p").replace("-", "m")
+
+
+@dataclass
+class Port:
+    name: str
+    layer: str
+    box: db.DBox
+
+    def moved(self, transform, name=None):
+        return Port(name or self.name, self.layer, transform * self.box)
+
+
+class Cell:
+    def __init__(self, layout, name, pins):
+        if layout.has_cell(name):
+            raise ValueError(f"cell {name} drawn twice in one layout")
+        self.layout = layout
+        self.name = name
+        self.cell = layout.create_cell(name)
+        self.pins = list(pins)
+        self.ports = {}
+        self.lines = []
+        self.children = {}
+        self.instances = 0
+
+    # PORTS
+    def add_port(self, name, layer, box):
+        if name not in self.pins:
+            raise ValueError(f"{self.name}: port {name} is not a pin")
+        self.ports.setdefault(name, []).append(Port(name, layer, box))
+
+    def port(self, name):
+        return self.ports[name][0]
+
+    # NETLIST
+    def device(self, line):
+        self.lines.append(line)
+
+    def place(self, child, transform, name, nets):
+        missing = [pin for pin in child.pins if pin not in nets]
+        if missing:
+            raise ValueError(f"{self.name}: {name} leaves {missing} unconnected")
+        self.cell.insert(db.DCellInstArray(child.cell.cell_index(), transform))
+        self.children[child.name] = child
+        self.lines.append(f"X{name} " + " ".join(nets[pin] for pin in child.pins) + f" {child.name}")
+        return {pin: [port.moved(transform) for port in child.ports.get(pin, [])] for pin in child.pins}
+
+    def subcircuit(self):
+        body = "\n".join(self.lines)
+        return f".subckt {self.name} {' '.join(self.pins)}\n{body}\n.ends {self.name}\n"
+
+    def netlist(self):
+        order = []
+        seen = set()
+
+        def visit(cell):
+            for child in cell.children.values():
+                visit(child)
+            if cell.name not in seen:
+                seen.add(cell.name)
+                order.append(cell)
+
+        visit(self)
+        return "\n".join(cell.subcircuit() for cell in order)
+
+    # LAYOUT
+    def label(self):
+        # ports are labelled in the top cell only, never inside a subcell
+        for pin in self.pins:
+            if pin not in self.ports:
+                raise ValueError(f"{self.name}: pin {pin} has no port shape")
+            for port in self.ports[pin]:
+                number = layers.DRAWING[port.layer][0]
+                shape = self.layout.layer(number, layers.PIN_DATATYPE)
+                text = self.layout.layer(number, layers.LABEL_DATATYPE)
+                self.cell.shapes(shape).insert(port.box)
+                self.cell.shapes(text).insert(db.DText(port.name, db.DTrans(port.box.center() - db.DPoint(0, 0))))
+
+    def write_gds(self, path):
+        self.label()
+        options = db.SaveLayoutOptions()
+        options.format = "GDS2"
+        options.write_context_info = False
+        options.select_cell(self.cell.cell_index())
+        self.layout.write(str(path), options)
+
+    def bbox(self):
+        return self.cell.dbbox()

@@ -1,0 +1,90 @@
+import klayout.db as db
+
+from pauk import layers
+from pauk.cell import Cell, number_name, require
+from pauk.geometry import cut_positions, rect, snap
+from pauk.primitives.mos import mos
+
+# LAYOUT RULES, SECTION 6.5 (nmosi) AND 5.1 (NWell)
+NBULAY_ENCLOSURE = 1.24   # nmosi.b, of the iso-p-well Activ
+NWELL_SPACE = 0.60        # nmosi.c asks 0.39
+RING_MINIMUM = 0.62       # nmosi.d
+TIE_ENCLOSURE = 0.24      # NW.e
+CONTACTED_TIE = 0.30      # a Cont with its Activ enclosure
+TAP_AREA = 50.0           # um2 of isolated p-well for each p+ tap (note 4)
+
+
+def ring_minimum():
+    return max(RING_MINIMUM, CONTACTED_TIE + 2 * TIE_ENCLOSURE)
+
+
+def activ_box(cell):
+    region = db.Region(cell.cell.begin_shapes_rec(layers.index(cell.layout, "Activ")))
+    return region.bbox().to_dtype(cell.layout.dbu)
+
+
+def tap_count(cell):
+    region = db.Region(cell.cell.begin_shapes_rec(layers.index(cell.layout, "pSD")))
+    activ = db.Region(cell.cell.begin_shapes_rec(layers.index(cell.layout, "Activ")))
+    return (activ & region).merged().count()
+
+
+def ring(cell, box, width, layer):
+    outer = box.enlarged(width, width)
+    rect(cell, layer, outer.left, outer.bottom, outer.right, box.bottom)
+    rect(cell, layer, outer.left, box.top, outer.right, outer.top)
+    rect(cell, layer, outer.left, box.bottom, box.left, box.top)
+    rect(cell, layer, box.right, box.bottom, outer.right, box.top)
+
+
+def ring_contacts(cell, box, width):
+    # one row of Cont along the middle of each side of an Activ ring
+    size = 0.16
+    offset = (width - size) / 2
+    outer = box.enlarged(width, width)
+    for y in (outer.bottom + offset, box.top + offset):
+        for x in cut_positions(outer.left + 0.07, outer.right - 0.07, size, 0.20):
+            rect(cell, "Cont", x, y, x + size, y + size)
+    for x in (outer.left + offset, box.right + offset):
+        for y in cut_positions(box.bottom + 0.20, box.top - 0.20, size, 0.20):
+            rect(cell, "Cont", x, y, x + size, y + size)
+
+
+def isolate(inner, name, width=1.0):
+    """Put an NMOS cell into a p-well isolated by nBuLay with its NWell ring, tied to pin VDD."""
+    require(width >= ring_minimum() - 1e-9, "ring width", width, f"at least {ring_minimum():.2f} um (nmosi.d and a contacted tie)")
+    layout = inner.layout
+    cell = Cell(layout, name, inner.pins + ["VDD"])
+    nets = {pin: pin for pin in inner.pins}
+    ports = cell.place(inner, db.DTrans(), "I", nets)
+    for pin, found in ports.items():
+        for port in found:
+            cell.add_port(pin, port.layer, port.box)
+
+    activ = activ_box(inner)
+    area = activ.enlarged(NWELL_SPACE, NWELL_SPACE).area()
+    taps = tap_count(inner)
+    require(taps >= 1 and area / taps <= TAP_AREA, "isolated p-well area per tap", round(area / max(taps, 1), 1),
+            f"at most {TAP_AREA} um2")
+
+    space = snap(max(NWELL_SPACE, NBULAY_ENCLOSURE - width))
+    inside = db.DBox(snap(activ.left - space), snap(activ.bottom - space), snap(activ.right + space), snap(activ.top + space))
+    outside = inside.enlarged(width, width)
+    rect(cell, "nBuLay", outside.left, outside.bottom, outside.right, outside.top)
+    ring(cell, inside, width, "NWell")
+
+    tie = snap(width - 2 * TIE_ENCLOSURE)
+    tie_inner = inside.enlarged(TIE_ENCLOSURE, TIE_ENCLOSURE)
+    ring(cell, tie_inner, tie, "Activ")
+    ring(cell, tie_inner, tie, "Metal1")
+    ring_contacts(cell, tie_inner, tie)
+    tie_outer = tie_inner.enlarged(tie, tie)
+    cell.add_port("VDD", "Metal1", db.DBox(tie_outer.left, tie_outer.bottom, tie_outer.right, tie_inner.bottom))
+    cell.ring = {"inside": inside, "outside": outside}
+    return cell
+
+
+def isolated_nmos(layout, w=1.0, l=0.13, fingers=1, ring_width=1.0, name=None):
+    device = mos(layout, "nmos", w, l, fingers)
+    return isolate(device, name or f"isolated_nmos_w{number_name(w)}_l{number_name(l)}_f{fingers}_r{number_name(ring_width)}",
+                   ring_width)
