@@ -1,12 +1,13 @@
 PDK_ROOT ?= /opt/pdk
-export PDK_ROOT
+PDK := ihp-sg13g2
+export PDK_ROOT PDK
 
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 BUILD := build
 CONFIG := signoff/switch_driver.toml
 
-.PHONY: all venv gds check-isolation test signoff lock clean
+.PHONY: all venv gds grid images check-isolation test signoff lock clean
 
 all: signoff
 
@@ -20,6 +21,13 @@ $(VENV)/.installed: pyproject.toml
 
 gds: venv
 	$(PYTHON) -m pauk.build $(BUILD)
+
+# the committed cell list of the grid, after designs/grid.toml changes
+grid: venv
+	$(PYTHON) -m pauk.grid
+
+images: gds
+	$(PYTHON) doc/images/render.py $(BUILD)/gds
 
 check-isolation: gds
 	$(PYTHON) -m pauk.checks.isolation $(BUILD)/gds/*.gds

@@ -107,7 +107,7 @@ A second review of the plan was made by reading it, and nothing was simulated. I
    * - 4. The pump PMOS junctions conduct at start-up
      - Pump core (PMOS wells at GND) and the forward-bias figure of the driver bench.
      - With VNEG near 0 V, a rising A lifts N1 on an empty C1 to about 1.28 V above GND. The p+ of MP1 at N1 is then above its n-well at GND, the junction conducts and the parasitic vertical pnp injects into the substrate. MP2 at N2 is the same on the other phase. The forward-bias figure watches only the isolated NMOS junctions.
-     - Not built yet (the forward-bias figure comes with the driver bench). The figure must include the p+ to n-well junctions of MP1 and MP2, with a limit of FIGURE-PENDING V that the soft start must hold. The VSS p+ substrate ring around the pump is already in the plan and comes with the guard-ring primitive and charge_pump. See the start-up simulation below.
+     - Not built yet (the forward-bias figure comes with the driver bench). The figure must include the p+ to n-well junctions of MP1 and MP2, with a limit of 0.5 V that the soft start must hold. The start-up simulation below shows the case on the schematic pump_core: with 0.3 ns edges the p+ of MP1 reaches 1.00 V above its n-well (1.8 mA) at ff_cold, 1.32 V. Still open and listed (pauk:miss:pump_pmos_junction_startup) until the soft start and the driver bench's figure exist. The VSS p+ substrate ring around the pump comes with charge_pump, now that the guard_ring primitive exists.
 
 Case 1 against the references
 -----------------------------
@@ -126,25 +126,36 @@ If a switch needs its off-path body at VNEG, the table must change, and that is 
 Start-up simulation of pump_core
 --------------------------------
 
-FIGURE-PENDING: the values below come from a start-up simulation of pump_core from VNEG at 0 V and are not yet entered.
+The schematic pump_core was started from VNEG at 0 V, driven from opposite-phase ideal CLK pulses through two-stage sg13_lv inverter chains, with an ideal 40 pF reservoir and 20 uA from VSS into VNEG, for 4 us at a 50 ps maximum step. The figures come from ``python3 studies/startup_junctions/run.py`` (studies/startup_junctions/README.md holds the whole table, and a 10 ps rerun moved every voltage by 4 mV or less).
 
 .. list-table::
    :header-rows: 1
-   :widths: 60 40
+   :widths: 40 15 15 15 15
 
    * - Quantity
-     - Value
-   * - Netlist (schematic or extracted), corner and supply
-     - FIGURE-PENDING
-   * - Buffer edge time
-     - FIGURE-PENDING ns
-   * - Peak forward bias, p+ to n-well of MP1
-     - FIGURE-PENDING V
-   * - Peak forward bias, p+ to n-well of MP2
-     - FIGURE-PENDING V
-   * - Time of the peak after the first CLK edge
-     - FIGURE-PENDING ns
-   * - Limit that the soft start must hold
-     - FIGURE-PENDING V
-   * - Command and commit of the run
-     - FIGURE-PENDING
+     - ff_cold, 0.3 ns
+     - ff_cold, 2 ns
+     - tt, 0.4 ns
+     - ff_hot, 3 ns
+   * - Peak p+ forward bias, MP1 / MP2
+     - 0.997 / 0.794 V
+     - 0.668 / 0.528 V
+     - 0.928 / 0.731 V
+     - 0.651 / 0.503 V
+   * - Peak p+ junction current
+     - 1.83 mA
+     - 0.17 nA
+     - 1.15 mA
+     - 19.8 uA
+   * - Peak n+ forward bias below the isolated p-well, MN1 / MN2
+     - 0.757 / 0.967 V
+     - 0.419 / 0.495 V
+     - 0.642 / 0.875 V
+     - 0.406 / 0.503 V
+   * - Largest abs(N1 - N2), settled value
+     - 1.973 V (1.339 V)
+     - 1.300 V (1.300 V)
+     - 1.795 V (1.219 V)
+     - 1.302 V (1.302 V)
+
+The first rising edge lifts N1 until MP1's p+ junction clamps it, so the peak stays near 1.0 V rather than the 1.28 V that the case takes unclamped. The case holds: with fast edges both junction kinds conduct milliamperes during the first 75 ns. A weak last stage does not stop the first jump of about 0.6 V, because until MP1 conducts the buffer only charges the node's own parasitics, so the soft start must limit the swing or the buffer current. We take 0.5 V as the forward-bias limit that the soft start must hold (20 uA already flows at 0.65 V and 125 C). The settled N1 to N2 stress of 1.30 to 1.34 V is below the 1.43 to 1.55 V that finding R2 gives, and the n+ reaches 0.97 V below its p-well at ff_cold, more than the 0.79 V that R2 gives.

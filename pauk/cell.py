@@ -29,10 +29,28 @@ class Port:
         return Port(name or self.name, self.layer, transform * self.box)
 
 
+DRAWN = {}
+
+
+def drawn(layout, name):
+    entry = DRAWN.get(id(layout))
+    if entry is None or entry[0] is not layout:
+        return None
+    return entry[1].get(name)
+
+
 class Cell:
     def __init__(self, layout, name, pins):
         if layout.has_cell(name):
             raise ValueError(f"cell {name} drawn twice in one layout")
+        entry = DRAWN.get(id(layout))
+        if entry is None or entry[0] is not layout:
+            entry = DRAWN[id(layout)] = (layout, {})
+        entry[1][name] = self
+        self.boundary = None    # abutment box
+        self.shared = {}        # pin to "substrate" or "self", for pins that abutment joins
+        self.self_pitch = None  # (x, y) when a copy abuts closer than the boundary
+        self.body = None        # "substrate" or "nwell", what pin B ties to
         self.layout = layout
         self.name = name
         self.cell = layout.create_cell(name)

@@ -8,6 +8,7 @@ from pauk.geometry import rect, snap
 UNIT_MINIMUM = 1.64           # TM1.a on the top plate, MIM.a asks 1.14
 UNIT_AREA_MAXIMUM = 5625.0    # MIM.g, um2 per device
 METAL5_ENCLOSURE = 0.60       # MIM.c
+ABUTMENT_MARGIN = 0.50        # Metal5 plates 1.0 apart (Mn.f asks 0.6 beside wide metal)
 SPACE = 2.00                  # MIM.b asks 0.60, TopMetal1 plates 1.64 apart (TM1.b)
 
 AREA_DENSITY = 1.5e-3         # pF/um2, cap_cmim typical
@@ -42,4 +43,5 @@ def cap_array(layout, unit=10.0, rows=1, columns=1, name=None):
     for index in range(rows * columns):
         cell.device(f"XC{index + 1} T B cap_cmim w={unit:g}u l={unit:g}u")
     cell.capacitance = rows * columns * unit_capacitance(unit)
+    cell.boundary = cell.bbox().enlarged(ABUTMENT_MARGIN, ABUTMENT_MARGIN)
     return cell

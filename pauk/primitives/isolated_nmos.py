@@ -12,6 +12,7 @@ RING_MINIMUM = 0.62       # nmosi.d
 TIE_ENCLOSURE = 0.24      # NW.e
 CONTACTED_TIE = 0.30      # a Cont with its Activ enclosure
 TAP_AREA = 50.0           # um2 of isolated p-well for each p+ tap (note 4)
+ISOLATION_MARGIN = 1.60   # half of NBL.c, between nBuLay regions on other nets
 
 
 def ring_minimum():
@@ -81,6 +82,8 @@ def isolate(inner, name, width=1.0):
     tie_outer = tie_inner.enlarged(tie, tie)
     cell.add_port("VDD", "Metal1", db.DBox(tie_outer.left, tie_outer.bottom, tie_outer.right, tie_inner.bottom))
     cell.ring = {"inside": inside, "outside": outside}
+    cell.boundary = outside.enlarged(ISOLATION_MARGIN, ISOLATION_MARGIN)
+    cell.body = None
     return cell
 
 

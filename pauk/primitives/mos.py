@@ -1,7 +1,7 @@
 import klayout.db as db
 
 from pauk import layers, pcell
-from pauk.cell import Cell, ParameterError, number_name, require
+from pauk.cell import Cell, ParameterError, drawn, number_name, require
 from pauk.geometry import cuts, rect, snap
 
 MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
@@ -14,6 +14,7 @@ CONTACTED_FINGER = 0.30
 BAR = 0.29            # metal bar carrying one row of Via1
 PAD_HEIGHT = 0.50     # drain pad, for the Metal2 minimum area
 MINIMUM_BAR = 0.50    # bar length, for the Metal2 minimum area
+ABUTMENT_MARGIN = 0.90  # half of NW.b1, so that wells on other nets may abut
 METAL_SPACE = 0.25  # M2.e, for long parallel runs
 
 
@@ -55,6 +56,9 @@ def via_row(cell, x1, y1, x2, y2):
 
 def mos(layout, kind="nmos", w=1.0, l=0.13, fingers=1, tap=True, name=None):
     check(kind, w, l, fingers)
+    existing = drawn(layout, name or cell_name(kind, w, l, fingers, tap))
+    if existing is not None:
+        return existing
     cell = Cell(layout, name or cell_name(kind, w, l, fingers, tap), ["D", "G", "S", "B"])
     device = pcell.device(layout, kind, model=MODELS[kind], w=w, l=l, ng=fingers)
     cell.cell.insert(db.DCellInstArray(device.cell_index(), db.DTrans()))
@@ -129,4 +133,8 @@ def mos(layout, kind="nmos", w=1.0, l=0.13, fingers=1, tap=True, name=None):
 
     cell.device(f"XM1 D G S B {MODELS[kind]} w={snap(w):g}u l={snap(l):g}u ng={fingers}")
     cell.activ = (x0, x1)
+    cell.boundary = cell.bbox().enlarged(ABUTMENT_MARGIN, ABUTMENT_MARGIN)
+    cell.body = "substrate" if kind == "nmos" else "nwell"
+    if kind == "nmos" and tap:
+        cell.shared = {"B": "substrate"}
     return cell

@@ -3,7 +3,7 @@ import klayout.db as db
 from pauk.cell import Cell, number_name
 from pauk.geometry import cuts, rect, snap
 from pauk.primitives.isolated_nmos import isolate
-from pauk.primitives.mos import mos
+from pauk.primitives.mos import ABUTMENT_MARGIN, mos
 
 GAP = 1.60          # Activ to Activ between the two devices
 PAD = (0.50, 0.29)  # Via2 landing along a bar, for the Metal2 and Metal3 minimum areas
@@ -59,6 +59,9 @@ def switch_pair(layout, kind="nmos", w=1.0, l=0.13, fingers=1, name=None):
     cell.add_port("S", "Metal2", db.DBox(source1.left, source1.bottom, source2.right, source1.top))
     cell.add_port("B", "Metal2", db.DBox(body1.left, body1.bottom, body2.right, body1.top))
     cell.activ = (left, pitch + right)
+    cell.boundary = cell.bbox().enlarged(ABUTMENT_MARGIN, ABUTMENT_MARGIN)
+    cell.shared = dict(device.shared)
+    cell.body = device.body
     return cell
 
 

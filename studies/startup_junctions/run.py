@@ -1,0 +1,132 @@
+import argparse
+import csv
+import os
+import pathlib
+import re
+import shutil
+import string
+import subprocess
+import sys
+import tempfile
+import time
+
+HERE = pathlib.Path(__file__).resolve().parent
+REPO = HERE.parents[1]
+PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+PUMP_CORE = REPO / "build" / "spice" / "pump_core.spice"
+
+FAST = {"wn_last": "40u", "wp_last": "120u", "ngn_last": 8, "ngp_last": 12}
+SLOW = {"wn_last": "7u", "wp_last": "21u", "ngn_last": 1, "ngp_last": 3}
+
+CASES = {
+    "ff_cold_fast": {"mos": "mos_ff", "cap": "cap_bcs", "temp": -40, "vdd": 1.32, **FAST},
+    "ff_cold_slow": {"mos": "mos_ff", "cap": "cap_bcs", "temp": -40, "vdd": 1.32, **SLOW},
+    "tt_fast": {"mos": "mos_tt", "cap": "cap_typ", "temp": 27, "vdd": 1.20, **FAST},
+    "ff_hot_slow": {"mos": "mos_ff", "cap": "cap_wcs", "temp": 125, "vdd": 1.32, **SLOW},
+}
+
+MEASURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)(?:\s+at=\s*([-+0-9.eE]+))?", re.MULTILINE)
+
+
+def simulate(case, step, iload):
+    deck = string.Template((HERE / "startup.sp").read_text()).substitute(
+        case=case, pump_core=PUMP_CORE, step=step, iload=iload, **CASES[case])
+    # PDK is forced because the kit's .spiceinit builds its model and OSDI paths from it, and a
+    # login shell can carry another value. The run folder is temporary, so no waveform is kept.
+    environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT), OMP_NUM_THREADS="1")
+
+    with tempfile.TemporaryDirectory(prefix=f"startup_{case}_") as folder:
+        shutil.copy(PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder)
+        (pathlib.Path(folder) / "startup.sp").write_text(deck)
+        start = time.monotonic()
+        run = subprocess.run(["ngspice", "-b", "startup.sp"], cwd=folder, env=environment,
+                             capture_output=True, text=True)
+        seconds = time.monotonic() - start
+    if run.returncode != 0:
+        sys.exit(f"{case}: ngspice exit {run.returncode}\n{run.stdout[-2000:]}{run.stderr[-2000:]}")
+
+    values = {"case": case, "run_s": round(seconds, 1)}
+    for name, value, at in MEASURE.findall(run.stdout):
+        values[name] = float(value)
+        if at:
+            values[f"{name}_at"] = float(at)
+    return values
+
+
+def summary(values):
+    def larger(first, second):
+        return max(values.get(first, 0.0), values.get(second, 0.0))
+
+    def peak_time(first, second):
+        return values[f"{first}_at"] if values[first] >= values[second] else values[f"{second}_at"]
+
+    def scaled(name, scale):
+        return values[name] * scale if name in values else None
+
+    return {
+        "case": values["case"],
+        "n1_above_vss_v": values["n1_above_vss"],
+        "n2_above_vss_v": values["n2_above_vss"],
+        "p_peak_ns": peak_time("n1_above_vss", "n2_above_vss") * 1e9,
+        "p_over_0p5_first_edge_ns": scaled("n1_first_above_0p5", 1e9),
+        "p_over_0p5_last_ns": larger("n1_last_above_0p5", "n2_last_above_0p5") * 1e9 or None,
+        "p_settled_v": larger("n1_above_vss_settled", "n2_above_vss_settled"),
+        "p_current_ma": larger("mp1_junction_peak", "mp2_junction_peak") * 1e3,
+        "p_charge_pc": (values["mp1_junction_charge"] + values["mp2_junction_charge"]) * 1e12,
+        "n1_below_vneg_v": values["n1_below_vneg"],
+        "n2_below_vneg_v": values["n2_below_vneg"],
+        "n_peak_ns": peak_time("n1_below_vneg", "n2_below_vneg") * 1e9,
+        "n_over_0p5_first_edge_ns": scaled("n2_first_below_0p5", 1e9),
+        "n_over_0p5_last_ns": larger("n1_last_below_0p5", "n2_last_below_0p5") * 1e9 or None,
+        "n_settled_v": larger("n1_below_vneg_settled", "n2_below_vneg_settled"),
+        "n_current_ma": larger("mn1_junction_peak", "mn2_junction_peak") * 1e3,
+        "n_charge_pc": (values["mn1_junction_charge"] + values["mn2_junction_charge"]) * 1e12,
+        "n1_n2_v": larger("n1_over_n2", "n2_over_n1"),
+        "n1_n2_peak_ns": peak_time("n1_over_n2", "n2_over_n1") * 1e9,
+        "n1_n2_settled_v": larger("n1_over_n2_settled", "n2_over_n1_settled"),
+        "vneg_final_v": values["vneg_final"],
+        "a_rise_first_ns": values["a_rise_first"] * 1e9,
+        "b_fall_first_ns": values["b_fall_first"] * 1e9,
+        "a_rise_ns": values["a_rise"] * 1e9,
+        "a_fall_ns": values["a_fall"] * 1e9,
+        "b_rise_ns": values["b_rise"] * 1e9,
+        "b_fall_ns": values["b_fall"] * 1e9,
+        "skew_first_ps": values["skew_first"] * 1e12,
+        "skew_ps": values["skew"] * 1e12,
+        "run_s": values["run_s"],
+    }
+
+
+def text(value):
+    if value is None:
+        return ""
+    return f"{value:.4g}" if isinstance(value, float) else str(value)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("cases", nargs="*", help=", ".join(CASES))
+    parser.add_argument("--step", default="50p", help="maximum time step")
+    parser.add_argument("--iload", default="20u", help="current from VSS into VNEG")
+    parser.add_argument("--csv", type=pathlib.Path, default=HERE / "results.csv")
+    arguments = parser.parse_args()
+    unknown = set(arguments.cases) - set(CASES)
+    if unknown:
+        parser.error(f"unknown case {', '.join(sorted(unknown))}")
+    if not PUMP_CORE.exists():
+        sys.exit(f"missing {PUMP_CORE}: run .venv/bin/python -m pauk.build build from {REPO}")
+
+    rows = []
+    for case in arguments.cases or list(CASES):
+        rows.append(summary(simulate(case, arguments.step, arguments.iload)))
+        print(", ".join(f"{key} {text(value)}" for key, value in rows[-1].items()), flush=True)
+
+    with arguments.csv.open("w", newline="") as file:
+        writer = csv.DictWriter(file, fieldnames=list(rows[0]), lineterminator="\n")
+        writer.writeheader()
+        for row in rows:
+            writer.writerow({key: text(value) for key, value in row.items()})
+
+
+if __name__ == "__main__":
+    main()

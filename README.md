@@ -2,7 +2,7 @@
 
 PAUK (Primitives And Unit Kit) is a Python library of parameterised SG13G2 layout primitives, and the blocks built from them. Every device comes from the kit's SG13_dev PCells, and every cell writes its own SPICE subcircuit for LVS. The first block is a negative bias generator and antenna-switch driver for RF front ends: a single-stage cross-coupled negative charge pump that makes VNEG of about -VDD, a clock buffer with shared-charge recycling, and a three-state level shifter that drives an antenna-switch channel with +VDD, GND or VNEG. It works from 1.08 to 1.32 V and from -40 to 125 C. Sizes come from one file, designs/switch_driver.toml, which the layout, the netlists and the benches all read.
 
-This release has the primitives mos, switch_pair, isolated_nmos and cap_array, the cell pump_core, and the layout isolation check. What is not built yet is listed in signoff/pending, which every sign-off run prints.
+This release has the primitives mos, switch_pair, isolated_nmos, cap_array, guard_ring, resistor, matched_pair and current_mirror, each proved over a grid of its parameters alone and abutted (designs/grid.toml, doc/primitives.md), the cell pump_core, and the layout isolation check. What is not built yet is listed in signoff/pending, which every sign-off run prints.
 
 ## Use
 
@@ -12,6 +12,8 @@ This release has the primitives mos, switch_pair, isolated_nmos and cap_array, t
 | Target | Does |
 |---|---|
 | make gds | draws every cell into build/gds and writes its netlist into build/spice |
+| make grid | rewrites signoff/grid.toml, the sign-off cell list of the primitive grid, from designs/grid.toml |
+| make images | draws the pictures of doc/primitives.md from build/gds |
 | make check-isolation | proves that every NMOS over nBuLay lies inside a closed NWell-and-nBuLay ring at least 0.62 um wide |
 | make signoff | draws the cells, runs `signoff run signoff/switch_driver.toml` and prints signoff/pending |
 | make lock | copies the locked specification from the shared folder while developing |
@@ -25,8 +27,8 @@ The project needs the SG13G2 kit (ihp-sg13g2 under PDK_ROOT, /opt/pdk by default
 | Path | Contents |
 |---|---|
 | pauk/ | PCell access, the cell object and netlist writer, primitives, cells, checks |
-| designs/ | sizing file |
+| designs/ | sizing file and the primitive grid |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | studies/ | study decks and their short reports |
 | tests/ | pytest, faults/ (patches that sign-off plants) |
-| doc/ | design review record, CI budget |
+| doc/ | primitives, design review record, CI budget |
