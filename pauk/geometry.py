@@ -28,6 +28,19 @@ def rect(cell, layer, x1, y1, x2, y2, datatype=None):
     return box
 
 
+def on_grid(value):
+    return abs(value / GRID - round(value / GRID)) < 1e-6
+
+
+def band(cell, layer, inner, width):
+    """A closed band of the given width around the box inner."""
+    outer = inner.enlarged(width, width)
+    rect(cell, layer, outer.left, outer.bottom, outer.right, inner.bottom)
+    rect(cell, layer, outer.left, inner.top, outer.right, outer.top)
+    rect(cell, layer, outer.left, inner.bottom, inner.left, inner.top)
+    rect(cell, layer, inner.right, inner.bottom, outer.right, inner.top)
+
+
 def cut_positions(start, stop, size, space):
     count = int(math.floor((stop - start + space) / (size + space) + 1e-9))
     if count < 1:

@@ -3,7 +3,7 @@ import math
 import klayout.db as db
 
 from pauk.cell import Cell, ParameterError, number_name, require
-from pauk.geometry import GRID, rect, snap
+from pauk.geometry import GRID, band, on_grid, rect, snap
 
 PINS = {"substrate": "VSS", "nwell": "VDD"}
 
@@ -25,10 +25,6 @@ BOX_MINIMUM = {
     "substrate": 1.00,                                        # room for a device, far above Act.e and pSD.l
     "nwell": snap(NWELL_NOTCH + 2 * NWELL_ENCLOSURE),         # the NWell hole must stay NW.b wide
 }
-
-
-def on_grid(value):
-    return abs(value / GRID - round(value / GRID)) < 1e-6
 
 
 def floor_grid(value):
@@ -67,14 +63,6 @@ def side_positions(length, ring, size, space):
     offset = floor_grid((ring - size) / 2)
     low, high = snap(-ring + offset), snap(length + offset)
     return [low] + row(low + size + space, high - space, size, space) + [high], offset
-
-
-def band(cell, layer, inner, width):
-    outer = inner.enlarged(width, width)
-    rect(cell, layer, outer.left, outer.bottom, outer.right, inner.bottom)
-    rect(cell, layer, outer.left, inner.top, outer.right, outer.top)
-    rect(cell, layer, outer.left, inner.bottom, inner.left, inner.top)
-    rect(cell, layer, inner.right, inner.bottom, outer.right, inner.top)
 
 
 def ring_cuts(cell, width, height, ring):

@@ -2,7 +2,7 @@ import klayout.db as db
 
 from pauk import layers
 from pauk.cell import Cell, number_name, require
-from pauk.geometry import cut_positions, rect, snap
+from pauk.geometry import band, cut_positions, rect, snap
 from pauk.primitives.mos import mos
 
 # LAYOUT RULES, SECTION 6.5 (nmosi) AND 5.1 (NWell)
@@ -28,14 +28,6 @@ def tap_count(cell):
     region = db.Region(cell.cell.begin_shapes_rec(layers.index(cell.layout, "pSD")))
     activ = db.Region(cell.cell.begin_shapes_rec(layers.index(cell.layout, "Activ")))
     return (activ & region).merged().count()
-
-
-def ring(cell, box, width, layer):
-    outer = box.enlarged(width, width)
-    rect(cell, layer, outer.left, outer.bottom, outer.right, box.bottom)
-    rect(cell, layer, outer.left, box.top, outer.right, outer.top)
-    rect(cell, layer, outer.left, box.bottom, box.left, box.top)
-    rect(cell, layer, box.right, box.bottom, outer.right, box.top)
 
 
 def ring_contacts(cell, box, width):
@@ -72,12 +64,12 @@ def isolate(inner, name, width=1.0):
     inside = db.DBox(snap(activ.left - space), snap(activ.bottom - space), snap(activ.right + space), snap(activ.top + space))
     outside = inside.enlarged(width, width)
     rect(cell, "nBuLay", outside.left, outside.bottom, outside.right, outside.top)
-    ring(cell, inside, width, "NWell")
+    band(cell, "NWell", inside, width)
 
     tie = snap(width - 2 * TIE_ENCLOSURE)
     tie_inner = inside.enlarged(TIE_ENCLOSURE, TIE_ENCLOSURE)
-    ring(cell, tie_inner, tie, "Activ")
-    ring(cell, tie_inner, tie, "Metal1")
+    band(cell, "Activ", tie_inner, tie)
+    band(cell, "Metal1", tie_inner, tie)
     ring_contacts(cell, tie_inner, tie)
     tie_outer = tie_inner.enlarged(tie, tie)
     cell.add_port("VDD", "Metal1", db.DBox(tie_outer.left, tie_outer.bottom, tie_outer.right, tie_inner.bottom))

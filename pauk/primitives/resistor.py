@@ -2,7 +2,7 @@ import klayout.db as db
 
 from pauk import pcell
 from pauk.cell import Cell, number_name, require
-from pauk.geometry import GRID, rect, snap
+from pauk.geometry import on_grid, rect, snap
 from pauk.primitives.guard_ring import CONT, CONT_ENCLOSURE, CONT_SPACE, PSD_ENCLOSURE, row
 from pauk.primitives.mos import strips
 
@@ -15,10 +15,6 @@ EXTBLOCK_SPACE = 0.31       # EXTB.c, to the tap's pSD
 TAP = snap(CONT + 2 * CONT_ENCLOSURE)
 EXTBLOCK = (111, 0)         # not in pauk.layers
 ABUTMENT_MARGIN = 0.60      # EXTBlock and a neighbour's pSD keep EXTB.c apart
-
-
-def on_grid(value):
-    return abs(value / GRID - round(value / GRID)) < 1e-6
 
 
 def check(w, l, segments):

@@ -55,7 +55,12 @@ def simulate(case, step, iload):
 
 def summary(values):
     def larger(first, second):
-        return max(values.get(first, 0.0), values.get(second, 0.0))
+        return max(values[first], values[second])
+
+    def last_crossing(first, second):
+        # a WHEN measure fails when the node never crosses, which is a result here, not an error
+        found = [values[name] for name in (first, second) if name in values]
+        return max(found) * 1e9 if found else None
 
     def peak_time(first, second):
         return values[f"{first}_at"] if values[first] >= values[second] else values[f"{second}_at"]
@@ -69,7 +74,7 @@ def summary(values):
         "n2_above_vss_v": values["n2_above_vss"],
         "p_peak_ns": peak_time("n1_above_vss", "n2_above_vss") * 1e9,
         "p_over_0p5_first_edge_ns": scaled("n1_first_above_0p5", 1e9),
-        "p_over_0p5_last_ns": larger("n1_last_above_0p5", "n2_last_above_0p5") * 1e9 or None,
+        "p_over_0p5_last_ns": last_crossing("n1_last_above_0p5", "n2_last_above_0p5"),
         "p_settled_v": larger("n1_above_vss_settled", "n2_above_vss_settled"),
         "p_current_ma": larger("mp1_junction_peak", "mp2_junction_peak") * 1e3,
         "p_charge_pc": (values["mp1_junction_charge"] + values["mp2_junction_charge"]) * 1e12,
@@ -77,7 +82,7 @@ def summary(values):
         "n2_below_vneg_v": values["n2_below_vneg"],
         "n_peak_ns": peak_time("n1_below_vneg", "n2_below_vneg") * 1e9,
         "n_over_0p5_first_edge_ns": scaled("n2_first_below_0p5", 1e9),
-        "n_over_0p5_last_ns": larger("n1_last_below_0p5", "n2_last_below_0p5") * 1e9 or None,
+        "n_over_0p5_last_ns": last_crossing("n1_last_below_0p5", "n2_last_below_0p5"),
         "n_settled_v": larger("n1_below_vneg_settled", "n2_below_vneg_settled"),
         "n_current_ma": larger("mn1_junction_peak", "mn2_junction_peak") * 1e3,
         "n_charge_pc": (values["mn1_junction_charge"] + values["mn2_junction_charge"]) * 1e12,
