@@ -7,7 +7,7 @@ PYTHON := $(VENV)/bin/python
 BUILD := build
 CONFIG := signoff/switch_driver.toml
 
-.PHONY: all venv gds grid images check-isolation test signoff lock clean
+.PHONY: all venv gds grid images check-isolation test signoff studies lock clean
 
 all: signoff
 
@@ -32,8 +32,17 @@ images: gds
 check-isolation: gds
 	$(PYTHON) -m pauk.checks.isolation $(BUILD)/gds/*.gds
 
-test: venv
+# the model study's short form runs the fitted model against ngspice and signoff sim on the built pump_core
+test: gds
 	$(PYTHON) -m pytest -q
+
+# full sweeps, fit and feasible map of the model study, outside CI (about 7 minutes on 2 cores)
+studies: gds
+	$(PYTHON) -m pip install --quiet -e ".[test,studies]"
+	$(PYTHON) studies/model/sweep.py --workers 2
+	$(PYTHON) -m pauk.fit studies/model/sweeps.csv --out studies/model
+	$(PYTHON) studies/model/feasible_map.py --workers 2
+	$(PYTHON) studies/model/benchmark.py
 
 signoff: gds
 	signoff run $(CONFIG); status=$$?; \

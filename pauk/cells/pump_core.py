@@ -91,7 +91,9 @@ def pump_core(layout, sizes):
     caps_bottom = snap(bus_n2 + LANDING / 2 + 2.0)
     c1_at = db.DTrans(snap(-f_box.left), snap(caps_bottom - f_box.bottom))
     c1 = cell.place(flying, c1_at, "C1", {"T": "N1", "B": "A"})
-    c2_at = db.DTrans(snap((c1_at * f_box).right + 4.0 - f_box.left), snap(caps_bottom - f_box.bottom))
+    # small arrays beside wide switches move C2 out, so that its landing clears every riser
+    c2_left = max((c1_at * f_box).right + 4.0 - f_box.left, max(risers["N1"] + risers["N2"]) + LANDING / 2 + 1.0)
+    c2_at = db.DTrans(snap(c2_left), snap(caps_bottom - f_box.bottom))
     c2 = cell.place(flying, c2_at, "C2", {"T": "N2", "B": "B"})
     cell.add_port("A", "Metal5", c1["B"][0].box)
     cell.add_port("B", "Metal5", c2["B"][0].box)

@@ -11,7 +11,7 @@ NWELL_SPACE = 0.60        # nmosi.c asks 0.39
 RING_MINIMUM = 0.62       # nmosi.d
 TIE_ENCLOSURE = 0.24      # NW.e
 CONTACTED_TIE = 0.30      # a Cont with its Activ enclosure
-TAP_AREA = 50.0           # um2 of isolated p-well for each p+ tap (note 4)
+TAP_AREA = 50.0           # um2 of isolated p-well for each p-well contact (note 4)
 ISOLATION_MARGIN = 1.60   # half of NBL.c, between nBuLay regions on other nets
 
 
@@ -25,9 +25,11 @@ def activ_box(cell):
 
 
 def tap_count(cell):
-    region = db.Region(cell.cell.begin_shapes_rec(layers.index(cell.layout, "pSD")))
+    # note 4 asks one p-well contact per 50 um2, so the contacts on p+ Activ are counted
+    implant = db.Region(cell.cell.begin_shapes_rec(layers.index(cell.layout, "pSD")))
     activ = db.Region(cell.cell.begin_shapes_rec(layers.index(cell.layout, "Activ")))
-    return (activ & region).merged().count()
+    contacts = db.Region(cell.cell.begin_shapes_rec(layers.index(cell.layout, "Cont")))
+    return contacts.inside(activ & implant).count()
 
 
 def ring_contacts(cell, box, width):
@@ -57,7 +59,7 @@ def isolate(inner, name, width=1.0):
     activ = activ_box(inner)
     area = activ.enlarged(NWELL_SPACE, NWELL_SPACE).area()
     taps = tap_count(inner)
-    require(taps >= 1 and area / taps <= TAP_AREA, "isolated p-well area per tap", round(area / max(taps, 1), 1),
+    require(taps >= 1 and area / taps <= TAP_AREA, "isolated p-well area per p-well contact", round(area / max(taps, 1), 1),
             f"at most {TAP_AREA} um2")
 
     space = snap(max(NWELL_SPACE, NBULAY_ENCLOSURE - width))

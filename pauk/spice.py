@@ -1,0 +1,224 @@
+import concurrent.futures
+import dataclasses
+import math
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+import time
+import tomllib
+
+REPOSITORY = pathlib.Path(__file__).resolve().parent.parent
+LIMITS = REPOSITORY / "signoff" / "switch_driver.limits.toml"
+KIT = "ihp-sg13g2"
+SPICEINIT = pathlib.Path(KIT) / "libs.tech" / "ngspice" / ".spiceinit"
+STEPS = 1_000_000   # accepted time points of one run
+TAIL = 30           # log lines quoted in an error
+
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+PASSIVES = ("typ", "bcs", "wcs")
+
+MEASURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
+# ngspice also drops a malformed instance line with no more than a warning ending in "ignored!"
+TROUBLE = re.compile(r"Error|error:|failed|interrupted|condition met|ignored|can't find")
+
+
+class SimulationError(RuntimeError):
+    def __init__(self, name, reason, log=""):
+        self.name = name
+        self.reason = reason
+        self.log = log
+        tail = "\n".join(log.splitlines()[-TAIL:])
+        super().__init__(f"{name}: {reason}" + (f"\n{tail}" if tail else ""))
+
+    def __reduce__(self):
+        return type(self), (self.name, self.reason, self.log)
+
+
+class BatchError(RuntimeError):
+    def __init__(self, failures, results):
+        self.failures = failures
+        self.results = results
+        listing = "\n".join(f"  {name}: {error.reason}" for name, error in failures.items())
+        super().__init__(f"{len(failures)} of {len(results)} jobs failed\n{listing}")
+
+    def __reduce__(self):
+        return type(self), (self.failures, self.results)
+
+
+# CORNERS
+@dataclasses.dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    temp: float
+    vdd: float
+    res: str = "typ"
+    cap: str = "typ"
+
+    def libraries(self, resistor=False):
+        lines = [f".lib cornerMOSlv.lib mos_{self.process}", f".lib cornerCAP.lib cap_{self.cap}"]
+        if resistor:
+            lines.append(f".lib cornerRES.lib res_{self.res}")
+        return "\n".join(lines)
+
+
+def corner(name, limits=LIMITS):
+    path = pathlib.Path(limits)
+    if not path.is_absolute() and not path.exists():
+        path = REPOSITORY / path
+    with path.open("rb") as handle:
+        entries = tomllib.load(handle).get("corner", [])
+    found = [entry for entry in entries if entry.get("name") == name]
+    if not found:
+        known = ", ".join(entry.get("name", "?") for entry in entries)
+        raise KeyError(f"corner {name!r} is not in {path} (it has {known})")
+    entry = found[0]
+    for key in ("process", "temp", "vdd"):
+        if key not in entry:
+            raise ValueError(f"corner {name!r} in {path} has no {key}")
+    result = Corner(name, entry["process"], float(entry["temp"]), float(entry["vdd"]),
+                    entry.get("res", "typ"), entry.get("cap", "typ"))
+    if result.process not in PROCESSES:
+        raise ValueError(f"corner {name!r}: process {result.process!r} is not one of {', '.join(PROCESSES)}")
+    for label, value in (("res", result.res), ("cap", result.cap)):
+        if value not in PASSIVES:
+            raise ValueError(f"corner {name!r}: {label} {value!r} is not one of {', '.join(PASSIVES)}")
+    return result
+
+
+# OUTPUT
+def trouble(log):
+    return [line.strip() for line in log.splitlines() if TROUBLE.search(line)]
+
+
+def measures_of(log, name="ngspice"):
+    # Only the blocks that follow a "Measurements for" heading hold .meas results. A block ends at
+    # the first line that is neither blank nor a result, such as "Total analysis time".
+    values = {}
+    inside = False
+    for line in log.splitlines():
+        if line.strip().startswith("Measurements for"):
+            inside = True
+            continue
+        if not inside or not line.strip():
+            continue
+        found = MEASURE.match(line)
+        if not found:
+            inside = False
+            continue
+        key, text = found.group(1).lower(), found.group(2)
+        try:
+            value = float(text)
+        except ValueError:
+            raise SimulationError(name, f"measure {key} reads {text!r}, not a number", log) from None
+        if not math.isfinite(value):
+            raise SimulationError(name, f"measure {key} reads {text!r}", log)
+        if key in values:
+            raise SimulationError(name, f"measure {key} reported twice", log)
+        values[key] = value
+    return values
+
+
+# ONE RUN
+def limited(deck, steps):
+    # The step limit is an ngspice breakpoint, which a .control block must set once the circuit is
+    # loaded. The block holds no run command, because batch mode would then run the analysis twice.
+    control = f".control\nstop after {steps}\n.endc\n"
+    lines = deck.rstrip().splitlines()
+    if lines and lines[-1].strip().lower() == ".end":
+        lines.pop()
+    return "\n".join(lines) + "\n" + control + ".end\n"
+
+
+def prepare(folder):
+    folder = pathlib.Path(folder)
+    if folder.exists():
+        if any(folder.iterdir()) and not (folder / ".spiceinit").exists():
+            raise FileExistsError(f"{folder} holds files that no run wrote")
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    return folder
+
+
+def simulate(deck, folder, measures, steps=STEPS, files=None):
+    folder = prepare(folder)
+    name = folder.name
+    kit_root = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+
+    # RUN FOLDER
+    spiceinit = (kit_root / SPICEINIT).read_text()
+    (folder / ".spiceinit").write_text(spiceinit + "\nset num_threads=1\n")
+    for file_name, text in (files or {}).items():
+        (folder / file_name).write_text(text)
+    deck_path = folder / f"{name}.sp"
+    deck_path.write_text(limited(deck, steps))
+
+    # NGSPICE
+    # PDK is forced because the kit's .spiceinit builds its model and OSDI paths from it, and a
+    # shell can carry another kit's value.
+    environment = dict(os.environ, PDK=KIT, PDK_ROOT=str(kit_root), OMP_NUM_THREADS="1")
+    start = time.monotonic()
+    run = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, env=environment,
+                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    seconds = time.monotonic() - start
+    log = run.stdout
+    (folder / "ngspice.log").write_text(log)
+
+    # CHECKS
+    if run.returncode != 0:
+        raise SimulationError(deck_path.name, f"ngspice exit {run.returncode}", log)
+    problems = trouble(log)
+    if any("condition met: stop" in line for line in problems):
+        raise SimulationError(deck_path.name, f"step limit of {steps} time points reached", log)
+    if problems:
+        raise SimulationError(deck_path.name, problems[0], log)
+    values = measures_of(log, deck_path.name)
+    missing = [measure for measure in measures if measure.lower() not in values]
+    if missing:
+        raise SimulationError(deck_path.name, f"missing measure {', '.join(missing)}", log)
+    values["run_s"] = seconds
+    return values
+
+
+# BATCH
+@dataclasses.dataclass(frozen=True)
+class Job:
+    name: str
+    deck: str
+    measures: tuple
+    files: dict = None
+    steps: int = STEPS
+
+
+def job_of(entry):
+    return entry if isinstance(entry, Job) else Job(*entry)
+
+
+def batch(jobs, root, workers=2):
+    jobs = [job_of(entry) for entry in jobs]
+    names = [job.name for job in jobs]
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        raise ValueError(f"job names must be unique: {', '.join(repeated)}")
+    root = pathlib.Path(root)
+    root.mkdir(parents=True, exist_ok=True)
+
+    results = [None] * len(jobs)
+    failures = {}
+    with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
+        futures = {pool.submit(simulate, job.deck, root / job.name, job.measures, job.steps, job.files): index
+                   for index, job in enumerate(jobs)}
+        for future in concurrent.futures.as_completed(futures):
+            index = futures[future]
+            try:
+                results[index] = future.result()
+            except SimulationError as error:
+                failures[jobs[index].name] = error
+            except Exception as error:  # a worker that could not run ngspice at all
+                failures[jobs[index].name] = SimulationError(jobs[index].name, f"{type(error).__name__}: {error}")
+    if failures:
+        ordered = {job.name: failures[job.name] for job in jobs if job.name in failures}
+        raise BatchError(ordered, results)
+    return results

@@ -1,0 +1,7 @@
+divider, 1.2 V over 10k and 20k
+V1 in 0 1.2
+R1 in out 10k
+R2 out 0 20k
+.tran 1n 10n
+.meas tran vout FIND v(out) AT=5n
+.end

@@ -1,0 +1,8 @@
+divider with a crossing that never comes
+V1 in 0 1.2
+R1 in out 10k
+R2 out 0 20k
+.tran 1n 10n
+.meas tran vout FIND v(out) AT=5n
+.meas tran crossing WHEN v(out)=2
+.end

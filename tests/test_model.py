@@ -1,0 +1,150 @@
+import math
+
+import numpy as np
+import pytest
+
+from pauk import model
+
+# HAND CALCULATION POINT
+C = 10e-12
+W = 10e-6
+IOUT = 20e-6
+F = 20e6
+VDD = 1.08
+
+IDEAL = model.Constants(k1=0.0, k2=0.0, r_unit=1e-3, c_unit=0.0, c_buffer=0.0)
+
+
+def point(**changes):
+    values = {"c": C, "w": W, "iout": IOUT, "f": F, "vdd": VDD, "alpha": 0.0, "beta": 0.0,
+              "constants": IDEAL}
+    values.update(changes)
+    return values
+
+
+# OUTPUT VOLTAGE
+def test_vneg_ideal_against_hand_calculation():
+    # Iout / (2 C f) = 20 uA / (2 x 10 pF x 20 MHz) = 0.05 V
+    assert model.vneg(**point()) == pytest.approx(-1.03, abs=1e-9)
+
+
+def test_vneg_without_load_is_minus_vdd():
+    assert model.vneg(**point(iout=0.0)) == pytest.approx(-VDD, abs=1e-12)
+
+
+def test_vneg_top_plate_parasitic():
+    # (1.08 - 0.05) / 1.05 with alpha = 0.05
+    assert model.vneg(**point(alpha=0.05)) == pytest.approx(-1.03 / 1.05, abs=1e-9)
+
+
+def test_vneg_switch_parasitic_adds_to_alpha():
+    # C' W = 0.5 pF acts like alpha = 0.05
+    constants = model.Constants(k1=0.0, k2=0.0, r_unit=1e-3, c_unit=0.05e-12 / 1e-6, c_buffer=0.0)
+    assert model.vneg(**point(constants=constants)) == pytest.approx(-1.03 / 1.05, abs=1e-9)
+
+
+def test_vneg_rc_loss():
+    # R' = 0.025 ohm m makes W / (2 R' C f) exactly 1, so the loss is (0.1 + 500 x 20 uA) x 1.08 / e
+    constants = model.Constants(k1=0.1, k2=500.0, r_unit=0.025, c_unit=0.0, c_buffer=0.0)
+    expected = -(1.08 - 0.11 * 1.08 * math.exp(-1.0) - 0.05)
+    assert model.vneg(**point(constants=constants)) == pytest.approx(expected, abs=1e-9)
+
+
+def test_vneg_ignores_beta():
+    assert model.vneg(**point(beta=0.15)) == model.vneg(**point())
+
+
+# SUPPLY CURRENT
+def test_supply_ideal_is_the_load():
+    assert model.supply(**point()) == pytest.approx(IOUT, abs=1e-15)
+
+
+def test_supply_bottom_plate_parasitic():
+    # 2 beta C VDD f = 2 x 0.01 x 10 pF x 1.08 V x 20 MHz = 4.32 uA
+    assert model.supply(**point(beta=0.01)) == pytest.approx(24.32e-6, abs=1e-13)
+
+
+def test_supply_top_plate_parasitic():
+    # 2 x 0.5 pF x (10 / 10.5) x 1.08 V x 20 MHz = 20.571 uA
+    expected = 20e-6 + 2 * 0.5e-12 * (10 / 10.5) * 1.08 * 20e6
+    assert model.supply(**point(alpha=0.05)) == pytest.approx(expected, abs=1e-13)
+    assert expected == pytest.approx(40.5714e-6, abs=1e-10)
+
+
+def test_supply_buffer():
+    # 2 pF x 1.08 V x 20 MHz = 43.2 uA
+    constants = model.Constants(k1=0.0, k2=0.0, r_unit=1e-3, c_unit=0.0, c_buffer=2e-12)
+    assert model.supply(**point(constants=constants)) == pytest.approx(63.2e-6, abs=1e-13)
+
+
+# ARRAYS
+def test_grid_in_one_call():
+    constants = model.Constants(k1=0.2, k2=5e3, r_unit=4e-3, c_unit=1.5e-9, c_buffer=2e-12)
+    capacitances = np.array([5e-12, 10e-12, 20e-12])[:, None]
+    widths = np.array([1e-6, 4e-6, 16e-6, 32e-6])[None, :]
+    grid = model.vneg(capacitances, widths, IOUT, F, VDD, 0.05, 0.01, constants)
+    current = model.supply(capacitances, widths, IOUT, F, VDD, 0.05, 0.01, constants)
+
+    assert grid.shape == current.shape == (3, 4)
+    for i in range(3):
+        for j in range(4):
+            arguments = (capacitances[i, 0], widths[0, j], IOUT, F, VDD, 0.05, 0.01, constants)
+            assert grid[i, j] == model.vneg(*arguments)
+            assert current[i, j] == model.supply(*arguments)
+
+
+# REFUSALS
+@pytest.mark.parametrize("name, value", [
+    ("c", 0.0), ("c", -1e-12), ("w", -1.0), ("w", 0.0), ("f", 0.0), ("vdd", 0.0),
+    ("iout", -1e-6), ("alpha", -0.1), ("beta", -0.01), ("c", math.nan), ("vdd", math.nan),
+    ("f", math.inf), ("alpha", "x"),
+])
+@pytest.mark.parametrize("function", [model.vneg, model.supply])
+def test_refused_inputs(function, name, value):
+    with pytest.raises(ValueError, match=rf"^{name} "):
+        function(**point(**{name: value}))
+
+
+def test_refused_inside_an_array():
+    with pytest.raises(ValueError, match="^w "):
+        model.vneg(**point(w=np.array([1e-6, 2e-6, -1e-6])))
+
+
+def test_zero_load_and_parasitics_accepted():
+    assert model.vneg(**point(iout=0.0, alpha=0.0, beta=0.0)) < 0
+
+
+@pytest.mark.parametrize("name, value", [
+    ("k1", -0.1), ("k2", -1.0), ("r_unit", 0.0), ("c_unit", -1e-9), ("c_buffer", math.nan),
+    ("k1", "0.1"), ("c_buffer", True),
+])
+def test_refused_constants(name, value):
+    values = {"k1": 0.1, "k2": 1e3, "r_unit": 1e-3, "c_unit": 1e-9, "c_buffer": 1e-12, name: value}
+    with pytest.raises(ValueError, match=rf"^{name} "):
+        model.Constants(**values)
+
+
+# JSON
+def test_constants_round_trip(tmp_path):
+    constants = model.Constants(k1=0.123456789, k2=4321.5, r_unit=3.3e-3, c_unit=1.25e-9, c_buffer=2.5e-12)
+    constants.save(tmp_path / "constants.json")
+    assert model.Constants.load(tmp_path / "constants.json") == constants
+
+
+def test_fit_file_round_trip(tmp_path):
+    fitted = {"ss_cold_1v08": model.Constants(0.1, 1e3, 1e-3, 1e-9, 1e-12),
+              "ff_hot_1v32": model.Constants(0.2, 2e3, 2e-3, 2e-9, 2e-12)}
+    model.save_fit(tmp_path / "fit.json", fitted)
+    assert model.load_fit(tmp_path / "fit.json") == fitted
+
+
+def test_constants_file_missing_key(tmp_path):
+    path = tmp_path / "constants.json"
+    path.write_text('{"k1": 0.1, "k2": 1000, "r_unit": 0.001, "c_unit": 1e-9}')
+    with pytest.raises(ValueError, match="missing \\['c_buffer'\\]"):
+        model.Constants.load(path)
+
+
+def test_constants_file_missing(tmp_path):
+    with pytest.raises(ValueError, match="file not found"):
+        model.Constants.load(tmp_path / "absent.json")

@@ -1,0 +1,107 @@
+import pathlib
+
+import pytest
+
+from pauk import spice
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases" / "spice"
+
+
+def deck(name):
+    return (CASES / name).read_text()
+
+
+# CORNERS
+def test_corner_from_limits():
+    found = spice.corner("ss_cold")
+    assert (found.process, found.temp, found.vdd, found.res, found.cap) == ("ss", -40, 1.08, "wcs", "bcs")
+    assert found.libraries(resistor=True).splitlines() == [
+        ".lib cornerMOSlv.lib mos_ss", ".lib cornerCAP.lib cap_bcs", ".lib cornerRES.lib res_wcs"]
+
+
+def test_corner_passives_default_to_typical():
+    found = spice.corner("sf_hot")
+    assert (found.process, found.res, found.cap) == ("sf", "typ", "typ")
+
+
+def test_unknown_corner():
+    with pytest.raises(KeyError, match="nokit_corner"):
+        spice.corner("nokit_corner")
+
+
+# PARSER
+HEADING = "  Measurements for Transient Analysis\n\n"
+
+
+def test_parser_reads_results():
+    text = HEADING + "vneg_v              =  -1.023037e+00 from=  3.0e-06 to=  4.0e-06\n\n\nTotal analysis time (seconds) = 7.3\n"
+    assert spice.measures_of(text) == {"vneg_v": -1.023037}
+
+
+@pytest.mark.parametrize("value", ["1.2.3", "nan", "inf", "failed"])
+def test_parser_refuses_garbled_value(value):
+    with pytest.raises(spice.SimulationError, match="vneg"):
+        spice.measures_of(HEADING + f"vneg = {value}\n")
+
+
+def test_parser_refuses_repeated_measure():
+    with pytest.raises(spice.SimulationError, match="twice"):
+        spice.measures_of(HEADING + "vneg = -1.0\n" + HEADING + "vneg = -1.1\n")
+
+
+# RUNS
+def test_divider_matches_hand_calculation(tmp_path):
+    values = spice.simulate(deck("divider.sp"), tmp_path / "divider", ["vout"])
+    assert values["vout"] == pytest.approx(1.2 * 20e3 / (10e3 + 20e3), abs=1e-6)
+    assert values["run_s"] > 0
+
+
+def test_missing_measure_fails(tmp_path):
+    with pytest.raises(spice.SimulationError, match="missing_measure.sp"):
+        spice.simulate(deck("missing_measure.sp"), tmp_path / "missing_measure", ["vout", "crossing"])
+
+
+def test_measure_not_in_deck_fails(tmp_path):
+    with pytest.raises(spice.SimulationError, match="missing measure vneg"):
+        spice.simulate(deck("divider.sp"), tmp_path / "divider", ["vout", "vneg"])
+
+
+def test_syntax_error_fails(tmp_path):
+    with pytest.raises(spice.SimulationError, match="syntax_error.sp"):
+        spice.simulate(deck("syntax_error.sp"), tmp_path / "syntax_error", ["vout"])
+
+
+def test_dropped_line_fails(tmp_path):
+    with pytest.raises(spice.SimulationError, match="ignored"):
+        spice.simulate(deck("dropped_line.sp"), tmp_path / "dropped_line", ["vout"])
+
+
+def test_step_limit_fails(tmp_path):
+    with pytest.raises(spice.SimulationError, match="long_run.sp: step limit of 1000"):
+        spice.simulate(deck("long_run.sp"), tmp_path / "long_run", ["vout"], steps=1000)
+
+
+def test_foreign_folder_kept(tmp_path):
+    (tmp_path / "notes.txt").write_text("kept")
+    with pytest.raises(FileExistsError):
+        spice.simulate(deck("divider.sp"), tmp_path, ["vout"])
+    assert (tmp_path / "notes.txt").exists()
+
+
+# BATCH
+def test_batch_keeps_job_order(tmp_path):
+    jobs = [(f"divider_{index}", deck("divider.sp").replace("20k", f"{index}0k"), ["vout"]) for index in (1, 2, 3)]
+    results = spice.batch(jobs, tmp_path, workers=2)
+    expected = [1.2 * index * 10e3 / (10e3 + index * 10e3) for index in (1, 2, 3)]
+    assert [result["vout"] for result in results] == pytest.approx(expected, abs=1e-6)
+
+
+def test_batch_names_failed_job(tmp_path):
+    jobs = [("good", deck("divider.sp"), ["vout"]), ("broken", deck("syntax_error.sp"), ["vout"]),
+            ("also_good", deck("divider.sp"), ["vout"])]
+    with pytest.raises(spice.BatchError, match="broken") as caught:
+        spice.batch(jobs, tmp_path, workers=2)
+    assert list(caught.value.failures) == ["broken"]
+    assert caught.value.results[0]["vout"] == pytest.approx(0.8, abs=1e-6)
+    assert caught.value.results[1] is None
+    assert caught.value.results[2]["vout"] == pytest.approx(0.8, abs=1e-6)
