@@ -59,7 +59,7 @@ Findings of the design review
      - Weakens a proof.
      - MP1 and MP2 only reset N1 and N2 to ground, with a time constant of a few nanoseconds against a 25 ns half period. At ss_cold, 1.08 V, a quarter of 20 um gave -1.015 V and a quarter of 25 um gave -1.004 V, and the row fails only below about 0.6 um.
      - None to the design, which is never weakened to catch a fault. The pick reports the model's VNEG for a quarter width, and an uncaught fault is listed as a miss.
-     - The fault transfer_pmos_quarter in every signoff run, and the pick's budget table. Not built: the fault comes with switch_driver and the driver bench (it must fail spec:vneg), and the model's figure with the optimiser.
+     - The fault transfer_pmos_quarter in every signoff run, and the pick's budget table. Not built: the fault comes with switch_driver and the driver bench (it must fail spec:vneg), and the model's figure with the optimiser. The model study's W sweep already shows the case on the schematic pump: at ss_cold, 1.08 V, W = 5 um gives -1.024 V against -1.018 V at 20 um (studies/model/README.md), with MN scaled along.
    * - R8
      - The optimiser looked at 4 of 18 conditions, and the wrong four
      - Weakens a proof.
