@@ -19,8 +19,9 @@ TAIL = 30           # log lines quoted in an error
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 PASSIVES = ("typ", "bcs", "wcs")
 
-MEASURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
+MEASURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)(?:\s+at=\s*(\S+))?")
 # ngspice also drops a malformed instance line with no more than a warning ending in "ignored!"
+FAILED_MEASURE = re.compile(r"^\s*(Error: measure\s+\w+|\.meas\s+\w+\s+\w+\s.*failed!)", re.IGNORECASE)
 TROUBLE = re.compile(r"Error|error:|failed|interrupted|condition met|ignored|can't find")
 
 
@@ -89,8 +90,11 @@ def corner(name, limits=LIMITS):
 
 
 # OUTPUT
-def trouble(log):
-    return [line.strip() for line in log.splitlines() if TROUBLE.search(line)]
+def trouble(log, may_fail=()):
+    # a WHEN or TRIG measure named in may_fail may find no crossing, which is a result, not an error
+    excused = [re.compile(rf"(measure|\.meas\s+\w+)\s+{re.escape(name)}\s", re.IGNORECASE) for name in may_fail]
+    return [line.strip() for line in log.splitlines()
+            if TROUBLE.search(line) and not any(pattern.search(line) for pattern in excused)]
 
 
 def measures_of(log, name="ngspice"):
@@ -104,20 +108,26 @@ def measures_of(log, name="ngspice"):
             continue
         if not inside or not line.strip():
             continue
+        if FAILED_MEASURE.match(line):
+            # trouble() has already refused every failure that may_fail does not name
+            continue
         found = MEASURE.match(line)
         if not found:
             inside = False
             continue
-        key, text = found.group(1).lower(), found.group(2)
-        try:
-            value = float(text)
-        except ValueError:
-            raise SimulationError(name, f"measure {key} reads {text!r}, not a number", log) from None
-        if not math.isfinite(value):
-            raise SimulationError(name, f"measure {key} reads {text!r}", log)
-        if key in values:
-            raise SimulationError(name, f"measure {key} reported twice", log)
-        values[key] = value
+        key = found.group(1).lower()
+        for label, text in ((key, found.group(2)), (f"{key}_at", found.group(3))):
+            if text is None:
+                continue
+            try:
+                value = float(text)
+            except ValueError:
+                raise SimulationError(name, f"measure {label} reads {text!r}, not a number", log) from None
+            if not math.isfinite(value):
+                raise SimulationError(name, f"measure {label} reads {text!r}", log)
+            if label in values:
+                raise SimulationError(name, f"measure {label} reported twice", log)
+            values[label] = value
     return values
 
 
@@ -142,7 +152,7 @@ def prepare(folder):
     return folder
 
 
-def simulate(deck, folder, measures, steps=STEPS, files=None):
+def simulate(deck, folder, measures, steps=STEPS, files=None, may_fail=()):
     folder = prepare(folder)
     name = folder.name
     kit_root = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -169,7 +179,7 @@ def simulate(deck, folder, measures, steps=STEPS, files=None):
     # CHECKS
     if run.returncode != 0:
         raise SimulationError(deck_path.name, f"ngspice exit {run.returncode}", log)
-    problems = trouble(log)
+    problems = trouble(log, may_fail)
     if any("condition met: stop" in line for line in problems):
         raise SimulationError(deck_path.name, f"step limit of {steps} time points reached", log)
     if problems:

@@ -105,3 +105,20 @@ def test_batch_names_failed_job(tmp_path):
     assert caught.value.results[0]["vout"] == pytest.approx(0.8, abs=1e-6)
     assert caught.value.results[1] is None
     assert caught.value.results[2]["vout"] == pytest.approx(0.8, abs=1e-6)
+
+
+def test_peak_time_is_read(tmp_path):
+    values = spice.simulate(deck("peak.sp"), tmp_path / "peak", ["peak"], may_fail=["never"])
+    assert values["peak"] == pytest.approx(1.0, abs=1e-6)
+    assert values["peak_at"] == pytest.approx(5e-9, abs=1e-12)
+    assert "never" not in values
+
+
+def test_crossing_that_never_comes_fails_unless_named(tmp_path):
+    with pytest.raises(spice.SimulationError, match="never"):
+        spice.simulate(deck("peak.sp"), tmp_path / "peak", ["peak"])
+
+
+def test_named_failure_excuses_no_other_measure(tmp_path):
+    with pytest.raises(spice.SimulationError, match="never"):
+        spice.simulate(deck("peak.sp"), tmp_path / "peak", ["peak"], may_fail=["nev"])

@@ -1,19 +1,17 @@
 import argparse
 import csv
-import os
 import pathlib
-import re
-import shutil
 import string
-import subprocess
 import sys
 import tempfile
-import time
 
 HERE = pathlib.Path(__file__).resolve().parent
 REPO = HERE.parents[1]
-PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+if str(REPO) not in sys.path:
+    sys.path.insert(0, str(REPO))
 PUMP_CORE = REPO / "build" / "spice" / "pump_core.spice"
+
+from pauk import spice  # noqa: E402
 
 FAST = {"wn_last": "40u", "wp_last": "120u", "ngn_last": 8, "ngp_last": 12}
 SLOW = {"wn_last": "7u", "wp_last": "21u", "ngn_last": 1, "ngp_last": 3}
@@ -25,31 +23,28 @@ CASES = {
     "ff_hot_slow": {"mos": "mos_ff", "cap": "cap_wcs", "temp": 125, "vdd": 1.32, **SLOW},
 }
 
-MEASURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)(?:\s+at=\s*([-+0-9.eE]+))?", re.MULTILINE)
+# a node that never crosses 0.5 V leaves its WHEN or TRIG measure empty, which is a result
+CROSSINGS = ["n1_first_above_0p5", "n1_last_above_0p5", "n2_last_above_0p5",
+             "n2_first_below_0p5", "n1_last_below_0p5", "n2_last_below_0p5"]
+REQUIRED = ["n1_above_vss", "n2_above_vss", "n1_above_vss_settled", "n2_above_vss_settled",
+            "n1_below_vneg", "n2_below_vneg", "n1_below_vneg_settled", "n2_below_vneg_settled",
+            "mp1_junction_peak", "mp2_junction_peak", "mn1_junction_peak", "mn2_junction_peak",
+            "mp1_junction_charge", "mp2_junction_charge", "mn1_junction_charge", "mn2_junction_charge",
+            "n1_over_n2", "n2_over_n1", "n1_over_n2_settled", "n2_over_n1_settled", "vneg_final",
+            "a_rise_first", "b_fall_first", "a_rise", "a_fall", "b_rise", "b_fall", "skew_first", "skew"]
 
 
 def simulate(case, step, iload):
     deck = string.Template((HERE / "startup.sp").read_text()).substitute(
-        case=case, pump_core=PUMP_CORE, step=step, iload=iload, **CASES[case])
-    # PDK is forced because the kit's .spiceinit builds its model and OSDI paths from it, and a
-    # login shell can carry another value. The run folder is temporary, so no waveform is kept.
-    environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT), OMP_NUM_THREADS="1")
-
+        case=case, pump_core="pump_core.spice", step=step, iload=iload, **CASES[case])
     with tempfile.TemporaryDirectory(prefix=f"startup_{case}_") as folder:
-        shutil.copy(PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder)
-        (pathlib.Path(folder) / "startup.sp").write_text(deck)
-        start = time.monotonic()
-        run = subprocess.run(["ngspice", "-b", "startup.sp"], cwd=folder, env=environment,
-                             capture_output=True, text=True)
-        seconds = time.monotonic() - start
-    if run.returncode != 0:
-        sys.exit(f"{case}: ngspice exit {run.returncode}\n{run.stdout[-2000:]}{run.stderr[-2000:]}")
-
-    values = {"case": case, "run_s": round(seconds, 1)}
-    for name, value, at in MEASURE.findall(run.stdout):
-        values[name] = float(value)
-        if at:
-            values[f"{name}_at"] = float(at)
+        try:
+            values = spice.simulate(deck, pathlib.Path(folder) / case, REQUIRED,
+                                    files={"pump_core.spice": PUMP_CORE.read_text()}, may_fail=CROSSINGS)
+        except spice.SimulationError as error:
+            sys.exit(f"{case}: {error}")
+    values["case"] = case
+    values["run_s"] = round(values["run_s"], 1)
     return values
 
 

@@ -29,33 +29,42 @@ XPUMP a b vneg vdd vss n1 n2 pump_core
 CRESERVOIR vneg vss 40p
 ILOAD vss vneg {iload}
 
+* JUNCTION AND STRESS PROBES
+* Unloaded behavioural sources turn each difference into a node, so that no measure needs par().
+BP1 p1_bias 0 V=v(n1)-v(vss)
+BP2 p2_bias 0 V=v(n2)-v(vss)
+BN1 n1_bias 0 V=v(vneg)-v(n1)
+BN2 n2_bias 0 V=v(vneg)-v(n2)
+BS1 n1_n2 0 V=v(n1)-v(n2)
+BS2 n2_n1 0 V=v(n2)-v(n1)
+
 .ic v(vneg)=0 v(n1)=0 v(n2)=0
 .tran ${step} 4u 0 ${step}
 
 * P+ OF MP1 AND MP2 ABOVE THEIR N-WELL
-.meas tran n1_above_vss MAX par('v(n1)-v(vss)')
-.meas tran n2_above_vss MAX par('v(n2)-v(vss)')
-.meas tran n1_above_vss_settled MAX par('v(n1)-v(vss)') FROM=3.5u TO=4u
-.meas tran n2_above_vss_settled MAX par('v(n2)-v(vss)') FROM=3.5u TO=4u
-.meas tran n1_first_above_0p5 TRIG par('v(n1)-v(vss)') VAL=0.5 RISE=1 TARG par('v(n1)-v(vss)') VAL=0.5 FALL=1
-.meas tran n1_last_above_0p5 WHEN par('v(n1)-v(vss)')=0.5 RISE=LAST
-.meas tran n2_last_above_0p5 WHEN par('v(n2)-v(vss)')=0.5 RISE=LAST
+.meas tran n1_above_vss MAX v(p1_bias)
+.meas tran n2_above_vss MAX v(p2_bias)
+.meas tran n1_above_vss_settled MAX v(p1_bias) FROM=3.5u TO=4u
+.meas tran n2_above_vss_settled MAX v(p2_bias) FROM=3.5u TO=4u
+.meas tran n1_first_above_0p5 TRIG v(p1_bias) VAL=0.5 RISE=1 TARG v(p1_bias) VAL=0.5 FALL=1
+.meas tran n1_last_above_0p5 WHEN v(p1_bias)=0.5 RISE=LAST
+.meas tran n2_last_above_0p5 WHEN v(p2_bias)=0.5 RISE=LAST
 
 * N+ OF MN1 AND MN2 BELOW THEIR ISOLATED P-WELL
-.meas tran n1_below_vneg MAX par('v(vneg)-v(n1)')
-.meas tran n2_below_vneg MAX par('v(vneg)-v(n2)')
-.meas tran n1_below_vneg_settled MAX par('v(vneg)-v(n1)') FROM=3.5u TO=4u
-.meas tran n2_below_vneg_settled MAX par('v(vneg)-v(n2)') FROM=3.5u TO=4u
-.meas tran n2_first_below_0p5 TRIG par('v(vneg)-v(n2)') VAL=0.5 RISE=1 TARG par('v(vneg)-v(n2)') VAL=0.5 FALL=1
-.meas tran n1_last_below_0p5 WHEN par('v(vneg)-v(n1)')=0.5 RISE=LAST
-.meas tran n2_last_below_0p5 WHEN par('v(vneg)-v(n2)')=0.5 RISE=LAST
+.meas tran n1_below_vneg MAX v(n1_bias)
+.meas tran n2_below_vneg MAX v(n2_bias)
+.meas tran n1_below_vneg_settled MAX v(n1_bias) FROM=3.5u TO=4u
+.meas tran n2_below_vneg_settled MAX v(n2_bias) FROM=3.5u TO=4u
+.meas tran n2_first_below_0p5 TRIG v(n2_bias) VAL=0.5 RISE=1 TARG v(n2_bias) VAL=0.5 FALL=1
+.meas tran n1_last_below_0p5 WHEN v(n1_bias)=0.5 RISE=LAST
+.meas tran n2_last_below_0p5 WHEN v(n2_bias)=0.5 RISE=LAST
 
 * JUNCTION CURRENT
 * PSP reports a forward junction current under ijs, because the forward-biased node is the source
 * side of the symmetric model. The junction at the tied source and body never sees bias.
-* Keep "all" in the .save line, because the par() measures read hidden nodes that a plain list drops.
-* The device paths follow the instance names in pump_core.spice.
-.save all @n.xpump.xmp.xm1.xm1.nsg13_lv_pmos[ijs] @n.xpump.xmp.xm2.xm1.nsg13_lv_pmos[ijs] @n.xpump.xmn.xi.xm1.xm1.nsg13_lv_nmos[ijs] @n.xpump.xmn.xi.xm2.xm1.nsg13_lv_nmos[ijs]
+* The device paths follow the instance names in pump_core.spice. The .save list names every measured
+* vector, because a bare .save all beside device vectors makes ngspice drop the node names.
+.save v(p1_bias) v(p2_bias) v(n1_bias) v(n2_bias) v(n1_n2) v(n2_n1) v(vneg) v(a) v(b) @n.xpump.xmp.xm1.xm1.nsg13_lv_pmos[ijs] @n.xpump.xmp.xm2.xm1.nsg13_lv_pmos[ijs] @n.xpump.xmn.xi.xm1.xm1.nsg13_lv_nmos[ijs] @n.xpump.xmn.xi.xm2.xm1.nsg13_lv_nmos[ijs]
 .meas tran mp1_junction_peak MAX @n.xpump.xmp.xm1.xm1.nsg13_lv_pmos[ijs]
 .meas tran mp2_junction_peak MAX @n.xpump.xmp.xm2.xm1.nsg13_lv_pmos[ijs]
 .meas tran mn1_junction_peak MAX @n.xpump.xmn.xi.xm1.xm1.nsg13_lv_nmos[ijs]
@@ -66,10 +75,10 @@ ILOAD vss vneg {iload}
 .meas tran mn2_junction_charge INTEG @n.xpump.xmn.xi.xm2.xm1.nsg13_lv_nmos[ijs]
 
 * ACROSS MN1 AND MP2
-.meas tran n1_over_n2 MAX par('v(n1)-v(n2)')
-.meas tran n2_over_n1 MAX par('v(n2)-v(n1)')
-.meas tran n1_over_n2_settled MAX par('v(n1)-v(n2)') FROM=3.5u TO=4u
-.meas tran n2_over_n1_settled MAX par('v(n2)-v(n1)') FROM=3.5u TO=4u
+.meas tran n1_over_n2 MAX v(n1_n2)
+.meas tran n2_over_n1 MAX v(n2_n1)
+.meas tran n1_over_n2_settled MAX v(n1_n2) FROM=3.5u TO=4u
+.meas tran n2_over_n1_settled MAX v(n2_n1) FROM=3.5u TO=4u
 
 * OUTPUT
 .meas tran vneg_final AVG v(vneg) FROM=3.5u TO=4u

@@ -4,14 +4,14 @@ In pump_core a rising A lifts N1 through C1, and a falling B pulls N2 down throu
 
 ## Testbench
 
-The deck is `startup.sp`, a template that `run.py` fills in for each case and runs in a temporary folder with the kit's `.spiceinit`. No waveform is kept.
+The deck is `startup.sp`, a template that `run.py` fills in for each case and runs through `pauk.spice.simulate` in a temporary folder with the kit's `.spiceinit`, so an ngspice error line or a missing measure fails the run. Only the WHEN and TRIG measures of the 0.5 V crossings may come back empty, because a node that never crosses is a result. No waveform is kept.
 
 - The schematic netlist `build/spice/pump_core.spice` is included as written by `.venv/bin/python -m pauk.build build`. No extracted parasitics are present.
 - Models are `cornerMOSlv.lib` and `cornerCAP.lib` of ihp-sg13g2 at the corner of each case.
 - CLK and its complement come from two ideal pulse sources of opposite phase (20 MHz, 50 % duty, 100 ps edges, first edge at t = 0). Each drives the same two-inverter chain of sg13_lv devices (L = 0.13 um). The first stage is 10/20 um (NMOS/PMOS), and the last stage sets the edge rate.
 - VNEG is loaded by an ideal 40 pF reservoir to VSS and 20 uA flowing from VSS into VNEG. The ideal capacitor and sources are acceptable for a study bench.
 - VDD is up at t = 0, and VNEG, N1 and N2 start at 0 V (`.ic`). The transient runs 4 us with a 50 ps maximum step on one ngspice thread.
-- Every figure is a `.meas` result. Forward bias of the p+ junction is V(N1) - V(VSS) and V(N2) - V(VSS). Forward bias of the n+ junction is V(VNEG) - V(N1) and V(VNEG) - V(N2).
+- Every figure is a `.meas` result, taken on unloaded behavioural sources that form each difference. Forward bias of the p+ junction is V(N1) - V(VSS) and V(N2) - V(VSS). Forward bias of the n+ junction is V(VNEG) - V(N1) and V(VNEG) - V(N2).
 - The junction currents are the model's own forward junction current (PSP output `ijs`) of MP1, MP2, MN1 and MN2. The parasitic npn of the isolated NMOS (n+, isolated p-well, nBuLay at VDD) is not in the models, so its collector current is not included.
 - The settled window is the last 0.5 us (3.5 to 4 us).
 
@@ -28,7 +28,7 @@ ff_hot_slow is a fourth case, added because the junction current at a given forw
 
 ## Results
 
-All figures below were made by `python3 studies/startup_junctions/run.py`, run from the repository root on the pump_core netlist of commit 66c6428, and are also in `results.csv`. Times are from t = 0, where the first CLK edge starts.
+All figures below were made by `python3 studies/startup_junctions/run.py`, run from the repository root on the pump_core netlist of commit 66c6428, and are also in `results.csv`. A rerun through `pauk.spice` (the commit that moved the study onto it) reproduced every figure to the last printed digit, with run times of 9.6 to 11.0 s. Times are from t = 0, where the first CLK edge starts.
 
 | Quantity | ff_cold_fast | ff_cold_slow | tt_fast | ff_hot_slow |
 | --- | --- | --- | --- | --- |
