@@ -74,8 +74,3 @@ def via_stack(cell, x1, y1, x2, y2, bottom, top):
         cut = layers.VIAS[(names[level], names[level + 1])]
         enclosure = max(CUTS[cut][2], CUTS[cut][3])
         cuts(cell, cut, x1, y1, x2, y2, enclosure)
-
-
-def minimum_via_side(cut):
-    size, _, lower, upper = CUTS[cut]
-    return size + 2 * max(lower, upper)

@@ -65,12 +65,29 @@ class Corner:
         return "\n".join(lines)
 
 
-def corner(name, limits=LIMITS):
+def read_limits(limits):
     path = pathlib.Path(limits)
     if not path.is_absolute() and not path.exists():
         path = REPOSITORY / path
     with path.open("rb") as handle:
-        entries = tomllib.load(handle).get("corner", [])
+        return path, tomllib.load(handle)
+
+
+def row_bound(name, limits=LIMITS):
+    """The max or min of a [[spec]] row of the locked limits, as ("max" or "min", value)."""
+    path, data = read_limits(limits)
+    found = [entry for entry in data.get("spec", []) if entry.get("name") == name]
+    if not found:
+        raise KeyError(f"row {name!r} is not in {path}")
+    bounds = [(key, float(found[0][key])) for key in ("max", "min") if key in found[0]]
+    if len(bounds) != 1:
+        raise ValueError(f"row {name!r} in {path} has {len(bounds)} bounds, one expected")
+    return bounds[0]
+
+
+def corner(name, limits=LIMITS):
+    path, data = read_limits(limits)
+    entries = data.get("corner", [])
     found = [entry for entry in entries if entry.get("name") == name]
     if not found:
         known = ", ".join(entry.get("name", "?") for entry in entries)

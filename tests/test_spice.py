@@ -1,4 +1,5 @@
 import pathlib
+import tomllib
 
 import pytest
 
@@ -122,3 +123,27 @@ def test_crossing_that_never_comes_fails_unless_named(tmp_path):
 def test_named_failure_excuses_no_other_measure(tmp_path):
     with pytest.raises(spice.SimulationError, match="never"):
         spice.simulate(deck("peak.sp"), tmp_path / "peak", ["peak"], may_fail=["nev"])
+
+
+def test_row_bound_from_limits():
+    assert spice.row_bound("vneg") == ("max", -0.85)
+    assert spice.row_bound("recycling_saving") == ("min", 15.0)
+
+
+def test_unknown_row():
+    with pytest.raises(KeyError, match="nokit_row"):
+        spice.row_bound("nokit_row")
+
+
+def test_row_with_two_bounds(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text('[[spec]]\nname = "vneg"\nmax = -0.85\nmin = -2.0\n')
+    with pytest.raises(ValueError, match="2 bounds"):
+        spice.row_bound("vneg", path)
+
+
+def test_garbled_limits(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text('[[spec]\nname = ')
+    with pytest.raises(tomllib.TOMLDecodeError):
+        spice.row_bound("vneg", path)

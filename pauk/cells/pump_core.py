@@ -3,6 +3,7 @@ import klayout.db as db
 from pauk.cell import Cell
 from pauk.geometry import cuts, rect, snap, via_stack
 from pauk.primitives.cap_array import cap_array
+from pauk.primitives.mos import tap_strip
 from pauk.primitives.switch_pair import isolated_switch_pair, switch_pair
 
 PINS = ["A", "B", "VNEG", "VDD", "VSS", "N1", "N2"]
@@ -15,17 +16,6 @@ def via3(cell, x, y):
     rect(cell, "Metal3", x - 0.145, y - 0.25, x + 0.145, y + 0.25)
     rect(cell, "Metal4", x - 0.145, y - 0.25, x + 0.145, y + 0.25)
     cuts(cell, "Via3", x - 0.145, y - 0.25, x + 0.145, y + 0.25, 0.05)
-
-
-def substrate_tap(cell, x0, x1, top):
-    bottom = top - 0.30
-    rect(cell, "Activ", x0, bottom, x1, top)
-    rect(cell, "pSD", x0 - 0.05, bottom - 0.05, x1 + 0.05, top + 0.05)
-    rect(cell, "Metal1", x0, bottom, x1, top)
-    rect(cell, "Metal2", x0, bottom, x1, top)
-    cuts(cell, "Cont", x0, bottom, x1, top, 0.07)
-    cuts(cell, "Via1", x0, bottom, x1, top, 0.05)
-    return db.DBox(x0, bottom, x1, top)
 
 
 def join_source_body(cell, ports):
@@ -55,7 +45,7 @@ def pump_core(layout, sizes):
     # VSS: sources, n-well and a substrate tap
     vss = join_source_body(cell, p_ports)
     tap_top = snap(vss.bottom - 0.31 - 0.60)
-    tap = substrate_tap(cell, vss.left, vss.right, tap_top)
+    tap = tap_strip(cell, vss.left, vss.right, tap_top, implant=True)
     rect(cell, "Metal2", vss.left, tap.bottom, vss.right, vss.top)
     cell.add_port("VSS", "Metal2", tap)
 

@@ -54,6 +54,17 @@ def via_row(cell, x1, y1, x2, y2):
     rect(cell, "Metal2", x1, y1, x2, y2)
 
 
+def tap_strip(cell, x0, x1, top, implant):
+    """One contacted tap strip, 0.30 um tall below top, on Metal1 and Metal2, with pSD for a p+ tap."""
+    bottom = top - 0.30
+    rect(cell, "Activ", x0, bottom, x1, top)
+    cuts(cell, "Cont", x0, bottom, x1, top, 0.07)
+    via_row(cell, x0, bottom, x1, top)
+    if implant:
+        rect(cell, "pSD", x0 - 0.05, bottom - 0.05, x1 + 0.05, top + 0.05)
+    return db.DBox(snap(x0), snap(bottom), snap(x1), snap(top))
+
+
 def mos(layout, kind="nmos", w=1.0, l=0.13, fingers=1, tap=True, name=None):
     check(kind, w, l, fingers)
     existing = drawn(layout, name or cell_name(kind, w, l, fingers, tap))
@@ -119,15 +130,9 @@ def mos(layout, kind="nmos", w=1.0, l=0.13, fingers=1, tap=True, name=None):
     # BODY TAP
     bottom = source_bottom
     if tap:
-        tap_top = source_bottom - 0.30
-        tap_bottom = tap_top - 0.30
-        rect(cell, "Activ", x0, tap_bottom, x1, tap_top)
-        cuts(cell, "Cont", x0, tap_bottom, x1, tap_top, 0.07)
-        via_row(cell, x0, tap_bottom, x1, tap_top)
-        if kind == "nmos":
-            rect(cell, "pSD", x0 - 0.05, tap_bottom - 0.05, x1 + 0.05, tap_top + 0.05)
-        cell.add_port("B", "Metal2", db.DBox(snap(x0), snap(tap_bottom), snap(x1), snap(tap_top)))
-        bottom = tap_bottom
+        strip = tap_strip(cell, x0, x1, source_bottom - 0.30, kind == "nmos")
+        cell.add_port("B", "Metal2", strip)
+        bottom = strip.bottom
     if kind == "pmos":
         rect(cell, "NWell", x0 - 0.31, bottom - 0.31, x1 + 0.31, high + 0.31)
 

@@ -11,11 +11,11 @@ if str(REPOSITORY) not in sys.path:
     sys.path.insert(0, str(REPOSITORY))
 
 import bench  # noqa: E402
-from pauk import model  # noqa: E402
+from pauk import model, spice  # noqa: E402
 
 # ROWS AND CONDITIONS
-VNEG_LIMIT = -0.85          # V, row vneg
-SUPPLY_LIMIT = 120e-6       # A, row supply
+VNEG_LIMIT = spice.row_bound("vneg")[1]             # V, a max
+SUPPLY_LIMIT = spice.row_bound("supply")[1] * 1e-6  # A, the row is in uA
 VNEG_CONDITION = ("ss_cold_1v08", "ss_cold", 1.08)
 SUPPLY_CONDITION = ("ff_hot_1v32", "ff_hot", 1.32)
 IOUT = 20e-6
