@@ -107,7 +107,7 @@ A second review of the plan was made by reading it, and nothing was simulated. I
    * - 4. The pump PMOS junctions conduct at start-up
      - Pump core (PMOS wells at GND) and the forward-bias figure of the driver bench.
      - With VNEG near 0 V, a rising A lifts N1 on an empty C1 to about 1.28 V above GND. The p+ of MP1 at N1 is then above its n-well at GND, the junction conducts and the parasitic vertical pnp injects into the substrate. MP2 at N2 is the same on the other phase. The forward-bias figure watches only the isolated NMOS junctions.
-     - Not built yet (the forward-bias figure comes with the driver bench). The figure must include the p+ to n-well junctions of MP1 and MP2, with a limit of 0.5 V that the soft start must hold. The start-up simulation below shows the case on the schematic pump_core: with 0.3 ns edges the p+ of MP1 reaches 1.00 V above its n-well (1.8 mA) at ff_cold, 1.32 V. Still open and listed (pauk:miss:pump_pmos_junction_startup) until the soft start and the driver bench's figure exist. The VSS p+ substrate ring around the pump comes with charge_pump, now that the guard_ring primitive exists.
+     - Not built yet (the forward-bias figure comes with the driver bench). The figure must include the p+ to n-well junctions of MP1 and MP2, with a limit of 0.5 V that the soft start must hold. The start-up simulation below shows the case on the schematic pump_core: with 0.3 ns edges the p+ of MP1 reaches 1.00 V above its n-well (1.8 mA) at ff_cold, 1.32 V. Still open and listed (pauk:miss:pump_junction_startup) until the soft start and the driver bench's figure exist. The VSS p+ substrate ring around the pump comes with charge_pump, now that the guard_ring primitive exists.
 
 Case 1 against the references
 -----------------------------
@@ -159,3 +159,52 @@ The schematic pump_core was started from VNEG at 0 V, driven from opposite-phase
      - 1.302 V (1.302 V)
 
 The first rising edge lifts N1 until MP1's p+ junction clamps it, so the peak stays near 1.0 V rather than the 1.28 V that the case takes unclamped. The case holds: with fast edges both junction kinds conduct milliamperes during the first 75 ns. A weak last stage does not stop the first jump of about 0.6 V, because until MP1 conducts the buffer only charges the node's own parasitics, so the soft start must limit the swing or the buffer current. We take 0.5 V as the forward-bias limit that the soft start must hold (20 uA already flows at 0.65 V and 125 C). The settled N1 to N2 stress of 1.30 to 1.34 V is below the 1.43 to 1.55 V that finding R2 gives, and the n+ reaches 0.97 V below its p-well at ff_cold, more than the 0.79 V that R2 gives.
+
+Repairs from the review of the landed parts
+-------------------------------------------
+
+A review of the landed parts ran the isolation check on layout variants of the isolated cells, called the primitives with bad parameters, and ran the fitted pump model at points and corners it was not fitted on. Each finding was fixed at its cause.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 38 28
+
+   * - Case
+     - Fix
+     - Test
+   * - nBuLay hole under half a gate inside its ring, or under the whole device, or an nBuLay island apart from the ring's, passed the isolation check
+     - Every ring hole that holds an NMOS diffusion must lie wholly over nBuLay, and the uncovered area is reported
+     - tests/test_isolation.py: test_nbulay_gap_in_ring_hole (down to a 1 nm gap), test_nbulay_hole_under_whole_device, test_nbulay_island_in_ring_hole
+   * - An NMOS whose diffusion but no gate lies over nBuLay was not counted
+     - The check counts NMOS diffusions, not gates
+     - test_nmos_diffusion_over_nbulay_outside_ring, 1 nm either side of the nBuLay edge
+   * - A ring rotated by 30 or 45 degrees read 0.001 um wide from merge slivers
+     - The width is the narrowest band that keeps a hole apart, found by erosion on a grid ten times finer than the layout's
+     - test_rotated_ring_width (30, 45 degrees and atan(3/4), with a ring just under 0.62 um failing)
+   * - w or a ring of 1e6 um ran for minutes, and a resistor of 1e6 um drew a metre-long cell
+     - Every size and count has a ceiling (the PCell's range, or a PAUK maximum with its reason), refused by name before anything is drawn
+     - tests/test_parameters.py, a value just past each ceiling
+   * - A string for w, unit or ring_width failed with a TypeError that did not name the parameter
+     - Non-numbers (str, None, bool, NaN, infinity) are refused by name
+     - tests/test_parameters.py
+   * - ring_width 1.0025 and 0.7825 were drawn snapped to 1.000 and 0.780 um under the unsnapped names
+     - Every size off the 5 nm grid is refused
+     - tests/test_parameters.py, both values and one more parameter of each primitive
+   * - The model bench reported typical C at the cap_bcs and cap_wcs corners, about 10 % off
+     - The bench reads the corner's area factor from the kit's cornerCAP.lib, and every row carries the C that its run simulated
+     - test_corner_capacitance_in_the_deck, and the MIM corner tests of tests/test_spice.py
+   * - A point at a supply other than its corner's was not flagged
+     - Every row names its corner, vdd and the corner's own supply, and the fit refuses a condition name that does not match them
+     - test_condition_must_name_its_corner_and_supply
+   * - Constants fitted at one condition missed the supply current at another by more than 10 %
+     - A leakage term, and constants for each of the optimiser's five conditions and tt (216 points, all within 10 %, studies/model/README.md)
+     - test_supply_leakage, and the short form at all six conditions in tests/test_model_study.py
+   * - Two copies of the pump bench deck
+     - benches/pump_point.sp is the only deck, and the study sets its parameters by name
+     - test_study_sets_the_signoff_deck_by_name, test_unknown_deck_parameter_fails
+   * - Sweep runs wrote to a fixed folder outside the repository
+     - Runs go to build/sweeps, one folder a worker, with every log kept by name
+     - test_batch_runs_in_one_folder_a_worker
+   * - The miss for the start-up junctions had two names
+     - pauk:miss:pump_junction_startup in both places
+     - none (a name)

@@ -1,8 +1,11 @@
+import math
+import numbers
 from dataclasses import dataclass
 
 import klayout.db as db
 
 from pauk import layers
+from pauk.geometry import on_grid
 
 
 class ParameterError(ValueError):
@@ -12,6 +15,26 @@ class ParameterError(ValueError):
 def require(condition, parameter, value, limit):
     if not condition:
         raise ParameterError(f"{parameter} = {value} is outside its limit ({limit})")
+
+
+def require_number(parameter, value):
+    # bool counts as an int in Python, and nan or inf would confuse the range checks
+    if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
+        raise ParameterError(f"{parameter} = {value!r} is outside its limit (a finite number)")
+
+
+def require_size(parameter, value, low, high):
+    """A length in um from low to high, on the 5 nm layout grid."""
+    require_number(parameter, value)
+    require(value >= low - 1e-9, parameter, value, f"at least {low:g} um")
+    require(value <= high + 1e-9, parameter, value, f"at most {high:g} um")
+    require(on_grid(value), parameter, value, "a multiple of 5 nm")
+
+
+def require_count(parameter, value, low, high):
+    require(isinstance(value, int) and not isinstance(value, bool), parameter, repr(value), "a whole number")
+    require(value >= low, parameter, value, f"at least {low}")
+    require(value <= high, parameter, value, f"at most {high}")
 
 
 def number_name(value):

@@ -24,29 +24,34 @@ INPUTS = {
     "beta": ("beta", 1.0, False),
 }
 OUTPUTS = {"vneg_v": ("vneg", 1.0), "supply_ua": ("supply", 1e-6)}
-LABELS = ("sweep", "condition", "status")
+LABELS = ("sweep", "condition", "corner", "status")
 REQUIRED = LABELS + tuple(INPUTS) + tuple(OUTPUTS)
 
 # FIT PARAMETERS
-# The fit works on k1, k2, r_unit, c_unit and c_buffer divided by these scales, so that every
-# parameter is of order one (k2 in 1/mA, r_unit in kOhm um, c_unit in fF/um, c_buffer in pF).
-SCALES = np.array([1.0, 1e3, 1e-3, 1e-9, 1e-12])
-LOWER = np.array([0.0, 0.0, 1e-6, 0.0, 0.0])
+# The fit works on k1, k2, r_unit, c_unit, c_buffer and i_leak divided by these scales, so that every
+# parameter is of order one (k2 in 1/mA, r_unit in kOhm um, c_unit in fF/um, c_buffer in pF, i_leak in uA).
+SCALES = np.array([1.0, 1e3, 1e-3, 1e-9, 1e-12, 1e-6])
+LOWER = np.array([0.0, 0.0, 1e-6, 0.0, 0.0, 0.0])
 # k' and k'' are capped so that each alone can take at most the whole gain over the swept
 # loads. Without the cap a fit with a vanishing RC term runs k' up and R' down together.
 SMALLEST_LOAD = 1e-6   # A, sets the cap on k'' when a condition has no load sweep
 # The RC term vanishes for a low R', which leaves k' and R' without a gradient, so the fit
 # starts from three values of R' a decade apart and keeps the lowest cost.
 STARTS = (
-    np.array([0.1, 1.0, 0.3, 1.0, 1.0]),
-    np.array([0.1, 1.0, 3.0, 1.0, 1.0]),
-    np.array([0.1, 1.0, 30.0, 1.0, 1.0]),
+    np.array([0.1, 1.0, 0.3, 1.0, 1.0, 1.0]),
+    np.array([0.1, 1.0, 3.0, 1.0, 1.0, 1.0]),
+    np.array([0.1, 1.0, 30.0, 1.0, 1.0, 1.0]),
 )
 MINIMUM_ROWS = 3
 
 
 class SweepError(ValueError):
     pass
+
+
+def condition_name(corner, vdd):
+    """A fit condition is a corner at a supply, both named, so tt at 1.08 V is never taken for tt."""
+    return f"{corner}_{vdd:.2f}".replace(".", "v")
 
 
 @dataclass
@@ -132,6 +137,10 @@ def parse(path, line, values):
                   "ok" if status.lower() in GOOD else status, fields=values)
     if not point.condition:
         raise SweepError(f"{path}: line {line}: column condition: empty")
+    expected = condition_name(values["corner"], number(path, line, "vdd", values["vdd"], True))
+    if point.condition != expected:
+        raise SweepError(f"{path}: line {line}: column condition: {point.condition!r} is not corner "
+                         f"{values['corner']!r} at vdd {values['vdd']} ({expected!r})")
 
     if point.good:
         for column, (name, factor, strict) in INPUTS.items():
@@ -159,18 +168,18 @@ def arrays(points):
 
 
 def residuals(x, data):
-    k1, k2, r_unit, c_unit, c_buffer = x * SCALES
+    k1, k2, r_unit, c_unit, c_buffer, i_leak = x * SCALES
     vneg = model.vneg_unchecked(data["c"], data["w"], data["iout"], data["f"], data["vdd"],
                                 data["alpha"], k1, k2, r_unit, c_unit)
     supply = model.supply_unchecked(data["c"], data["w"], data["iout"], data["f"], data["vdd"],
-                                    data["alpha"], data["beta"], c_unit, c_buffer)
+                                    data["alpha"], data["beta"], c_unit, c_buffer, i_leak)
     return np.concatenate([(vneg - data["vneg"]) / np.abs(data["vneg"]),
                            (supply - data["supply"]) / data["supply"]])
 
 
 def upper_bounds(data):
     largest = max(float(data["iout"].max()), SMALLEST_LOAD)
-    return np.array([1.0, 1.0 / largest / SCALES[1], np.inf, np.inf, np.inf])
+    return np.array([1.0, 1.0 / largest / SCALES[1], np.inf, np.inf, np.inf, np.inf])
 
 
 def fit_condition(points):
@@ -304,7 +313,7 @@ def main(argv=None):
 
     for condition, values in constants.items():
         print(f"{condition}: k1 {values.k1:.4g}, k2 {values.k2:.4g} 1/A, r_unit {values.r_unit:.4g} ohm m, "
-              f"c_unit {values.c_unit:.4g} F/m, c_buffer {values.c_buffer:.4g} F")
+              f"c_unit {values.c_unit:.4g} F/m, c_buffer {values.c_buffer:.4g} F, i_leak {values.i_leak:.4g} A")
 
     failed = [row for row in entries if row["passed"] is None]
     for row in failed:

@@ -14,6 +14,7 @@ class Constants:
     r_unit: float    # R', ohm m, so that R_on = R' / W
     c_unit: float    # C', F/m, switch capacitance on N1 or N2 per metre of W
     c_buffer: float  # F, the buffer's own switched capacitance, crossover included
+    i_leak: float    # A, supply current that does not scale with f (leakage of the buffer and switches)
 
     def __post_init__(self):
         for item in fields(self):
@@ -102,11 +103,11 @@ def vneg_unchecked(c, w, iout, f, vdd, alpha, k1, k2, r_unit, c_unit):
     return -(c * vdd - loss_rc - iout / (2 * f)) / total
 
 
-def supply_unchecked(c, w, iout, f, vdd, alpha, beta, c_unit, c_buffer):
+def supply_unchecked(c, w, iout, f, vdd, alpha, beta, c_unit, c_buffer, i_leak):
     top = alpha * c + c_unit * w
     clock = 2 * beta * c * vdd * f
     swing = 2 * top * (c / (c + top)) * vdd * f
-    return iout + clock + swing + c_buffer * vdd * f
+    return iout + clock + swing + c_buffer * vdd * f + i_leak
 
 
 def vneg(c, w, iout, f, vdd, alpha, beta, constants):
@@ -119,4 +120,5 @@ def vneg(c, w, iout, f, vdd, alpha, beta, constants):
 def supply(c, w, iout, f, vdd, alpha, beta, constants):
     """Current in A drawn from VDD by the pump and its clock buffer, from SI inputs."""
     c, w, iout, f, vdd, alpha, beta = inputs(c, w, iout, f, vdd, alpha, beta, constants)
-    return supply_unchecked(c, w, iout, f, vdd, alpha, beta, constants.c_unit, constants.c_buffer)
+    return supply_unchecked(c, w, iout, f, vdd, alpha, beta, constants.c_unit, constants.c_buffer,
+                            constants.i_leak)

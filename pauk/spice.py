@@ -1,6 +1,7 @@
 import concurrent.futures
 import dataclasses
 import math
+import multiprocessing
 import os
 import pathlib
 import re
@@ -13,6 +14,7 @@ REPOSITORY = pathlib.Path(__file__).resolve().parent.parent
 LIMITS = REPOSITORY / "signoff" / "switch_driver.limits.toml"
 KIT = "ihp-sg13g2"
 SPICEINIT = pathlib.Path(KIT) / "libs.tech" / "ngspice" / ".spiceinit"
+CAP_CORNERS = pathlib.Path(KIT) / "libs.tech" / "ngspice" / "models" / "cornerCAP.lib"
 STEPS = 1_000_000   # accepted time points of one run
 TAIL = 30           # log lines quoted in an error
 
@@ -63,6 +65,31 @@ class Corner:
         if resistor:
             lines.append(f".lib cornerRES.lib res_{self.res}")
         return "\n".join(lines)
+
+
+def mim_scale(cap, kit_root=None):
+    """cap_carea of the kit's cornerCAP.lib section cap_<cap>, over that of cap_typ."""
+    path = pathlib.Path(kit_root or os.environ.get("PDK_ROOT", "/opt/pdk")) / CAP_CORNERS
+    if not path.is_file():
+        raise ValueError(f"{path}: file not found")
+    text = path.read_text()
+
+    def area(section):
+        found = re.search(rf"^\.LIB\s+{section}\s*$(.*?)^\.ENDL\s+{section}\s*$", text, re.MULTILINE | re.DOTALL)
+        if not found:
+            raise ValueError(f"{path}: no section {section}")
+        value = re.search(r"^\.param\s+cap_carea\s*=\s*(\S+)\s*$", found.group(1), re.MULTILINE)
+        if not value:
+            raise ValueError(f"{path}: section {section} sets no cap_carea")
+        product = 1.0
+        for factor in value.group(1).split("*"):
+            try:
+                product *= float(factor)
+            except ValueError:
+                raise ValueError(f"{path}: section {section}: cap_carea reads {value.group(1)!r}") from None
+        return product
+
+    return area(f"cap_{cap}") / area("cap_typ")
 
 
 def read_limits(limits):
@@ -169,9 +196,9 @@ def prepare(folder):
     return folder
 
 
-def simulate(deck, folder, measures, steps=STEPS, files=None, may_fail=()):
+def simulate(deck, folder, measures, steps=STEPS, files=None, may_fail=(), name=None):
     folder = prepare(folder)
-    name = folder.name
+    name = name or folder.name
     kit_root = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 
     # RUN FOLDER
@@ -192,6 +219,8 @@ def simulate(deck, folder, measures, steps=STEPS, files=None, may_fail=()):
     seconds = time.monotonic() - start
     log = run.stdout
     (folder / "ngspice.log").write_text(log)
+    if LOGS is not None:
+        (LOGS / f"{name}.log").write_text(log)
 
     # CHECKS
     if run.returncode != 0:
@@ -223,6 +252,22 @@ def job_of(entry):
     return entry if isinstance(entry, Job) else Job(*entry)
 
 
+# Each worker process claims one folder for all of its runs, and every run's log is also kept
+# under the batch's logs folder by the job's name.
+WORKER_FOLDER = None
+LOGS = None
+
+
+def claim(folders, logs):
+    global WORKER_FOLDER, LOGS
+    WORKER_FOLDER = folders.get()
+    LOGS = logs
+
+
+def run_job(job):
+    return simulate(job.deck, WORKER_FOLDER, job.measures, job.steps, job.files, name=job.name)
+
+
 def batch(jobs, root, workers=2):
     jobs = [job_of(entry) for entry in jobs]
     names = [job.name for job in jobs]
@@ -231,12 +276,16 @@ def batch(jobs, root, workers=2):
         raise ValueError(f"job names must be unique: {', '.join(repeated)}")
     root = pathlib.Path(root)
     root.mkdir(parents=True, exist_ok=True)
+    logs = prepare_logs(root / "logs")
+
+    folders = multiprocessing.Queue()
+    for number in range(workers):
+        folders.put(root / f"worker_{number}")
 
     results = [None] * len(jobs)
     failures = {}
-    with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
-        futures = {pool.submit(simulate, job.deck, root / job.name, job.measures, job.steps, job.files): index
-                   for index, job in enumerate(jobs)}
+    with concurrent.futures.ProcessPoolExecutor(max_workers=workers, initializer=claim, initargs=(folders, logs)) as pool:
+        futures = {pool.submit(run_job, job): index for index, job in enumerate(jobs)}
         for future in concurrent.futures.as_completed(futures):
             index = futures[future]
             try:
@@ -249,3 +298,13 @@ def batch(jobs, root, workers=2):
         ordered = {job.name: failures[job.name] for job in jobs if job.name in failures}
         raise BatchError(ordered, results)
     return results
+
+
+def prepare_logs(folder):
+    if folder.exists():
+        strangers = [path.name for path in folder.iterdir() if path.suffix != ".log"]
+        if strangers:
+            raise FileExistsError(f"{folder} holds files that no run wrote ({strangers[0]})")
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    return folder

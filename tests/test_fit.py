@@ -22,10 +22,11 @@ SWEEPS = {
     "iout": ("iout_ua", [0, 5, 10, 20, 40, 80]),
     "alpha": ("alpha", [0, 0.05, 0.1, 0.2, 0.4]),
     "beta": ("beta", [0, 0.01, 0.05, 0.15]),
+    "f": ("f_mhz", [5, 10, 20, 40]),
 }
 KNOWN = {
-    "ss_cold_1v08": (1.08, model.Constants(k1=0.3, k2=1e4, r_unit=1e-2, c_unit=1.2e-9, c_buffer=1.5e-12)),
-    "ff_hot_1v32": (1.32, model.Constants(k1=0.1, k2=3e3, r_unit=5e-3, c_unit=2e-9, c_buffer=3e-12)),
+    "ss_cold_1v08": (1.08, model.Constants(k1=0.3, k2=1e4, r_unit=1e-2, c_unit=1.2e-9, c_buffer=1.5e-12, i_leak=0.4e-6)),
+    "ff_hot_1v32": (1.32, model.Constants(k1=0.1, k2=3e3, r_unit=5e-3, c_unit=2e-9, c_buffer=3e-12, i_leak=2e-6)),
 }
 
 
@@ -220,11 +221,11 @@ def test_cli_refuses_a_garbled_file(tmp_path):
 def test_fit_json_holds_every_constant(tmp_path):
     run_cli(CASES / "sweeps_failed_row.csv", "--out", tmp_path)
     data = json.loads((tmp_path / "fit.json").read_text())
-    assert set(data["ss_cold_1v08"]) == {"k1", "k2", "r_unit", "c_unit", "c_buffer"}
+    assert set(data["ss_cold_1v08"]) == {"k1", "k2", "r_unit", "c_unit", "c_buffer", "i_leak"}
 
 
 def test_cli_compares_against_given_constants(tmp_path):
-    fitted = {"ss_cold_1v08": model.Constants(k1=0.3, k2=1e4, r_unit=1e-2, c_unit=1.2e-9, c_buffer=1.5e-12)}
+    fitted = {"ss_cold_1v08": model.Constants(k1=0.3, k2=1e4, r_unit=1e-2, c_unit=1.2e-9, c_buffer=1.5e-12, i_leak=0.4e-6)}
     model.save_fit(tmp_path / "given.json", fitted)
     run = run_cli(CASES / "sweeps_failed_row.csv", "--out", tmp_path / "check", "--constants", tmp_path / "given.json")
 
@@ -240,3 +241,18 @@ def test_cli_refuses_a_condition_without_constants(tmp_path):
 
     assert run.returncode == 1
     assert "line 2: no constants for condition ss_cold_1v08" in run.stderr
+
+
+# CONDITION NAMES
+@pytest.mark.parametrize("condition, corner, vdd", [("tt_1v08", "tt", 1.20), ("ss_cold_1v08", "ss_hot", 1.08),
+                                                     ("ss_cold_1v32", "ss_cold", 1.08)])
+def test_condition_must_name_its_corner_and_supply(tmp_path, condition, corner, vdd):
+    rows = synthetic_rows()
+    rows[3].update(condition=condition, corner=corner, vdd=vdd)
+    with pytest.raises(fit.SweepError, match=f"line 5: column condition: '{condition}'"):
+        fit.read_sweeps(write_sweeps(tmp_path / "sweeps.csv", rows))
+
+
+def test_condition_name():
+    assert fit.condition_name("tt", 1.2) == "tt_1v20"
+    assert fit.condition_name("ss_cold", 1.08) == "ss_cold_1v08"

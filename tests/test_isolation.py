@@ -44,6 +44,26 @@ def isolated(cell, x, y, width, inside=1.6, buried=None, device=True):
     return (round(left - width, 3), round(bottom - width, 3), round(right + width, 3), round(top + width, 3))
 
 
+def cut(cell, name, left, bottom, right, top):
+    shapes = cell.shapes(cell.layout().layer(*DRAWING[name]))
+    rest = db.Region(shapes) - db.Region(db.DBox(left, bottom, right, top).to_itype(cell.layout().dbu))
+    shapes.clear()
+    shapes.insert(rest)
+
+
+def rotated(cell, angle, width, inside=2.0, overlap=0.2):
+    """NMOS in a square NWell ring turned by `angle` degrees, its sides T-joined and overlapping, on an nBuLay floor."""
+    half = inside / 2
+    turn = db.DCplxTrans(1, angle, False, 0, 0)
+    for box in (db.DBox(-half - width, -half - width, -half, half + width),
+                db.DBox(half, -half - width, half + width, half + width),
+                db.DBox(-half - overlap, -half - width, half + overlap, -half),
+                db.DBox(-half - overlap, half, half + overlap, half + width)):
+        cell.shapes(cell.layout().layer(*DRAWING["NWell"])).insert(db.DPolygon(box).transformed(turn))
+    rect(cell, "nBuLay", -3, -3, 3, 3)
+    nmos(cell, -0.5, -0.25)
+
+
 def write(layout, path):
     layout.write(str(path))
     return path
@@ -79,7 +99,7 @@ def test_broken_ring_fails(tmp_path):
     report = isolation.check(write(layout, tmp_path / "broken.gds"))
 
     assert report.rings == []
-    assert len(report.open_gates) == 1
+    assert len(report.open_devices) == 1
     assert not report.passed
     assert "inside no closed NWell-nBuLay ring, FAIL" in "\n".join(isolation.lines(report))
 
@@ -105,6 +125,37 @@ def test_nbulay_short_on_one_side_fails(tmp_path):
     assert not report.passed
 
 
+# RINGS OFF THE AXES
+# merging turned rectangles leaves 1 nm slivers, and snapping leaves corners a hair under 90 degrees; at 30 and 45
+# degrees the snapped edges lie up to 2 nm inside the drawn ones, so the limit is tried at atan(3/4), where the grid
+# holds every corner exactly
+@pytest.mark.parametrize("angle, width, passed", [(30, 0.70, True), (30, 0.60, False), (45, 0.70, True),
+                                                  (45, 0.60, False), (36.8698976458, 0.62, True),
+                                                  (36.8698976458, 0.615, False)])
+def test_rotated_ring_width(tmp_path, angle, width, passed):
+    layout, top = new_layout()
+    rotated(top, angle, width)
+    report = isolation.check(write(layout, tmp_path / "rotated.gds"))
+
+    assert len(report.rings) == 1
+    assert report.rings[0].devices == [0]
+    exact = angle not in (30, 45)
+    assert report.rings[0].width == pytest.approx(width, abs=0 if exact else 0.002)
+    assert report.rings[0].width <= width
+    assert report.passed is passed
+
+
+def test_spur_on_ring_does_not_narrow_it(tmp_path):
+    layout, top = new_layout()
+    isolated(top, 0, 0, 0.70)
+    rect(top, "NWell", 1.5, -0.15, 2.5, 0.15)
+    rect(top, "nBuLay", 1.5, -0.15, 2.5, 0.15)
+    report = isolation.check(write(layout, tmp_path / "spur.gds"))
+
+    assert report.rings[0].width == pytest.approx(0.70)
+    assert report.passed
+
+
 # TWO RINGS
 @pytest.mark.parametrize("left, right", [(0.70, 0.65), (0.65, 0.70), (0.70, 0.61), (0.61, 0.70)])
 def test_narrower_of_two_rings_decides(tmp_path, left, right):
@@ -115,7 +166,7 @@ def test_narrower_of_two_rings_decides(tmp_path, left, right):
     narrow = min(left, right)
 
     assert sorted(ring.width for ring in report.rings) == pytest.approx(sorted([left, right]))
-    assert all(len(ring.gates) == 1 for ring in report.rings)
+    assert all(ring.gates == 1 for ring in report.rings)
     deciding = report.rings[report.deciding]
     assert deciding.width == pytest.approx(narrow)
     assert deciding.box == pytest.approx(boxes[narrow])
@@ -140,6 +191,136 @@ def test_one_wide_ring_of_nested_rings_is_enough(tmp_path, outer, inner):
     assert report.passed
     assert report.rings[report.deciding].width == pytest.approx(0.70)
     assert sorted(ring.status for ring in report.rings) == ["IGNORED", "PASS"]
+
+
+@pytest.mark.parametrize("bar, passed", [(0.62, True), (0.61, False)])
+def test_bar_between_two_holes_of_one_ring_counts(tmp_path, bar, passed):
+    layout, top = new_layout()
+    for box in ((-1.5, -1.5, 3.7, -0.8), (-1.5, 0.8, 3.7, 1.5), (-1.5, -0.8, -0.8, 0.8), (3.0, -0.8, 3.7, 0.8),
+                (0.8, -0.8, 0.8 + bar, 0.8)):
+        rect(top, "NWell", *box)
+    rect(top, "nBuLay", -1.5, -1.5, 3.7, 1.5)
+    nmos(top, -0.5, -0.25)
+    nmos(top, 1.6, -0.25)
+    report = isolation.check(write(layout, tmp_path / "two_holes.gds"))
+
+    assert [ring.gates for ring in report.rings] == [1, 1]
+    assert [ring.width_dbu for ring in report.rings] == [round(bar * 1000)] * 2
+    assert report.passed is passed
+    where = "ring (-1.500, -1.500, 3.700, 1.500) um around hole (-0.800, -0.800, 0.800, 0.800) um, 1 isolated gate"
+    assert where in "\n".join(isolation.lines(report))
+
+# NBULAY FLOOR UNDER THE RING HOLE
+HOLE = "(-0.800, -0.800, 0.800, 0.800)"
+
+
+@pytest.mark.parametrize("gap, uncovered", [(None, 0.0), ((0.0, -0.3, 0.2, 0.3), 0.12),
+                                            ((0.3, 0.5, 0.301, 0.501), 0.000001)])
+def test_nbulay_gap_in_ring_hole(tmp_path, gap, uncovered):
+    layout, top = new_layout()
+    isolated(top, 0, 0, 1.0)
+    if gap:
+        cut(top, "nBuLay", *gap)
+    report = isolation.check(write(layout, tmp_path / "gap.gds"))
+
+    assert report.rings[0].uncovered == pytest.approx(uncovered)
+    assert report.passed is (gap is None)
+    if gap:
+        box = "(" + ", ".join(f"{value:.3f}" for value in gap) + ")"
+        assert (f"{report.path}: ring hole {HOLE} um holds NMOS diffusion but is not wholly over nBuLay "
+                f"({uncovered:.6f} um2 uncovered within {box} um), FAIL") in isolation.lines(report)
+
+
+@pytest.mark.parametrize("device", [True, False])
+def test_nbulay_hole_under_whole_device(tmp_path, device):
+    layout, top = new_layout()
+    isolated(top, 0, 0, 1.0, device=device)
+    cut(top, "nBuLay", -0.6, -0.5, 0.6, 0.5)
+    path = write(layout, tmp_path / "device.gds")
+    report = isolation.check(path)
+
+    assert report.rings[0].uncovered == pytest.approx(1.2)
+    assert report.passed is not device
+    assert isolation.main([str(path)]) == (1 if device else 0)
+    if device:
+        assert len(report.isolated) == 1 and not report.isolated[0].over
+        assert report.rings[0].status == "FAIL"
+        assert isolation.lines(report)[-1].endswith(
+            "1 in no ring hole wholly over nBuLay, deciding ring (-1.800, -1.800, 1.800, 1.800) um at 1.000 um, FAIL")
+    else:
+        assert report.isolated == []
+
+
+@pytest.mark.parametrize("gap, passed", [(0.0, True), (0.001, False), (0.2, False)])
+def test_nbulay_island_in_ring_hole(tmp_path, gap, passed):
+    layout, top = new_layout()
+    isolated(top, 0, 0, 1.0)
+    cut(top, "nBuLay", -0.8, -0.8, 0.8, 0.8)
+    rect(top, "nBuLay", -0.8 + gap, -0.8 + gap, 0.8 - gap, 0.8 - gap)
+    report = isolation.check(write(layout, tmp_path / "island.gds"))
+
+    assert report.rings[0].uncovered == pytest.approx(1.6 ** 2 - (1.6 - 2 * gap) ** 2)
+    assert report.passed is passed
+
+
+@pytest.mark.parametrize("x, passed", [(2.0, False), (2.299, False), (2.301, True)])
+def test_nmos_diffusion_over_nbulay_outside_ring(tmp_path, x, passed):
+    layout, top = new_layout()
+    isolated(top, 0, 0, 1.0, buried=1.5)
+    nmos(top, x, -0.25)
+    report = isolation.check(write(layout, tmp_path / "second.gds"))
+
+    assert report.gates == 2
+    assert report.passed is passed
+    if not passed:
+        assert len(report.open_devices) == 1
+        box = f"({x:.3f}, -0.250, {x + 1.0:.3f}, 0.250)"
+        assert (f"{report.path}: NMOS diffusion {box} um is over nBuLay but inside no closed NWell-nBuLay ring, FAIL"
+                in isolation.lines(report))
+
+
+@pytest.mark.parametrize("left, right", [(0.70, 0.65), (0.65, 0.70)])
+def test_failed_ring_decides_before_narrower_ring(tmp_path, left, right):
+    layout, top = new_layout()
+    boxes = {left: isolated(top, 0, 0, left), right: isolated(top, 10, 0, right)}
+    x = 0 if left == 0.70 else 10
+    cut(top, "nBuLay", x - 0.6, -0.5, x + 0.6, 0.5)
+    report = isolation.check(write(layout, tmp_path / "decide.gds"))
+
+    assert not report.passed
+    deciding = report.rings[report.deciding]
+    assert not deciding.covered
+    assert deciding.box == pytest.approx(boxes[0.70])
+    box = "(" + ", ".join(f"{value:.3f}" for value in boxes[0.70]) + ")"
+    assert isolation.lines(report)[-1].endswith(f"deciding ring {box} um at 0.700 um, FAIL")
+
+
+@pytest.mark.parametrize("left, right", [(0.1, 0.2), (0.2, 0.1)])
+def test_larger_gap_decides_between_equal_rings(tmp_path, left, right):
+    layout, top = new_layout()
+    boxes = {left: isolated(top, 0, 0, 0.70), right: isolated(top, 10, 0, 0.70)}
+    cut(top, "nBuLay", 0.3, 0.3, 0.3 + left, 0.3 + left)
+    cut(top, "nBuLay", 10.3, 0.3, 10.3 + right, 0.3 + right)
+    report = isolation.check(write(layout, tmp_path / "gaps.gds"))
+
+    deciding = report.rings[report.deciding]
+    assert deciding.uncovered == pytest.approx(0.04)
+    assert deciding.box == pytest.approx(boxes[0.2])
+
+
+@pytest.mark.parametrize("inner, outer", [(0.70, 0.65), (0.65, 0.70)])
+def test_covered_inner_ring_is_enough(tmp_path, inner, outer):
+    layout, top = new_layout()
+    isolated(top, 0, 0, inner)
+    isolated(top, 0, 0, outer, inside=1.6 + 2 * inner + 2.0, device=False)
+    cut(top, "nBuLay", 1.8, -0.1, 2.2, 0.1)
+    report = isolation.check(write(layout, tmp_path / "nested.gds"))
+
+    small, large = sorted(report.rings, key=lambda ring: ring.box[2])
+    assert report.passed
+    assert (small.covered, small.status) == (True, "PASS")
+    assert (large.covered, large.status) == (False, "IGNORED")
+    assert "(hole not wholly over nBuLay, its diffusions sit in a better ring)" in "\n".join(isolation.lines(report))
 
 
 # DEVICES THAT ARE NOT ISOLATED

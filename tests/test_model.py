@@ -12,7 +12,7 @@ IOUT = 20e-6
 F = 20e6
 VDD = 1.08
 
-IDEAL = model.Constants(k1=0.0, k2=0.0, r_unit=1e-3, c_unit=0.0, c_buffer=0.0)
+IDEAL = model.Constants(k1=0.0, k2=0.0, r_unit=1e-3, c_unit=0.0, c_buffer=0.0, i_leak=0.0)
 
 
 def point(**changes):
@@ -39,13 +39,13 @@ def test_vneg_top_plate_parasitic():
 
 def test_vneg_switch_parasitic_adds_to_alpha():
     # C' W = 0.5 pF acts like alpha = 0.05
-    constants = model.Constants(k1=0.0, k2=0.0, r_unit=1e-3, c_unit=0.05e-12 / 1e-6, c_buffer=0.0)
+    constants = model.Constants(k1=0.0, k2=0.0, r_unit=1e-3, c_unit=0.05e-12 / 1e-6, c_buffer=0.0, i_leak=0.0)
     assert model.vneg(**point(constants=constants)) == pytest.approx(-1.03 / 1.05, abs=1e-9)
 
 
 def test_vneg_rc_loss():
     # R' = 0.025 ohm m makes W / (2 R' C f) exactly 1, so the loss is (0.1 + 500 x 20 uA) x 1.08 / e
-    constants = model.Constants(k1=0.1, k2=500.0, r_unit=0.025, c_unit=0.0, c_buffer=0.0)
+    constants = model.Constants(k1=0.1, k2=500.0, r_unit=0.025, c_unit=0.0, c_buffer=0.0, i_leak=0.0)
     expected = -(1.08 - 0.11 * 1.08 * math.exp(-1.0) - 0.05)
     assert model.vneg(**point(constants=constants)) == pytest.approx(expected, abs=1e-9)
 
@@ -71,15 +71,22 @@ def test_supply_top_plate_parasitic():
     assert expected == pytest.approx(40.5714e-6, abs=1e-10)
 
 
+def test_supply_leakage():
+    # 1.5 uA that does not scale with f, on top of the 20 uA load
+    constants = model.Constants(k1=0.0, k2=0.0, r_unit=1e-3, c_unit=0.0, c_buffer=0.0, i_leak=1.5e-6)
+    assert model.supply(**point(constants=constants)) == pytest.approx(21.5e-6, abs=1e-13)
+    assert model.supply(**point(constants=constants, f=40e6)) == pytest.approx(21.5e-6, abs=1e-13)
+
+
 def test_supply_buffer():
     # 2 pF x 1.08 V x 20 MHz = 43.2 uA
-    constants = model.Constants(k1=0.0, k2=0.0, r_unit=1e-3, c_unit=0.0, c_buffer=2e-12)
+    constants = model.Constants(k1=0.0, k2=0.0, r_unit=1e-3, c_unit=0.0, c_buffer=2e-12, i_leak=0.0)
     assert model.supply(**point(constants=constants)) == pytest.approx(63.2e-6, abs=1e-13)
 
 
 # ARRAYS
 def test_grid_in_one_call():
-    constants = model.Constants(k1=0.2, k2=5e3, r_unit=4e-3, c_unit=1.5e-9, c_buffer=2e-12)
+    constants = model.Constants(k1=0.2, k2=5e3, r_unit=4e-3, c_unit=1.5e-9, c_buffer=2e-12, i_leak=0.0)
     capacitances = np.array([5e-12, 10e-12, 20e-12])[:, None]
     widths = np.array([1e-6, 4e-6, 16e-6, 32e-6])[None, :]
     grid = model.vneg(capacitances, widths, IOUT, F, VDD, 0.05, 0.01, constants)
@@ -116,32 +123,32 @@ def test_zero_load_and_parasitics_accepted():
 
 @pytest.mark.parametrize("name, value", [
     ("k1", -0.1), ("k2", -1.0), ("r_unit", 0.0), ("c_unit", -1e-9), ("c_buffer", math.nan),
-    ("k1", "0.1"), ("c_buffer", True),
+    ("k1", "0.1"), ("c_buffer", True), ("i_leak", -1e-9), ("i_leak", math.inf),
 ])
 def test_refused_constants(name, value):
-    values = {"k1": 0.1, "k2": 1e3, "r_unit": 1e-3, "c_unit": 1e-9, "c_buffer": 1e-12, name: value}
+    values = {"k1": 0.1, "k2": 1e3, "r_unit": 1e-3, "c_unit": 1e-9, "c_buffer": 1e-12, "i_leak": 1e-7, name: value}
     with pytest.raises(ValueError, match=rf"^{name} "):
         model.Constants(**values)
 
 
 # JSON
 def test_constants_round_trip(tmp_path):
-    constants = model.Constants(k1=0.123456789, k2=4321.5, r_unit=3.3e-3, c_unit=1.25e-9, c_buffer=2.5e-12)
+    constants = model.Constants(k1=0.123456789, k2=4321.5, r_unit=3.3e-3, c_unit=1.25e-9, c_buffer=2.5e-12, i_leak=0.0)
     constants.save(tmp_path / "constants.json")
     assert model.Constants.load(tmp_path / "constants.json") == constants
 
 
 def test_fit_file_round_trip(tmp_path):
-    fitted = {"ss_cold_1v08": model.Constants(0.1, 1e3, 1e-3, 1e-9, 1e-12),
-              "ff_hot_1v32": model.Constants(0.2, 2e3, 2e-3, 2e-9, 2e-12)}
+    fitted = {"ss_cold_1v08": model.Constants(0.1, 1e3, 1e-3, 1e-9, 1e-12, 1e-7),
+              "ff_hot_1v32": model.Constants(0.2, 2e3, 2e-3, 2e-9, 2e-12, 2e-7)}
     model.save_fit(tmp_path / "fit.json", fitted)
     assert model.load_fit(tmp_path / "fit.json") == fitted
 
 
 def test_constants_file_missing_key(tmp_path):
     path = tmp_path / "constants.json"
-    path.write_text('{"k1": 0.1, "k2": 1000, "r_unit": 0.001, "c_unit": 1e-9}')
-    with pytest.raises(ValueError, match="missing \\['c_buffer'\\]"):
+    path.write_text('{"k1": 0.1, "k2": 1000, "r_unit": 0.001, "c_unit": 1e-9, "c_buffer": 1e-12}')
+    with pytest.raises(ValueError, match="missing \\['i_leak'\\]"):
         model.Constants.load(path)
 
 

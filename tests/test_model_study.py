@@ -55,3 +55,24 @@ def test_runner_agrees_with_signoff_sim(start_points):
     ours = next(row for row in start_points if row["condition"] == "ss_cold_1v08")
     assert float(found["vneg_v"]) == pytest.approx(ours["vneg_v"], abs=2e-3)
     assert float(found["supply_ua"]) == pytest.approx(ours["supply_ua"], rel=0.02)
+
+
+# ONE DECK
+def test_study_sets_the_signoff_deck_by_name():
+    text = bench.with_params(bench.DECK.read_text(), {"reservoir": "33p", "period": "25n"})
+    assert ".param period=25n clock_edge=100p c_flying=10p alpha=0 beta=0 reservoir=33p" in text
+    assert "settle_periods*period" in text
+
+
+def test_unknown_deck_parameter_fails():
+    with pytest.raises(ValueError, match="nokit_parameter is set on 0"):
+        bench.with_params(bench.DECK.read_text(), {"nokit_parameter": "1"})
+
+
+def test_corner_capacitance_in_the_deck():
+    entry = bench.point(10, 20, 20, 0, 0, "ss_cold", 1.08)
+    core = bench.sizes_for(10, 20)["pump_core"]
+    typical = 4 * (core["flying_unit"] ** 2 * 1.5e-3 + 4 * core["flying_unit"] * 40e-6)
+    assert entry["c_pf"] == pytest.approx(typical - 4 * 0.1 * core["flying_unit"] ** 2 * 1.5e-3, rel=1e-6)
+    assert f"c_flying={entry['c_pf']:.6g}p" in entry["deck"]
+    assert entry["mim"] == "bcs" and entry["corner_vdd"] == 1.08

@@ -50,7 +50,7 @@ def test_switch_pair_refuses_like_mos():
 # ISOLATION AND CAPACITOR LIMITS
 def test_ring_width_limit():
     isolated_nmos(layout(), 1.0, ring_width=0.78)
-    with pytest.raises(ParameterError, match="ring width"):
+    with pytest.raises(ParameterError, match="ring_width"):
         isolated_nmos(layout(), 1.0, ring_width=0.775)
 
 

@@ -147,3 +147,44 @@ def test_garbled_limits(tmp_path):
     path.write_text('[[spec]\nname = ')
     with pytest.raises(tomllib.TOMLDecodeError):
         spice.row_bound("vneg", path)
+
+
+def test_batch_runs_in_one_folder_a_worker(tmp_path):
+    jobs = [(f"divider_{index}", deck("divider.sp"), ["vout"]) for index in range(5)]
+    spice.batch(jobs, tmp_path, workers=2)
+    folders = sorted(path.name for path in tmp_path.iterdir() if path.name != "logs")
+    assert folders == ["worker_0", "worker_1"] or folders in (["worker_0"], ["worker_1"])
+    assert sorted(path.stem for path in (tmp_path / "logs").iterdir()) == [f"divider_{index}" for index in range(5)]
+
+
+def test_batch_keeps_a_foreign_logs_folder(tmp_path):
+    (tmp_path / "logs").mkdir()
+    (tmp_path / "logs" / "notes.txt").write_text("kept")
+    with pytest.raises(FileExistsError, match="notes.txt"):
+        spice.batch([("divider", deck("divider.sp"), ["vout"])], tmp_path, workers=1)
+
+
+# MIM CORNERS
+def test_mim_scale_from_the_kit():
+    assert spice.mim_scale("typ") == pytest.approx(1.0)
+    assert spice.mim_scale("bcs") == pytest.approx(0.9)
+    assert spice.mim_scale("wcs") == pytest.approx(1.1)
+
+
+def test_mim_scale_of_an_unknown_section():
+    with pytest.raises(ValueError, match="no section cap_nokit"):
+        spice.mim_scale("nokit")
+
+
+def test_mim_scale_without_the_kit(tmp_path):
+    with pytest.raises(ValueError, match="file not found"):
+        spice.mim_scale("typ", kit_root=tmp_path)
+
+
+def test_mim_scale_of_a_garbled_section(tmp_path):
+    library = tmp_path / spice.CAP_CORNERS
+    library.parent.mkdir(parents=True)
+    library.write_text(".LIB cap_typ\n.param cap_carea = 1.5E-15\n.ENDL cap_typ\n"
+                       ".LIB cap_bcs\n.param cap_carea = 0.9*x\n.ENDL cap_bcs\n")
+    with pytest.raises(ValueError, match="cap_carea reads"):
+        spice.mim_scale("bcs", kit_root=tmp_path)

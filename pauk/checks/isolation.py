@@ -12,6 +12,10 @@ from pauk.layers import DRAWING
 # LAYOUT RULES, SECTION 6.5
 RING_MINIMUM = 0.62  # nmosi.d, NWell AND nBuLay ring around an iso-p-well
 
+# the ring is measured on a grid this many times finer than the layout's, so a band reads as m dbu wide once it is
+# wider than m - 0.2 dbu: exact on the axes, and within 0.2 dbu of the snapped edges of a ring off the axes
+SCALE = 10
+
 
 class InputError(Exception):
     pass
@@ -19,12 +23,21 @@ class InputError(Exception):
 
 @dataclass
 class Ring:
-    box: tuple               # um, (left, bottom, right, top)
-    width: float             # um, narrowest anywhere on the ring
+    box: tuple               # um, (left, bottom, right, top) of the ring
+    hole: tuple              # um, the hole this entry stands for; a ring with two holes makes two entries
+    holes: int               # holes of the ring
+    width: float             # um, narrowest band that keeps a hole apart from another hole or from the outside
     width_dbu: int
-    gates: list = field(default_factory=list)   # indices into FileReport.isolated
-    needed: bool = False     # the widest ring of at least one of its gates
+    uncovered: float = 0.0   # um2 of the hole not over nBuLay
+    gap: tuple = None        # um, box around that part of the hole
+    devices: list = field(default_factory=list)  # indices into FileReport.isolated
+    gates: int = 0           # gates on those diffusions
+    needed: bool = False     # the best ring of at least one of its diffusions
     passed: bool = False
+
+    @property
+    def covered(self):
+        return self.gap is None
 
     @property
     def status(self):
@@ -36,11 +49,12 @@ class Ring:
 
 
 @dataclass
-class Gate:
-    box: tuple               # um
-    centre: tuple            # um
-    rings: list = field(default_factory=list)   # indices into FileReport.rings
-    best: int = None         # widest enclosing ring
+class Device:
+    box: tuple               # um, one NMOS diffusion: Activ under neither pSD nor NWell
+    gates: int
+    over: bool               # touches nBuLay
+    rings: list = field(default_factory=list)   # indices into FileReport.rings, the holes it sits in
+    best: int = None         # covered before uncovered, then widest
     passed: bool = False
 
 
@@ -51,13 +65,13 @@ class FileReport:
     dbu: float
     gates: int               # every NMOS gate, isolated or not
     rings: list
-    isolated: list
+    isolated: list           # every NMOS diffusion over nBuLay or inside a ring
     passed: bool
-    deciding: int = None     # narrowest ring among the best rings of the gates
+    deciding: int = None     # worst ring among the best rings of the diffusions: failed first, then narrowest
 
     @property
-    def open_gates(self):
-        return [gate for gate in self.isolated if not gate.rings]
+    def open_devices(self):
+        return [device for device in self.isolated if not device.rings]
 
 
 # READING
@@ -112,19 +126,28 @@ def region(layout, top, name):
 
 # GEOMETRY
 def narrowest(polygon):
-    # width_check(w) flags spans below w, so the width is the largest w that finds nothing
-    shape = db.Region(polygon)
+    # eroding the ring by half of w joins a hole to another hole or to the outside once a band narrower than w parts
+    # them; a sliver or a spur, such as merging rotated rectangles leaves behind, parts nothing and does not count
+    shape = db.Region(polygon.transformed(db.ICplxTrans(SCALE)))
+    count = polygon.holes()
+
+    def holds(width):
+        return sum(part.holes() for part in shape.sized(-(SCALE * width // 2 - 1)).each()) == count
+
     box = polygon.bbox()
-    low, high = 1, max(box.width(), box.height()) + 1
-    while shape.width_check(high).is_empty():
-        high *= 2
+    low, high = 0, max(box.width(), box.height())   # a band around a hole is narrower than the ring's box
     while high - low > 1:
         middle = (low + high) // 2
-        if shape.width_check(middle).is_empty():
+        if holds(middle):
             low = middle
         else:
             high = middle
     return low
+
+
+def holes(polygon):
+    for number in range(polygon.holes()):
+        yield db.Region(db.Polygon(list(polygon.each_point_hole(number))))
 
 
 def microns(box, dbu):
@@ -146,38 +169,55 @@ def check_layout(layout, top, path=""):
     nwell = region(layout, top, "NWell")
     buried = region(layout, top, "nBuLay")
 
-    gates = ((poly & activ) - select - nwell).merged()
-    isolated = list(gates.interacting(buried).each())
-    report_gates = [Gate(microns(gate.bbox(), dbu), (gate.bbox().center().x * dbu, gate.bbox().center().y * dbu))
-                    for gate in isolated]
+    # p+ taps sit in the same p-well as the NMOS, so a hole is checked whole, not only under the diffusions
+    diffusions = (activ - select - nwell).merged()
+    gates = (poly & diffusions).merged()
+    number = {polygon: index for index, polygon in enumerate(diffusions.each())}
+    over = {number[polygon] for polygon in diffusions.interacting(buried).each()}
 
-    rings = []
+    # a diffusion stays clear of the ring, which is NWell, so it lies wholly in one of its holes or wholly outside
+    rings, held = [], {}
     for polygon in (nwell & buried).merged().each():
         if polygon.holes() == 0:
             continue
-        hull = db.Region(polygon).hulls()
         width = narrowest(polygon)
-        ring = Ring(microns(polygon.bbox(), dbu), width * dbu, width, passed=width >= minimum)
-        for number, gate in enumerate(isolated):
-            if not db.Region(gate).inside(hull).is_empty():
-                ring.gates.append(number)
-                report_gates[number].rings.append(len(rings))
-        rings.append(ring)
+        for hole in holes(polygon):
+            # nBuLay over the whole hole is one piece with the ring's, which is nBuLay up to the hole's edge
+            gap = hole - buried
+            ring = Ring(microns(polygon.bbox(), dbu), microns(hole.bbox(), dbu), polygon.holes(), width * dbu, width,
+                        gap.area() * dbu * dbu, None if gap.is_empty() else microns(gap.bbox(), dbu))
+            for diffusion in diffusions.inside(hole).each():
+                held.setdefault(number[diffusion], []).append(len(rings))
+            rings.append(ring)
 
-    # BEST RING PER GATE
-    for gate in report_gates:
-        if not gate.rings:
+    devices = []
+    for diffusion, index in number.items():
+        if index not in over and index not in held:
             continue
-        gate.best = max(gate.rings, key=lambda number: rings[number].width_dbu)
-        gate.passed = rings[gate.best].passed
-        rings[gate.best].needed = True
+        device = Device(microns(diffusion.bbox(), dbu), gates.interacting(db.Region(diffusion)).count(), index in over,
+                        held.get(index, []))
+        for ring in device.rings:
+            rings[ring].devices.append(len(devices))
+            rings[ring].gates += device.gates
+        devices.append(device)
+    for ring in rings:
+        ring.passed = ring.width_dbu >= minimum and (ring.covered or not ring.devices)
+
+    # BEST RING PER DIFFUSION
+    for device in devices:
+        if not device.rings:
+            continue
+        device.best = max(device.rings, key=lambda index: (rings[index].covered, rings[index].width_dbu))
+        device.passed = rings[device.best].passed
+        rings[device.best].needed = True
 
     deciding = None
-    best = [gate.best for gate in report_gates if gate.best is not None]
+    best = [device.best for device in devices if device.best is not None]
     if best:
-        deciding = min(best, key=lambda number: (rings[number].width_dbu, number))
-    return FileReport(path, top.name, dbu, gates.count(), rings, report_gates,
-                      all(gate.passed for gate in report_gates), deciding)
+        deciding = min(best, key=lambda index: (rings[index].passed, rings[index].width_dbu, -rings[index].uncovered,
+                                                index))
+    return FileReport(path, top.name, dbu, gates.count(), rings, devices,
+                      all(device.passed for device in devices), deciding)
 
 
 def check(path):
@@ -198,29 +238,51 @@ def verdict(passed):
     return "PASS" if passed else "FAIL"
 
 
+def plural(count, noun):
+    return f"{count} {noun}{'s' if count != 1 else ''}"
+
+
 def lines(report):
     digits = places(report.dbu)
     name = report.path
     text = []
     for ring in report.rings:
-        count = len(ring.gates)
-        line = (f"{name}: ring {box_text(ring.box, digits)} um, {count} isolated gate{'s' if count != 1 else ''}, "
-                f"narrowest {ring.width:.{digits}f} um, {ring.status}")
-        if ring.status == "IGNORED":
-            reason = "its gates sit in a wider ring" if count else "no isolated gate inside"
-            line += f" (below {RING_MINIMUM:.2f} um, {reason})"
+        where = f"ring {box_text(ring.box, digits)} um"
+        if ring.holes > 1:
+            where += f" around hole {box_text(ring.hole, digits)} um"
+        line = (f"{name}: {where}, {plural(ring.gates, 'isolated gate')}, narrowest {ring.width:.{digits}f} um, "
+                f"{ring.status}")
+        if not ring.passed:
+            reasons = []
+            if ring.width_dbu < limit_dbu(report.dbu):
+                reasons.append(f"below {RING_MINIMUM:.2f} um")
+            if ring.devices and not ring.covered:
+                reasons.append("hole not wholly over nBuLay")
+            if not ring.needed:
+                reasons.append("its diffusions sit in a better ring" if ring.devices
+                               else "no isolated diffusion inside")
+            line += f" ({', '.join(reasons)})"
         text.append(line)
-    for gate in report.open_gates:
-        centre = ", ".join(f"{value:.{digits}f}" for value in gate.centre)
-        text.append(f"{name}: gate at ({centre}) um is over nBuLay but inside no closed NWell-nBuLay ring, FAIL")
+        if ring.devices and not ring.covered:
+            text.append(f"{name}: ring hole {box_text(ring.hole, digits)} um holds NMOS diffusion but is not wholly "
+                        f"over nBuLay ({ring.uncovered:.{2 * digits}f} um2 uncovered within "
+                        f"{box_text(ring.gap, digits)} um), {ring.status}")
+    for device in report.open_devices:
+        text.append(f"{name}: NMOS diffusion {box_text(device.box, digits)} um is over nBuLay but inside no closed "
+                    f"NWell-nBuLay ring, FAIL")
 
     if not report.isolated:
-        text.append(f"{name}: no isolated gate ({report.gates} NMOS gate{'s' if report.gates != 1 else ''} "
-                    f"outside nBuLay), PASS")
+        text.append(f"{name}: no isolated gate ({plural(report.gates, 'NMOS gate')} outside nBuLay), PASS")
         return text
-    summary = f"{name}: {len(report.isolated)} of {report.gates} NMOS gates over nBuLay"
-    if report.open_gates:
-        summary += f", {len(report.open_gates)} inside no closed ring"
+    gates = sum(device.gates for device in report.isolated)
+    summary = (f"{name}: {plural(len(report.isolated), 'isolated NMOS diffusion')} with {gates} of "
+               f"{plural(report.gates, 'NMOS gate')}")
+    if report.open_devices:
+        summary += f", {len(report.open_devices)} inside no closed ring"
+    uncovered = [device for device in report.isolated
+                 if device.best is not None and not report.rings[device.best].covered]
+    if uncovered:
+        summary += f", {len(uncovered)} in no ring hole wholly over nBuLay"
     if report.deciding is not None:
         ring = report.rings[report.deciding]
         summary += f", deciding ring {box_text(ring.box, digits)} um at {ring.width:.{digits}f} um"
@@ -230,8 +292,9 @@ def lines(report):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m pauk.checks.isolation",
-                                     description=f"NWell-nBuLay ring of at least {RING_MINIMUM} um "
-                                                 "around every isolated NMOS gate (nmosi.d)")
+                                     description=f"NWell-nBuLay ring of at least {RING_MINIMUM} um (nmosi.d), "
+                                                 "its hole wholly over nBuLay, around every NMOS diffusion "
+                                                 "over nBuLay")
     parser.add_argument("files", nargs="*", metavar="FILE.gds")
     arguments = parser.parse_args(argv)
     if not arguments.files:
@@ -252,10 +315,11 @@ def main(argv=None):
 
     # SUMMARY
     failed = sum(not report.passed for report in reports)
-    gates = sum(len(report.isolated) for report in reports)
+    devices = sum(len(report.isolated) for report in reports)
+    gates = sum(device.gates for report in reports for device in report.isolated)
     passed = not failed and not errors
-    summary = (f"isolation: {len(arguments.files)} file{'s' if len(arguments.files) != 1 else ''}, "
-               f"{gates} isolated gate{'s' if gates != 1 else ''}")
+    summary = (f"isolation: {plural(len(arguments.files), 'file')}, "
+               f"{plural(devices, 'isolated NMOS diffusion')} with {plural(gates, 'gate')}")
     if failed:
         summary += f", {failed} failed"
     if errors:

@@ -1,15 +1,18 @@
 import klayout.db as db
 
 from pauk import pcell
-from pauk.cell import Cell, number_name, require
+from pauk.cell import Cell, number_name, require_count, require_size
 from pauk.geometry import rect, snap
 
 # LAYOUT RULES, SECTION 6.11 (MIM) AND 5.22 (TopMetal1)
 UNIT_MINIMUM = 1.64           # TM1.a on the top plate, MIM.a asks 1.14
-UNIT_AREA_MAXIMUM = 5625.0    # MIM.g, um2 per device
+UNIT_MAXIMUM = 75.0           # MIM.g, 5625 um2 per device
 METAL5_ENCLOSURE = 0.60       # MIM.c
 ABUTMENT_MARGIN = 0.50        # Metal5 plates 1.0 apart (Mn.f asks 0.6 beside wide metal)
 SPACE = 2.00                  # MIM.b asks 0.60, TopMetal1 plates 1.64 apart (TM1.b)
+
+# PAUK ceiling on rows and on columns. A full array of 4.2 um units already holds the MIM.gR area of a whole chip.
+COUNT_MAXIMUM = 100
 
 AREA_DENSITY = 1.5e-3         # pF/um2, cap_cmim typical
 PERIMETER_DENSITY = 40e-6     # pF/um
@@ -19,14 +22,15 @@ def unit_capacitance(unit):
     return unit * unit * AREA_DENSITY + 4 * unit * PERIMETER_DENSITY
 
 
+def check(unit, rows, columns):
+    require_size("unit", unit, UNIT_MINIMUM, UNIT_MAXIMUM)
+    require_count("rows", rows, 1, COUNT_MAXIMUM)
+    require_count("columns", columns, 1, COUNT_MAXIMUM)
+
+
 def cap_array(layout, unit=10.0, rows=1, columns=1, name=None):
     """cap_cmim units with every top plate on TopMetal1 pin T and every bottom plate on Metal5 pin B."""
-    require(unit >= UNIT_MINIMUM - 1e-9, "unit", unit, f"at least {UNIT_MINIMUM} um (TM1.a)")
-    require(unit * unit <= UNIT_AREA_MAXIMUM + 1e-9, "unit", unit, f"at most {UNIT_AREA_MAXIMUM:g} um2 a unit (MIM.g)")
-    require(abs(unit * 200 - round(unit * 200)) < 1e-6, "unit", unit, "a multiple of 5 nm")
-    for label, count in (("rows", rows), ("columns", columns)):
-        require(isinstance(count, int) and not isinstance(count, bool) and count >= 1, label, count, "a whole number, at least 1")
-
+    check(unit, rows, columns)
     cell = Cell(layout, name or f"cap_array_u{number_name(unit)}_r{rows}_c{columns}", ["T", "B"])
     device = pcell.device(layout, "cmim", model="cap_cmim", w=unit, l=unit)
     pitch = snap(unit + SPACE)

@@ -1,7 +1,12 @@
-from pauk.cell import ParameterError, number_name
+from pauk.cell import ParameterError, number_name, require, require_count
 from pauk.geometry import snap
 from pauk.primitives.mos import MODELS
-from pauk.primitives.unit_row import check_row, check_whole, unit_row
+from pauk.primitives.unit_row import check_row, unit_row
+
+# PAUK CEILINGS
+# 100 reference fingers with four outputs of ratio 10 fill the 4100 units that unit_row draws in a row
+RATIO_MAXIMUM = 10
+OUTPUT_MAXIMUM = 4
 
 
 def finger_order(fingers, ratios, outputs):
@@ -17,15 +22,21 @@ def finger_order(fingers, ratios, outputs):
     return left + ["IN"] * fingers + right
 
 
-def current_mirror(layout, kind="nmos", w=1.0, l=0.13, fingers=1, ratio=1, dummies=1, name=None):
-    """Diode-connected reference on pin IN in the middle of one or more outputs of ratio times its fingers."""
-    several = isinstance(ratio, (list, tuple))
-    ratios = list(ratio) if several else [ratio]
+def check(kind, w, l, fingers, ratio, dummies):
+    ratios = list(ratio) if isinstance(ratio, (list, tuple)) else [ratio]
     if not ratios:
         raise ParameterError("ratio = [] is outside its limit (at least one output)")
+    require(len(ratios) <= OUTPUT_MAXIMUM, "ratio", ratio, f"at most {OUTPUT_MAXIMUM} outputs")
     for value in ratios:
-        check_whole("ratio", value, 1)
+        require_count("ratio", value, 1, RATIO_MAXIMUM)
     check_row(kind, w, l, fingers, dummies)
+
+
+def current_mirror(layout, kind="nmos", w=1.0, l=0.13, fingers=1, ratio=1, dummies=1, name=None):
+    """Diode-connected reference on pin IN in the middle of one or more outputs of ratio times its fingers."""
+    check(kind, w, l, fingers, ratio, dummies)
+    several = isinstance(ratio, (list, tuple))
+    ratios = list(ratio) if several else [ratio]
 
     finger = snap(w / fingers)
     outputs = [f"OUT{index + 1}" for index in range(len(ratios))] if several else ["OUT"]

@@ -2,12 +2,12 @@ import math
 
 import klayout.db as db
 
-from pauk.cell import Cell, ParameterError, number_name, require
-from pauk.geometry import GRID, band, on_grid, rect, snap
+from pauk.cell import Cell, ParameterError, number_name, require, require_size
+from pauk.geometry import GRID, band, rect, snap
 
 PINS = {"substrate": "VSS", "nwell": "VDD"}
 
-# LAYOUT RULES, SECTIONS 5.1 (NWell), 5.5 (Activ), 5.10 (pSD), 5.14 (Cont) AND 5.19 (Via1)
+# LAYOUT RULES, SECTIONS 5.1 (NWell), 5.5 (Activ), 5.10 (pSD), 5.14 (Cont), 5.19 (Via1) AND 7.2 (LU)
 CONT = 0.16                 # Cnt.a
 CONT_SPACE = 0.18           # Cnt.b, a single row
 CONT_ENCLOSURE = 0.07       # Cnt.c
@@ -18,13 +18,20 @@ NWELL_ENCLOSURE = 0.24      # NW.e
 NWELL_NOTCH = 0.62          # NW.b
 NEIGHBOUR_WELL_MARGIN = 0.90     # half of NW.b1
 NEIGHBOUR_IMPLANT_MARGIN = 0.31  # pSD.b
+TIE_EXTENSION = 6.00        # LU.d and LU.d1, tie Activ past its Cont
+TIE_REACH = 20.0            # LU.a and LU.b, Activ to its well or substrate tie
 
 RING_MINIMUM = snap(CONT + 2 * CONT_ENCLOSURE)
+RING_MAXIMUM = snap(CONT + 2 * TIE_EXTENSION)   # one Cont row across the ring
 RING_DEFAULT = 0.50
 BOX_MINIMUM = {
     "substrate": 1.00,                                        # room for a device, far above Act.e and pSD.l
     "nwell": snap(NWELL_NOTCH + 2 * NWELL_ENCLOSURE),         # the NWell hole must stay NW.b wide
 }
+# PAUK ceiling, wide enough to ring the widest mos. The ring's Cont are drawn one by one, some 24 000 at 2 mm a side.
+BOX_MAXIMUM = 2000.0
+# a ring further out than LU.a and LU.b allow ties no Activ inside it
+MARGIN_MAXIMUM = TIE_REACH
 
 
 def floor_grid(value):
@@ -39,13 +46,9 @@ def pitch(width, ring=RING_DEFAULT):
 def check(kind, width, height, ring):
     if kind not in PINS:
         raise ParameterError(f"kind = {kind} is outside its limit (substrate or nwell)")
-    require(ring >= RING_MINIMUM - 1e-9, "ring", ring, f"at least {RING_MINIMUM} um, one Cont in its Activ (Cnt.a, Cnt.c)")
-    require(on_grid(ring), "ring", ring, "a multiple of 5 nm")
-    minimum = BOX_MINIMUM[kind]
-    rule = "NW.b with NW.e" if kind == "nwell" else "chosen, above Act.e"
+    require_size("ring", ring, RING_MINIMUM, RING_MAXIMUM)
     for label, value in (("width", width), ("height", height)):
-        require(value >= minimum - 1e-9, label, value, f"at least {minimum} um for a {kind} ring ({rule})")
-        require(on_grid(value), label, value, "a multiple of 5 nm")
+        require_size(label, value, BOX_MINIMUM[kind], BOX_MAXIMUM)
 
 
 def row(start, stop, size, space):
@@ -142,6 +145,7 @@ def ringed(layout, inner, kind="substrate", ring=RING_DEFAULT, margin=1.0, name=
     if kind not in PINS:
         raise ParameterError(f"kind = {kind} is outside its limit (substrate or nwell)")
     require(inner.body == kind, "body of " + inner.name, inner.body, f"tied to the {kind}, as the ring is")
+    require_size("margin", margin, 0, MARGIN_MAXIMUM)
     pin = PINS[kind]
     box = inner.bbox()
     width, height = snap(box.width() + 2 * margin), snap(box.height() + 2 * margin)

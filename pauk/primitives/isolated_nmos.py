@@ -1,11 +1,12 @@
 import klayout.db as db
 
 from pauk import layers
-from pauk.cell import Cell, number_name, require
+from pauk.cell import Cell, number_name, require, require_size
 from pauk.geometry import band, cut_positions, rect, snap
-from pauk.primitives.mos import mos
+from pauk.primitives.guard_ring import CONT, TIE_EXTENSION
+from pauk.primitives.mos import check as check_mos, mos
 
-# LAYOUT RULES, SECTION 6.5 (nmosi) AND 5.1 (NWell)
+# LAYOUT RULES, SECTIONS 6.5 (nmosi), 5.1 (NWell) AND 7.2 (LU)
 NBULAY_ENCLOSURE = 1.24   # nmosi.b, of the iso-p-well Activ
 NWELL_SPACE = 0.60        # nmosi.c asks 0.39
 RING_MINIMUM = 0.62       # nmosi.d
@@ -13,10 +14,16 @@ TIE_ENCLOSURE = 0.24      # NW.e
 CONTACTED_TIE = 0.30      # a Cont with its Activ enclosure
 TAP_AREA = 50.0           # um2 of isolated p-well for each p-well contact (note 4)
 ISOLATION_MARGIN = 1.60   # half of NBL.c, between nBuLay regions on other nets
+RING_MAXIMUM = snap(CONT + 2 * TIE_EXTENSION + 2 * TIE_ENCLOSURE)   # the tie's one Cont row keeps LU.d
 
 
 def ring_minimum():
     return max(RING_MINIMUM, CONTACTED_TIE + 2 * TIE_ENCLOSURE)
+
+
+def check(w, l, fingers, ring_width):
+    check_mos("nmos", w, l, fingers)
+    require_size("ring_width", ring_width, ring_minimum(), RING_MAXIMUM)
 
 
 def activ_box(cell):
@@ -47,7 +54,7 @@ def ring_contacts(cell, box, width):
 
 def isolate(inner, name, width=1.0):
     """Put an NMOS cell into a p-well isolated by nBuLay with its NWell ring, tied to pin VDD."""
-    require(width >= ring_minimum() - 1e-9, "ring width", width, f"at least {ring_minimum():.2f} um (nmosi.d and a contacted tie)")
+    require_size("ring_width", width, ring_minimum(), RING_MAXIMUM)
     layout = inner.layout
     cell = Cell(layout, name, inner.pins + ["VDD"])
     nets = {pin: pin for pin in inner.pins}
@@ -82,6 +89,7 @@ def isolate(inner, name, width=1.0):
 
 
 def isolated_nmos(layout, w=1.0, l=0.13, fingers=1, ring_width=1.0, name=None):
+    check(w, l, fingers, ring_width)
     device = mos(layout, "nmos", w, l, fingers)
     return isolate(device, name or f"isolated_nmos_w{number_name(w)}_l{number_name(l)}_f{fingers}_r{number_name(ring_width)}",
                    ring_width)

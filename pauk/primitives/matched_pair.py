@@ -14,14 +14,17 @@ def finger_order(pattern, fingers):
     return "ABBA" * (fingers // 2)
 
 
-def matched_pair(layout, kind="nmos", w=1.0, l=0.13, fingers=2, pattern="interdigitated", dummies=1, name=None):
-    """Devices A and B of one size, finger by finger in one row, on their own drain and gate buses."""
+def check(kind, w, l, fingers, pattern, dummies):
     check_row(kind, w, l, fingers, dummies)
     if pattern not in PATTERNS:
         raise ParameterError(f"pattern = {pattern} is outside its limit ({' or '.join(PATTERNS)})")
     if pattern == "common_centroid" and fingers % 2:
         raise ParameterError(f"fingers = {fingers} is outside its limit (an even number for common_centroid)")
 
+
+def matched_pair(layout, kind="nmos", w=1.0, l=0.13, fingers=2, pattern="interdigitated", dummies=1, name=None):
+    """Devices A and B of one size, finger by finger in one row, on their own drain and gate buses."""
+    check(kind, w, l, fingers, pattern, dummies)
     finger = snap(w / fingers)
     order = finger_order(pattern, fingers)
     name = name or f"matched_pair_{kind}_w{number_name(w)}_l{number_name(l)}_f{fingers}_{PATTERNS[pattern]}_d{dummies}"

@@ -1,7 +1,7 @@
 import klayout.db as db
 
 from pauk import layers, pcell
-from pauk.cell import Cell, ParameterError, drawn, number_name, require
+from pauk.cell import Cell, ParameterError, drawn, number_name, require, require_count, require_size
 from pauk.geometry import cuts, rect, snap
 
 MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
@@ -9,6 +9,10 @@ MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 # KIT LIMITS
 MINIMUM_WIDTH = 0.15
 MINIMUM_LENGTH = 0.13
+MAXIMUM_LENGTH = 10.0     # nmos_maxL and pmos_maxL
+MAXIMUM_FINGER = 10.0     # nmos_maxW and pmos_maxW, taken for one finger since w is the total over ng
+MAXIMUM_FINGERS = 100     # nmos_maxNG and pmos_maxNG
+MAXIMUM_WIDTH = MAXIMUM_FINGER * MAXIMUM_FINGERS
 CONTACTED_FINGER = 0.30
 
 BAR = 0.29            # metal bar carrying one row of Via1
@@ -21,13 +25,12 @@ METAL_SPACE = 0.25  # M2.e, for long parallel runs
 def check(kind, w, l, fingers):
     if kind not in MODELS:
         raise ParameterError(f"kind = {kind} is outside its limit (nmos or pmos)")
-    require(isinstance(fingers, int) and not isinstance(fingers, bool), "fingers", fingers, "a whole number")
-    require(fingers >= 1, "fingers", fingers, "at least 1")
-    require(w >= MINIMUM_WIDTH - 1e-9, "w", w, f"at least {MINIMUM_WIDTH} um")
-    require(l >= MINIMUM_LENGTH - 1e-9, "l", l, f"at least {MINIMUM_LENGTH} um")
-    require(abs(l * 200 - round(l * 200)) < 1e-6, "l", l, "a multiple of 5 nm")
+    require_count("fingers", fingers, 1, MAXIMUM_FINGERS)
+    require_size("w", w, MINIMUM_WIDTH, MAXIMUM_WIDTH)
+    require_size("l", l, MINIMUM_LENGTH, MAXIMUM_LENGTH)
     finger = w / fingers
     require(finger >= MINIMUM_WIDTH - 1e-9, "w / fingers", round(finger, 4), f"at least {MINIMUM_WIDTH} um")
+    require(finger <= MAXIMUM_FINGER + 1e-9, "w / fingers", round(finger, 4), f"at most {MAXIMUM_FINGER:g} um")
     if finger < CONTACTED_FINGER:
         # the PCell leaves such a finger without contacts
         require(abs(finger * 100 - round(finger * 100)) < 1e-6, "w / fingers", round(finger, 4),

@@ -1,14 +1,17 @@
 import klayout.db as db
 
 from pauk import pcell
-from pauk.cell import Cell, number_name, require
-from pauk.geometry import on_grid, rect, snap
+from pauk.cell import Cell, number_name, require_count, require_size
+from pauk.geometry import rect, snap
 from pauk.primitives.guard_ring import CONT, CONT_ENCLOSURE, CONT_SPACE, PSD_ENCLOSURE, row
 from pauk.primitives.mos import strips
 
 # LAYOUT RULES, SECTIONS 6.3 (Rppd), 5.12 (EXTBlock) AND 5.13 (SalBlock)
 MINIMUM_WIDTH = 0.50        # Rppd.a, the PCell's Wmin
 MINIMUM_LENGTH = 0.50       # Rppd.e, the PCell's Lmin
+MAXIMUM_WIDTH = 1000.0      # rppd_maxW of the kit
+MAXIMUM_LENGTH = 1000.0     # rppd_maxL of the kit
+MAXIMUM_SEGMENTS = 100      # PAUK, as many as the kit's rppd_maxB allows bends
 SALBLOCK_OVERHANG = 0.20    # as the PCell draws it, past GatPoly
 SEGMENT_GAP = snap(2 * SALBLOCK_OVERHANG + 0.42)   # GatPoly to GatPoly, so the SalBlocks keep Sal.b apart
 EXTBLOCK_SPACE = 0.31       # EXTB.c, to the tap's pSD
@@ -18,12 +21,9 @@ ABUTMENT_MARGIN = 0.60      # EXTBlock and a neighbour's pSD keep EXTB.c apart
 
 
 def check(w, l, segments):
-    require(w >= MINIMUM_WIDTH - 1e-9, "w", w, f"at least {MINIMUM_WIDTH} um (Rppd.a)")
-    require(on_grid(w), "w", w, "a multiple of 5 nm")
-    require(l >= MINIMUM_LENGTH - 1e-9, "l", l, f"at least {MINIMUM_LENGTH} um (Rppd.e)")
-    require(on_grid(l), "l", l, "a multiple of 5 nm")
-    require(isinstance(segments, int) and not isinstance(segments, bool), "segments", segments, "a whole number")
-    require(segments >= 1, "segments", segments, "at least 1")
+    require_size("w", w, MINIMUM_WIDTH, MAXIMUM_WIDTH)
+    require_size("l", l, MINIMUM_LENGTH, MAXIMUM_LENGTH)
+    require_count("segments", segments, 1, MAXIMUM_SEGMENTS)
 
 
 def resistor(layout, w=0.5, l=0.5, segments=1, name=None):

@@ -2,7 +2,7 @@ import klayout.db as db
 
 from pauk.cell import Cell, number_name
 from pauk.geometry import cuts, rect, snap
-from pauk.primitives.isolated_nmos import isolate
+from pauk.primitives.isolated_nmos import check as check_isolated, isolate
 from pauk.primitives.mos import ABUTMENT_MARGIN, mos
 
 GAP = 1.60          # Activ to Activ between the two devices
@@ -66,6 +66,7 @@ def switch_pair(layout, kind="nmos", w=1.0, l=0.13, fingers=1, name=None):
 
 
 def isolated_switch_pair(layout, w=1.0, l=0.13, fingers=1, ring_width=1.0, name=None):
+    check_isolated(w, l, fingers, ring_width)
     pair = switch_pair(layout, "nmos", w, l, fingers)
     return isolate(pair, name or f"isolated_pair_w{number_name(w)}_l{number_name(l)}_f{fingers}_r{number_name(ring_width)}",
                    ring_width)

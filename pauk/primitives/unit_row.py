@@ -3,7 +3,7 @@ import math
 import klayout.db as db
 
 from pauk import layers
-from pauk.cell import Cell, require
+from pauk.cell import Cell, require, require_count
 from pauk.geometry import GRID, cuts, rect, snap
 from pauk.primitives.mos import check, mos, via_row
 
@@ -29,15 +29,14 @@ PSD_ENCLOSURE = 0.05
 NWELL_ENCLOSURE = 0.31  # NW.c
 NEIGHBOUR_WELL_MARGIN = 0.90  # half of NW.b1
 
-
-def check_whole(parameter, value, minimum):
-    require(isinstance(value, int) and not isinstance(value, bool), parameter, value, "a whole number")
-    require(value >= minimum, parameter, value, f"at least {minimum}")
+# PAUK CEILINGS
+DUMMY_MAXIMUM = 10    # at each end of the row, past which dummies add area and no matching
+UNIT_MAXIMUM = 4100   # the longest current_mirror row, drawn in about four seconds
 
 
 def check_row(kind, w, l, fingers, dummies):
     check(kind, w, l, fingers)
-    check_whole("dummies", dummies, 0)
+    require_count("dummies", dummies, 0, DUMMY_MAXIMUM)
 
 
 def extent(cell, layer):
@@ -54,6 +53,8 @@ def outward(value, up):
 
 def unit_row(layout, kind, finger, l, name, pins, fingers, tracks, dummies):
     """Single-finger devices at one pitch, each a (drain, gate) pair of the Metal4 tracks, with shorted dummies at both ends."""
+    require(len(fingers) <= UNIT_MAXIMUM, "fingers", len(fingers), f"at most {UNIT_MAXIMUM} units in a row")
+    require_count("dummies", dummies, 0, DUMMY_MAXIMUM)
     unknown = {net for pair in fingers for net in pair} - set(tracks)
     if unknown:
         raise ValueError(f"{name}: nets {sorted(unknown)} have no track")

@@ -1,7 +1,7 @@
 import copy
 import math
 import pathlib
-import string
+import re
 import sys
 
 HERE = pathlib.Path(__file__).resolve().parent
@@ -11,10 +11,11 @@ if str(REPOSITORY) not in sys.path:
 
 from pauk import design, pcell, spice  # noqa: E402
 from pauk.cells.pump_core import pump_core  # noqa: E402
-from pauk.primitives.cap_array import AREA_DENSITY, PERIMETER_DENSITY, unit_capacitance  # noqa: E402
+from pauk.primitives.cap_array import AREA_DENSITY, PERIMETER_DENSITY  # noqa: E402
+from pauk.primitives.mos import MAXIMUM_FINGERS  # noqa: E402
 
-TEMPLATE = string.Template((HERE / "pump_point.sp").read_text())
-RUNS = pathlib.Path("/tmp/sweeps")
+DECK = REPOSITORY / "benches" / "pump_point.sp"
+RUNS = REPOSITORY / "build" / "sweeps"
 MEASURES = ("vneg_v", "supply_ua", "vneg_drift_mv")
 
 # BENCH SETTINGS
@@ -47,8 +48,9 @@ def sizes_for(c_pf, w_um):
     sizes = copy.deepcopy(design.load())
     core = sizes["pump_core"]
     unit = flying_unit(c_pf)
-    p_fingers = max(1, round(w_um / 2))
-    n_fingers = max(1, round(w_um / 4))
+    # 2 um fingers, widened where the kit's finger count runs out
+    p_fingers = min(MAXIMUM_FINGERS, max(1, round(w_um / 2)))
+    n_fingers = min(MAXIMUM_FINGERS, max(1, round(w_um / 4)))
     core["flying_unit"] = unit
     core["flying_rows"] = 2
     core["flying_columns"] = 2
@@ -61,30 +63,57 @@ def netlist(sizes):
     return pump_core(pcell.new_layout(), sizes).netlist()
 
 
+# DECK
+def with_params(text, values):
+    """The deck with each named .param set to its value; a name on no .param line is an error."""
+    lines = text.splitlines()
+    for name, value in values.items():
+        pattern = re.compile(rf"(?<![\w.])({re.escape(name)}\s*=\s*)(\{{[^}}]*\}}|\S+)")
+        hits = [number for number, line in enumerate(lines)
+                if line.lower().startswith(".param") and pattern.search(line)]
+        if len(hits) != 1:
+            raise ValueError(f"{DECK.name}: parameter {name} is set on {len(hits)} .param lines, one expected")
+        lines[hits[0]] = pattern.sub(lambda found: found.group(1) + value, lines[hits[0]], count=1)
+    return "\n".join(lines) + "\n"
+
+
+def deck(condition, vdd, iout_ua, values):
+    text = with_params(DECK.read_text(), values)
+    title, rest = text.split("\n", 1)
+    header = (f"{condition.libraries()}\n.include pump_core.spice\n.temp {condition.temp:g}\n"
+              f".param vdd={vdd:g} iload={iout_ua:g}u\n")
+    return f"{title}\n{header}{rest}"
+
+
+def flying_capacitance(core, condition):
+    # cornerCAP.lib scales the area term only, so the perimeter term stays at its typical value
+    unit = core["flying_unit"]
+    area = unit * unit * AREA_DENSITY * spice.mim_scale(condition.cap)
+    return core["flying_rows"] * core["flying_columns"] * (area + 4 * unit * PERIMETER_DENSITY)
+
+
 # POINTS
 def point(c_pf, w_um, iout_ua, alpha, beta, corner, vdd, f_mhz=20, settle_periods=SETTLE_PERIODS):
     condition = spice.corner(corner)
     sizes = sizes_for(c_pf, w_um)
     core = sizes["pump_core"]
-    c_actual = core["flying_rows"] * core["flying_columns"] * unit_capacitance(core["flying_unit"])
+    c_actual = flying_capacitance(core, condition)
     period = 1e-6 / f_mhz
-    window_start = settle_periods * period
-    stop = window_start + WINDOW_PERIODS * period
+    stop = (settle_periods + WINDOW_PERIODS) * period
     estimate = vdd - iout_ua * 1e-6 / (2 * c_actual * 1e-12 * f_mhz * 1e6)
     vneg_start = -min(vdd, max(0.0, estimate))
 
     name = (f"{corner}_{vdd:g}V_c{c_pf:g}_w{w_um:g}_i{iout_ua:g}_a{alpha:g}_b{beta:g}_f{f_mhz:g}"
             .replace(".", "p"))
-    deck = TEMPLATE.substitute(
-        name=name, libraries=condition.libraries(), temp=f"{condition.temp:g}", vdd=f"{vdd:g}",
-        period=f"{period:.6g}", iload=f"{iout_ua:g}u", c_flying=f"{c_actual:.6g}p", alpha=f"{alpha:g}",
-        beta=f"{beta:g}", reservoir=f"{RESERVOIR_PF:g}p", vneg_start=f"{vneg_start:.4f}", step=f"{STEP:.3g}",
-        stop=f"{stop:.6g}", window_start=f"{window_start:.6g}",
-        window_middle=f"{window_start + WINDOW_PERIODS / 2 * period:.6g}")
+    text = deck(condition, vdd, iout_ua, {
+        "period": f"{period:.6g}", "c_flying": f"{c_actual:.6g}p", "alpha": f"{alpha:g}", "beta": f"{beta:g}",
+        "reservoir": f"{RESERVOIR_PF:g}p", "step": f"{STEP:.3g}", "settle_periods": f"{settle_periods:d}",
+        "window_periods": f"{WINDOW_PERIODS:d}", "vstart": f"{vneg_start:.4f}"})
     steps = STEP_MARGIN * round(stop / STEP)
     return {
-        "name": name, "deck": deck, "netlist": netlist(sizes), "steps": steps,
+        "name": name, "deck": text, "netlist": netlist(sizes), "steps": steps,
         "corner": corner, "process": condition.process, "temp": condition.temp, "vdd": vdd,
+        "corner_vdd": condition.vdd, "mim": condition.cap,
         "c_pf": c_actual, "flying_unit": core["flying_unit"],
         "w_um": core["transfer_pmos"]["w"], "wn_um": core["transfer_nmos"]["w"],
         "iout_ua": iout_ua, "alpha": alpha, "beta": beta, "f_mhz": f_mhz, "creservoir_pf": RESERVOIR_PF,

@@ -31,9 +31,16 @@ VNEG_WIDTHS = [2e-6, 20e-6, 100e-6]    # C found on the vneg boundary at each wi
 SUPPLY_CAPACITANCES = [10e-12]         # W found on the supply boundary at each capacitance
 
 
+def mim_scale(condition):
+    return spice.mim_scale(spice.corner(condition[1]).cap)
+
+
 def evaluate(fitted, c, w):
-    vneg = model.vneg(c, w, IOUT, FREQUENCY, VNEG_CONDITION[2], 0.0, 0.0, fitted[VNEG_CONDITION[0]])
-    supply = model.supply(c, w, IOUT, FREQUENCY, SUPPLY_CONDITION[2], 0.0, 0.0, fitted[SUPPLY_CONDITION[0]])
+    # c is the drawn C per phase, which each condition's MIM corner scales
+    vneg = model.vneg(c * mim_scale(VNEG_CONDITION), w, IOUT, FREQUENCY, VNEG_CONDITION[2], 0.0, 0.0,
+                      fitted[VNEG_CONDITION[0]])
+    supply = model.supply(c * mim_scale(SUPPLY_CONDITION), w, IOUT, FREQUENCY, SUPPLY_CONDITION[2], 0.0, 0.0,
+                          fitted[SUPPLY_CONDITION[0]])
     return vneg, supply
 
 
@@ -81,12 +88,12 @@ def plot(path, c, w, vneg, supply, checked):
     lines = axes.contour(c * 1e12, w * 1e6, supply * 1e6, levels=[60, 90, SUPPLY_LIMIT * 1e6, 150], colors="tab:red")
     axes.clabel(lines, fmt="%.0f uA")
     for row in checked:
-        axes.plot(row["c_pf"], row["w_um"], "ko")
-        axes.annotate(f"{row['figure']} sim {row['simulated']:.3g}", (row["c_pf"], row["w_um"]),
+        axes.plot(row["c_set_pf"], row["w_um"], "ko")
+        axes.annotate(f"{row['figure']} sim {row['simulated']:.3g}", (row["c_set_pf"], row["w_um"]),
                       textcoords="offset points", xytext=(5, 5), fontsize=8)
     axes.set_xscale("log")
     axes.set_yscale("log")
-    axes.set_xlabel("flying capacitance C per phase (pF)")
+    axes.set_xlabel("drawn flying capacitance C per phase at typical MIM (pF)")
     axes.set_ylabel("transfer PMOS width W (um), NMOS W/2")
     axes.set_title("Feasible region: VNEG at ss_cold 1.08 V (blue), supply at ff_hot 1.32 V (red)")
     figure.tight_layout()
@@ -122,10 +129,11 @@ def main(argv=None):
                for _, (_, corner, vdd), cb, wb in points]
     results = [None] * len(entries) if arguments.no_simulation else bench.simulate_points(entries, arguments.workers)
     for (figure, (condition, corner, vdd), cb, wb), entry, result in zip(points, entries, results):
-        modelled = evaluate(fitted, entry["c_pf"] * 1e-12, entry["w_um"] * 1e-6)
-        row = {"figure": figure, "condition": condition, "c_pf": entry["c_pf"], "w_um": entry["w_um"],
-               "limit": VNEG_LIMIT if figure == "vneg" else SUPPLY_LIMIT * 1e6,
-               "modelled": modelled[0] if figure == "vneg" else modelled[1] * 1e6}
+        # the model at the C that the run simulated, which the unit's 5 nm grid moves off the boundary
+        inputs = (entry["c_pf"] * 1e-12, entry["w_um"] * 1e-6, IOUT, FREQUENCY, vdd, 0.0, 0.0, fitted[condition])
+        row = {"figure": figure, "condition": condition, "c_set_pf": cb * 1e12, "c_pf": entry["c_pf"],
+               "w_um": entry["w_um"], "limit": VNEG_LIMIT if figure == "vneg" else SUPPLY_LIMIT * 1e6,
+               "modelled": float(model.vneg(*inputs)) if figure == "vneg" else float(model.supply(*inputs)) * 1e6}
         if result is not None:
             if result["status"] != "ok":
                 raise SystemExit(f"boundary point {entry['name']}: {result['status']}")
@@ -133,7 +141,7 @@ def main(argv=None):
             row["error_pct"] = 100 * (row["modelled"] - row["simulated"]) / abs(row["simulated"])
         checked.append(row)
     with (HERE / "boundary.csv").open("w", newline="") as file:
-        columns = ["figure", "condition", "c_pf", "w_um", "limit", "modelled", "simulated", "error_pct"]
+        columns = ["figure", "condition", "c_set_pf", "c_pf", "w_um", "limit", "modelled", "simulated", "error_pct"]
         writer = csv.DictWriter(file, fieldnames=columns, lineterminator="\n")
         writer.writeheader()
         for row in checked:

@@ -5,14 +5,13 @@ import sys
 import time
 
 import bench
+from pauk.fit import condition_name
 
 HERE = pathlib.Path(__file__).resolve().parent
 
-CONDITIONS = {
-    "tt_1v08": ("tt", 1.08),
-    "ss_cold_1v08": ("ss_cold", 1.08),
-    "ff_hot_1v32": ("ff_hot", 1.32),
-}
+# the optimiser's five conditions, and tt at its own supply
+CONDITIONS = {condition_name(corner, vdd): (corner, vdd) for corner, vdd in (
+    ("tt", 1.20), ("ss_cold", 1.08), ("ss_hot", 1.08), ("ss_cold", 1.32), ("ff_hot", 1.32), ("ff_cold", 1.32))}
 START = {"c_pf": 10.0, "w_um": 20.0, "iout_ua": 20.0, "alpha": 0.0, "beta": 0.0, "f_mhz": 20.0}
 SWEEPS = {
     "c_pf": [2, 4, 6, 8, 10, 14, 20],
@@ -25,7 +24,7 @@ SWEEPS = {
 # the load sweep again on narrow switches, where the RC loss is large enough to tell k' from k''
 NARROW = {"w_um": 2.0, "iout_ua": [5, 20, 80]}
 
-COLUMNS = ["sweep", "condition", "corner", "process", "temp", "vdd", "c_pf", "w_um", "wn_um", "iout_ua", "alpha",
+COLUMNS = ["sweep", "condition", "corner", "process", "temp", "vdd", "corner_vdd", "mim", "c_set_pf", "c_pf", "w_um", "wn_um", "iout_ua", "alpha",
            "beta", "f_mhz", "creservoir_pf", "vneg_v", "supply_ua", "vneg_drift_mv", "run_s", "status"]
 
 
@@ -51,7 +50,7 @@ def text(value):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--workers", type=int, choices=[1, 2], default=2, help="ngspice runs at a time")
+    parser.add_argument("--workers", type=int, default=2, help="ngspice runs at a time")
     parser.add_argument("--short", action="store_true", help="the starting point at each condition")
     parser.add_argument("--settle-periods", type=int, default=bench.SETTLE_PERIODS,
                         help="clock periods before the measured window")
@@ -82,8 +81,8 @@ def main():
 
     # TABLE
     table = []
-    for (swept, condition, _), name in zip(rows, names):
-        table.append({"sweep": swept, "condition": condition, **results[name]})
+    for (swept, condition, values), name in zip(rows, names):
+        table.append({"sweep": swept, "condition": condition, "c_set_pf": values["c_pf"], **results[name]})
     output.parent.mkdir(parents=True, exist_ok=True)
     with output.open("w", newline="") as file:
         writer = csv.DictWriter(file, fieldnames=COLUMNS, extrasaction="ignore", lineterminator="\n")

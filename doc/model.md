@@ -1,6 +1,6 @@
 # Charge-pump model
 
-pump_core is one negative cross-coupled stage. Each phase has a flying capacitor C from a buffer output (A or B) to a pump node (N1 or N2), MP1 and MP2 (PMOS, width W) reset the pump nodes to GND, and MN1 and MN2 (isolated NMOS, width W/2) connect them to VNEG. The analytic model in `pauk/model.py` gives VNEG and the VDD current of the pump with its clock buffer as functions of C, W, Iout, f, VDD, alpha and beta. It follows section 3.6 of the dissertation "A CMOS Radio-Frequency Front-End for Multi-Standard Wireless Communications" (equations 5 to 13), rewritten for one stage with its input at GND. Five constants are fitted per condition to ngspice sweeps by `pauk/fit.py`. The feasible map and the optimiser's screening use the fitted model, as planned in "PAUK switch driver architecture", section Studies.
+pump_core is one negative cross-coupled stage. Each phase has a flying capacitor C from a buffer output (A or B) to a pump node (N1 or N2), MP1 and MP2 (PMOS, width W) reset the pump nodes to GND, and MN1 and MN2 (isolated NMOS, width W/2) connect them to VNEG. The analytic model in `pauk/model.py` gives VNEG and the VDD current of the pump with its clock buffer as functions of C, W, Iout, f, VDD, alpha and beta. It follows section 3.6 of the dissertation "A CMOS Radio-Frequency Front-End for Multi-Standard Wireless Communications" (equations 5 to 13), rewritten for one stage with its input at GND. Six constants are fitted per condition to ngspice sweeps by `pauk/fit.py`. The feasible map and the optimiser's screening use the fitted model, as planned in "PAUK switch driver architecture", section Studies.
 
 ## Equations as coded
 
@@ -8,7 +8,7 @@ With C_T = C + αC + C'W:
 
     |VNEG| = [C VDD - (k' + k'' Iout) C VDD exp(-W / (2 R' C_T f)) - Iout / (2 f)] / C_T
 
-    I_VDD = Iout + 2 β C VDD f + 2 (αC + C'W) (C / C_T) VDD f + C_buf VDD f
+    I_VDD = Iout + 2 β C VDD f + 2 (αC + C'W) (C / C_T) VDD f + C_buf VDD f + I_leak
 
 `vneg()` returns VNEG as a negative number. Beta does not enter VNEG, because the buffer drives the bottom-plate parasitic and it shares no charge with the pump node.
 
@@ -24,6 +24,7 @@ With C_T = C + αC + C'W:
 | bottom-plate current | 2 β C VDD f | I_CLK | 11 |
 | top-plate current | 2 (αC + C'W) (C / C_T) VDD f | I_ST | 12, 13 |
 | buffer current | C_buf VDD f | none | |
+| leakage | I_leak | none | |
 
 ## Derivation for one negative stage
 
@@ -41,6 +42,7 @@ Supply current:
 - The dissertation's (N + 1) I_OUT holds for a positive pump whose input is VDD, because the input switch draws one more I_OUT from VDD. Our input is GND, so that share comes from GND and the term is N Iout = Iout.
 - Each period the buffer charges βC to VDD once in each phase, which gives I_CLK. The rising bottom plate also recharges C_PT through C by the swing V_GAIN of the pump node, which gives I_ST with ΔV_n = V_GAIN, as in equation 12.
 - The supply benches measure the whole VDD current, so the buffer's own switching and crossover current is added as C_buf VDD f. It is fitted per condition, since crossover charge depends on the corner and supply.
+- Current that does not scale with f (the leakage of the buffer and the switches) is added as I_leak. Without it the f sweep at ff_hot, 125 C leaves 2 uA that C_buf cannot take.
 
 ## Units and constants
 
@@ -53,6 +55,7 @@ Every function takes and returns SI units (F, m, A, Hz, V). The sweep CSV and th
 | R' | r_unit | ohm m | switch on-resistance times width (1 kOhm um = 1e-3 ohm m) |
 | C' | c_unit | F/m | switch capacitance on a pump node per unit W (1 fF/um = 1e-9 F/m) |
 | C_buf | c_buffer | F | switched capacitance of the buffer itself, crossover included |
+| I_leak | i_leak | A | supply current that does not scale with f |
 
 R' and C' lump MP and MN at the fixed ratio of W to W/2, so a sweep that changes wn_um against w_um is not described by them. Alpha and beta are the explicit capacitors of the sweep benches, from N1 or N2 and from A or B to ground, as a ratio to C.
 
@@ -66,13 +69,13 @@ Any input out of its range (C, W, f or VDD not above 0, Iout, alpha or beta belo
 - A missing file, a missing column or a bad number in a good row stops the fit with the file, line and column.
 - The residuals are (model - simulated) / |simulated| for VNEG and for the supply current of every good row, with equal weight. `scipy.optimize.least_squares` (trf) minimises them.
 - Every constant is bounded below by 0 (R' by 1e-9 ohm m). k' is capped at 1 and k'' at 1 / Iout, with Iout the largest load of the condition (at least 1 uA). Without the caps, a condition whose RC term is negligible lets k' grow while R' shrinks.
-- The fit starts from k' = 0.1, k'' = 1000 /A, C' = 1 fF/um and C_buf = 1 pF, with R' at 0.3, 3 and 30 kOhm um, and keeps the start with the lowest cost, so it is deterministic.
-- A condition needs at least three good rows.
+- The fit starts from k' = 0.1, k'' = 1000 /A, C' = 1 fF/um, C_buf = 1 pF and I_leak = 1 uA, with R' at 0.3, 3 and 30 kOhm um, and keeps the start with the lowest cost, so it is deterministic.
+- A condition needs at least three good rows. Its name must be the corner and supply of every row (ss_cold_1v08 for ss_cold at 1.08 V), so a row at a supply that is not its condition's stops the fit.
 - A row passes when both relative errors are within 10 %. A point outside stays in the table as a listed miss.
 
 With `--constants fit.json` the command compares a sweep CSV (the short form, for example) against constants already fitted, and writes only error_table.csv.
 
-Note that the constants are only as separable as the sweeps make them. k' and k'' separate only if the Iout sweep is taken at a W where the RC term is visible, R' needs W small enough for the exponential to matter, and C' is weak unless W reaches tens of um. The sweeps hold f fixed, so the fit says nothing about the frequency dependence.
+Note that the constants are only as separable as the sweeps make them. k' and k'' separate only if the Iout sweep is taken at a W where the RC term is visible, R' needs W small enough for the exponential to matter, and C' is weak unless W reaches tens of um. The f sweep (5 to 40 MHz) separates the terms that scale with f (C_buf, C', beta) from the load and I_leak, which do not.
 
 | Column of error_table.csv | Contents |
 |---|---|
@@ -97,6 +100,7 @@ The tests compare the model with hand calculations at VDD 1.08 V, Iout 20 uA, C 
 | as above, β = 0.01 | I_VDD = 20 + 4.32 = 24.32 uA |
 | as above, α = 0.05 instead | I_VDD = 20 + 20.571 = 40.571 uA |
 | as above, C_buf = 2 pF instead | I_VDD = 20 + 43.2 = 63.2 uA |
+| as above, C_buf = 0, I_leak = 1.5 uA, at 20 and 40 MHz | I_VDD = 21.5 uA at both |
 
 The first case is tight enough to catch a wrong factor on the load term (Iout / (4 C f) gives -1.055 V, Iout / (C f) gives -0.98 V). The load loss agrees with the 0.056 V of the VNEG budget in "PAUK switch driver architecture", section Budgets, which is the same term for 9 pF at the low MIM corner. The fit recovers known constants to 1e-3 from sweeps made by the model itself.
 
@@ -111,12 +115,15 @@ The model has no term for A and B skew, the recycling buffer's reversion loop or
 
 ## Fit results
 
-The constants below come from `python3 -m pauk.fit studies/model/sweeps.csv --out studies/model` on the 108 sweep points of studies/model/sweeps.csv (studies/model/README.md names the run). Every point is within 10 % of its simulated VNEG and supply current, and the worst is the supply at W = 200 um, ff_hot, 1.32 V (126.3 uA simulated, 118.1 uA modelled, -6.5 %).
+The constants below come from `python3 -m pauk.fit studies/model/sweeps.csv --out studies/model` on the 216 sweep points of studies/model/sweeps.csv (studies/model/README.md names the run). Every point is within 10 % of its simulated VNEG and supply current, and the worst is the supply at W = 200 um, ff_hot, 1.32 V (126.3 uA simulated, 119.4 uA modelled, -5.45 %).
 
-| Condition | k' | k'' (1/A) | R' (kOhm um) | C' (fF/um) | C_buf (pF) |
-|---|---|---|---|---|---|
-| tt, 1.08 V | 0 | 12,500 | 1.72 | 6.21 | 0.794 |
-| ss_cold, 1.08 V | 0 | 4,509 | 3.73 | 5.42 | 0.766 |
-| ff_hot, 1.32 V | 0 | 12,500 | 0.94 | 7.34 | 1.155 |
+| Condition | k' | k'' (1/A) | R' (kOhm um) | C' (fF/um) | C_buf (pF) | I_leak (uA) |
+|---|---|---|---|---|---|---|
+| tt, 1.20 V | 0 | 12,500 | 1.40 | 6.59 | 0.812 | 0 |
+| ss_cold, 1.08 V | 0 | 12,500 | 2.13 | 5.35 | 0.770 | 0 |
+| ss_hot, 1.08 V | 0 | 12,500 | 1.99 | 6.17 | 0.775 | 0 |
+| ss_cold, 1.32 V | 0 | 12,500 | 1.31 | 6.30 | 0.773 | 0 |
+| ff_hot, 1.32 V | 0 | 12,500 | 1.14 | 7.42 | 1.070 | 2.1 |
+| ff_cold, 1.32 V | 0 | 12,500 | 0.95 | 6.78 | 0.914 | 0 |
 
-k' goes to its lower bound of 0 at every condition, and k'' sits at its upper bound of 1/(80 uA) at tt and ff_hot, so the RC term is fixed as a whole by the narrow-switch load sweep rather than split cleanly between its two factors. R' orders as the corners should (ss_cold slowest, ff_hot fastest). C' of 5 to 7 fF/um lumps the drain and gate capacitance of both switches on a pump node, and C_buf is the buffer's own switched capacitance, about 0.8 pF at 1.08 V.
+k' goes to its lower bound of 0 at every condition (fit.json holds values below 1e-69), and k'' sits at its upper bound of 1/(80 uA), so the RC term is fixed as a whole by the narrow-switch load sweep rather than split cleanly between its two factors. R' orders as the corners should, slowest at ss_cold, 1.08 V and fastest at ff_cold, 1.32 V. C' of 5 to 7 fF/um lumps the drain and gate capacitance of both switches on a pump node, and C_buf is the buffer's own switched capacitance, about 0.8 pF at 1.08 V. Only ff_hot has leakage (2.1 uA).
