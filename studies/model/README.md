@@ -2,7 +2,7 @@
 
 The dissertation's charge-pump analysis (section 3.6, equations 5 to 13) is coded in pauk/model.py for our one-stage negative pump, as doc/model.md derives it, and fitted to batch-ngspice sweeps of the schematic pump_core. The fitted model then draws the region of C against W where the vneg and supply rows are met, as in the dissertation's figure 29.
 
-Every figure here comes from the code of commit COMMIT, run from the repository root on 5 workers of an 8-core machine.
+Every figure here comes from the code of commit ea05d57, run from the repository root on 5 workers of an 8-core machine.
 
 | Command | Made |
 |---|---|
