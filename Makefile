@@ -36,13 +36,21 @@ check-isolation: gds
 test: gds
 	$(PYTHON) -m pytest -q
 
-# full sweeps, fit and feasible map of the model study, outside CI (about 7 minutes on 2 cores)
+# the studies' full runs, outside CI (over an hour on 2 cores, most of it the extracted driver runs)
 studies: gds
 	$(PYTHON) -m pip install --quiet -e ".[test,studies]"
 	$(PYTHON) studies/model/sweep.py --workers 2
 	$(PYTHON) -m pauk.fit studies/model/sweeps.csv --out studies/model
 	$(PYTHON) studies/model/feasible_map.py --workers 2
 	$(PYTHON) studies/model/benchmark.py
+	$(PYTHON) studies/model/across.py
+	$(PYTHON) studies/softstart_detector/run.py --workers 2
+	$(PYTHON) studies/softstart_detector/bounds.py --workers 2
+	$(PYTHON) studies/pump_bench/run.py
+	$(PYTHON) studies/pump_bench/convergence.py --workers 2
+	$(PYTHON) studies/pump_bench/skew_bound.py --workers 2
+	signoff run $(CONFIG) --only lvs,pex > /dev/null
+	$(PYTHON) studies/pump_bench/extracted.py --workers 2
 
 signoff: gds
 	signoff run $(CONFIG); status=$$?; \

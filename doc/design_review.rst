@@ -29,7 +29,7 @@ Findings of the design review
      - Breaks the stress row at 1.32 V and weakens the latch-up argument.
      - From VNEG at 0 V, N1 to N2 reaches 2 VDD minus the magnitude of VNEG(t), which at 1.32 V gave 2.08 V with 0.3 ns edges, 1.71 V with 1 ns and 1.34 V with 2 ns. The isolated NMOS n+ sits 0.79 V below its p-well at the first edge, and the settled core still reaches 1.43 to 1.55 V.
      - The buffer edge rate is a stress parameter, and a soft start is expected. Stress and junction forward bias are taken over the whole run, and the optimiser runs a start-up from 0 V at ff_cold, 1.32 V.
-     - The stress row with start-up, the forward-bias figure and the optimiser's start-up condition. Not built: the soft start comes with clock_buffer, the stress measurement and the forward-bias figure with the driver bench, and the start-up condition with the optimiser. The isolation check proves the closed ring around the isolated p-well that the latch-up argument rests on, and it measures no forward bias.
+     - The stress row with start-up, the forward-bias figure and the optimiser's start-up condition. The soft start of clock_buffer and the driver bench's stress and junction figures are in place, run on charge_pump_conventional at all 18 conditions (section Clock buffer and the driver bench below): stress 1.53 V and junction 0.495 V at worst. The rows themselves stay pending until switch_driver exists, and the start-up condition comes with the optimiser.
    * - R3
      - The recycling pulse runs a reverse loop through the pump
      - Breaks ripple and vneg for a weak S3, and weakens the t_r study and the stretch row.
@@ -41,19 +41,19 @@ Findings of the design review
      - Breaks the ripple and supply rows.
      - At ss_cold, 1.32 V, B late by 0.5 ns (1 % of the period) raised ripple from 16 to 66 mV and supply from 57 to 130 uA, and ripple reached 74 mV at ff_hot. A skew of 100 ps cost about 1 mV.
      - Skew under about 100 ps both ways at every corner after extraction, from matched paths off one CLK edge. Letting each falling edge lead was rejected, because with both phases low MP1 empties C1 into ground.
-     - The skew figure printed by the driver bench, and a bench test with a deliberate skew. Not built: comes with clock_buffer and the driver bench.
+     - The skew figures printed by the driver bench (settled 4.8 ps and first edge 12.6 ps at worst, extracted), and tests/test_driver_bench.py::test_deliberate_skew_shows_both_ways. The run in studies/pump_bench/skew_bound.py tightens the bound to 25 ps for our design (section Clock buffer and the driver bench below).
    * - R5
      - The driver bench and CI do not fit in time
      - Blocks CI.
      - Four devices at a 20 ps step took 17.6 s for 4 us, and 64 devices about 540 us per time point before parasitics. An 8 us fine-step run takes over 200 s, so 45 driver runs need about 80 minutes on 2 cores before fault rebuilds are counted.
      - The driver bench runs in phases (coarse start-up, fine settled window from the start-up state, transitions), the fine step comes from a convergence run, the fault rebuilds are counted, and the first measured times go into doc/ci_budget.md.
-     - The convergence run under studies/ and doc/ci_budget.md with the run that measured each figure. Not built: the convergence run comes with the driver bench. doc/ci_budget.md holds only this issue's steps, and its full-CI figures come with the driver bench and the spec runs.
+     - The convergence run (studies/pump_bench/convergence.py, 100 ps keeps ripple within 1.7 % of a 10 ps run) and the phase times in doc/ci_budget.md. The bench takes 56 s on the schematic and 229 s on the extracted netlist on one core, against 45 s, so the budget is not met (pauk:miss:driver_bench_time).
    * - R6
      - The start-up figure passes a slow or dead pump
      - Weakens a proof.
      - Taken against the mean of a window inside the run, a pump with a 20 us time constant reached 90 % of a -0.35 V mean at 5.7 us and passed. A pump dead at 1.32 V passed every 1.32 V row, because vneg was judged at 1.08 V only.
      - The run fails when VNEG still moves by more than 1 % at its end, and the vneg row holds at 1.32 V too.
-     - The locked rows, which are in place (vneg at 1.08 and 1.32 V, and a startup row that fails a VNEG still moving by more than 1 %). Bench tests with a slow and a dead pump are not built and come with the driver bench.
+     - The locked rows (vneg at 1.08 and 1.32 V, and a startup row that fails a VNEG still moving by more than 1 %), and tests/test_driver_bench.py::test_slow_pump_fails and test_dead_pump_fails on a stand-in pump.
    * - R7
      - A quarter-width charge-transfer PMOS is unlikely to fail vneg
      - Weakens a proof.
@@ -99,7 +99,7 @@ A second review of the plan was made by reading it, and nothing was simulated. I
    * - 2. A timed soft start does not cover a late or restarted clock
      - Pump core start-up, and the start-up phase of the driver bench.
      - With the pump settled at 1.32 V, CLK stops and iload (20 uA) empties 45 pF from 1.3 V in about 3 us. When CLK returns, VNEG is near 0 V but a soft start timed from VDD or from the first edge has expired, so full edges put up to 2.08 V across MN1 and MP2. The bench starts once with CLK from t = 0, so the stress row passes.
-     - Not built yet (clock_buffer, clock_buffer_recycling and the driver bench). The soft start must be released by the level of VNEG, not by a timer, and must engage again whenever the magnitude of VNEG falls back below that level. The driver bench must add a first CLK edge well after VDD and a 10 us CLK stop from the settled state followed by a restart, with stress_v and the forward-bias figure taken over both. The added simulated time counts against the bench's 45 s.
+     - Met on charge_pump_conventional. The soft start of clock_buffer is released by the level of VNEG and engages again below 0.48 VDD, and the driver bench has a first CLK edge 1 us after VDD and a 10 us stop followed by a restart, with stress_v and junction_v over both. At all 18 conditions stress_v is at most 1.533 V (schematic) and 1.484 V (extracted), and the restart is the worst phase of junction_v (section Clock buffer and the driver bench below). The recycling buffer must keep the same soft start. The added simulated time counts against the bench's 45 s, which is not met.
    * - 3. No bench checks the latch power-up state
      - Level shifter, and the driver and latch benches.
      - The plan requires the latch to resolve to CON from any start, because VNEG is at 0 V at power-up. The latch bench holds VNEG at -0.85 V throughout, and the driver bench measures the rails only after CON has toggled, which forces the latch. A latch that powers up in the wrong state and recovers only on a toggle passes both.
@@ -107,7 +107,7 @@ A second review of the plan was made by reading it, and nothing was simulated. I
    * - 4. The pump PMOS junctions conduct at start-up
      - Pump core (PMOS wells at GND) and the forward-bias figure of the driver bench.
      - With VNEG near 0 V, a rising A lifts N1 on an empty C1 to about 1.28 V above GND. The p+ of MP1 at N1 is then above its n-well at GND, the junction conducts and the parasitic vertical pnp injects into the substrate. MP2 at N2 is the same on the other phase. The forward-bias figure watches only the isolated NMOS junctions.
-     - Not built yet (the forward-bias figure comes with the driver bench). The figure must include the p+ to n-well junctions of MP1 and MP2, with a limit of 0.5 V that the soft start must hold. The start-up simulation below shows the case on the schematic pump_core: with 0.3 ns edges the p+ of MP1 reaches 1.00 V above its n-well (1.8 mA) at ff_cold, 1.32 V. Still open and listed (pauk:miss:pump_junction_startup) until the soft start and the driver bench's figure exist. The VSS p+ substrate ring around the pump comes with charge_pump, now that the guard_ring primitive exists.
+     - Not built yet (the forward-bias figure comes with the driver bench). The figure must include the p+ to n-well junctions of MP1 and MP2, with a limit of 0.5 V that the soft start must hold. The start-up simulation below shows the case on the schematic pump_core: with 0.3 ns edges the p+ of MP1 reaches 1.00 V above its n-well (1.8 mA) at ff_cold, 1.32 V. With the soft start of clock_buffer, junction_v covers the p+ of MP1 and MP2 and the n+ of MN1 and MN2, and stays at or below 0.495 V (schematic) and 0.493 V (extracted) at all 18 conditions, so the listed miss is closed. The margin is only 5 to 7 mV, at sf_cold, 1.32 V in the restart after a stop. The VSS p+ substrate ring surrounds clock_buffer, and the one around the pump comes with charge_pump.
 
 Case 1 against the references
 -----------------------------
@@ -208,3 +208,71 @@ A review of the landed parts ran the isolation check on layout variants of the i
    * - The miss for the start-up junctions had two names
      - pauk:miss:pump_junction_startup in both places
      - none (a name)
+
+Clock buffer and the driver bench's pump phases
+-----------------------------------------------
+
+clock_buffer drives pump_core from two tapered chains off one CLK edge, with cross-coupled pairs at each level, and a soft start that puts about 1.65 kOhm (rppd) in series with each last stage until |VNEG| passes 0.55 VDD (studies/softstart_detector/README.md). The driver bench (benches/driver.py) runs its start-up, stop, restart and settled phases on charge_pump_conventional, the schematic composition of clock_buffer, pump_core and a 40 pF MIM reservoir. The figures below come from studies/pump_bench/README.md, where the schematic ran through `signoff sim` and the extracted parts of the three cells ran through the same bench, at all nine corners and both supplies.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 52
+
+   * - ID
+     - Test or run
+     - Result
+   * - R2
+     - Stress and junction figures of the driver bench over every phase, at 18 conditions, schematic and extracted
+     - stress_v 1.533 V (schematic, ss_cold, 1.32 V) and 1.484 V (extracted). junction_v 0.495 V and 0.493 V, both at sf_cold, 1.32 V in the restart after the stop. Met, with 5 to 7 mV of margin on the 0.5 V row.
+   * - R4
+     - Settled skew figure at 18 conditions, tests/test_driver_bench.py::test_deliberate_skew_shows_both_ways, and studies/pump_bench/skew_bound.py
+     - Settled skew 3.9 ps (schematic) and 4.8 ps (extracted) at worst. The skew run found that 52 ps of settled skew already raises ripple to 21.8 mV and stress to 1.85 V at sf_cold, 1.32 V, so the bound for this design is 25 ps, not 100 ps.
+   * - R5
+     - studies/pump_bench/convergence.py and the phase times in doc/ci_budget.md
+     - A 100 ps step keeps ripple within 1.7 % of a 10 ps run, and the coarse step moves no other figure. The bench does not fit its 45 s (pauk:miss:driver_bench_time).
+   * - R6
+     - tests/test_driver_bench.py::test_slow_pump_fails and test_dead_pump_fails
+     - A stand-in pump with a 20 us time constant and a dead one both fail the run.
+   * - S1
+     - Stop phase with the leakage load, and tests/test_driver_bench.py::test_load_that_overshoots_in_the_stop_is_refused
+     - VNEG stays within 1 mV of ground in the stop at every condition. A stand-in with an ideal 60 uA push into VNEG is refused.
+   * - S2
+     - First-edge skew figure after the first edge and after the stop, and the skew run
+     - First-edge skew 6.4 ps (schematic) and 12.6 ps (extracted) at worst. A first edge with A 66 ps late raised the junction to 0.516 V, so the bound is 30 ps.
+   * - S3
+     - studies/softstart_detector/run.py at 18 conditions, and bounds.py for a full-strength restart
+     - Release at 0.597 to 0.602 V (1.08 V) and 0.729 to 0.734 V (1.32 V), engage at 0.520 to 0.524 V and 0.634 to 0.638 V, 5.4 mV of spread. A full-strength restart from the engage level gives 0.387 V (1.08 V) and 0.481 V (1.32 V) on the junctions.
+   * - S4
+     - Phase times of the bench on one core
+     - Over budget on the extracted netlist, see doc/ci_budget.md.
+
+Start-up budget
+^^^^^^^^^^^^^^^
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 30 25
+
+   * - Quantity
+     - Measured
+     - Bound
+   * - Release level, 1.08 V
+     - 0.597 to 0.602 V
+     - under 0.78 V
+   * - Release level, 1.32 V
+     - 0.729 to 0.734 V
+     - under the weak pump's reach at every corner (the bench releases at all 18)
+   * - Engage level, 1.08 and 1.32 V
+     - 0.520 to 0.524 V and 0.634 to 0.638 V
+     - above 0.32 V, and a full-strength restart from it within 0.5 V
+   * - Detector spread over the corners
+     - 5.4 mV
+     - well inside the window
+   * - Start-up time
+     - 0.45 us (schematic), 0.48 us (extracted), ss_hot, 1.08 V
+     - 10 us
+   * - Junction forward bias
+     - 0.495 V (schematic), 0.493 V (extracted), sf_cold, 1.32 V
+     - 0.5 V (own row)
+
+The weak pump's reach above the release level is shown only by the bench releasing at every condition. A direct measurement with the soft start held engaged for 5 us did not converge at one to four of the 18 conditions in each of six tries (the time step collapsed at the comparator's tail and output, or at VNEG), so no reach figure is given (pauk:miss:weak_reach_measurement). An earlier sizing (2 kOhm, release at 0.67 VDD) stalled at -0.78 V without releasing at ff_hot, 1.32 V in a `signoff sim` run of the bench over the 18 conditions, which is why the resistor went down to 1.65 kOhm and the release level to 0.55 VDD.

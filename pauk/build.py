@@ -3,11 +3,16 @@ import pathlib
 import sys
 
 from pauk import design, grid, pcell
+from pauk.cells.charge_pump_conventional import charge_pump_conventional
+from pauk.cells.clock_buffer import clock_buffer
 from pauk.cells.pump_core import pump_core
+from pauk.cells.reservoir import reservoir
 
 
 def cells(sizes, points):
-    return [lambda layout: pump_core(layout, sizes)] + grid.makers(points)
+    blocks = [lambda layout: pump_core(layout, sizes), lambda layout: clock_buffer(layout, sizes),
+              lambda layout: reservoir(layout, sizes), lambda layout: charge_pump_conventional(layout, sizes)]
+    return blocks + grid.makers(points)
 
 
 def build(folder, sizes, points=None):
@@ -18,7 +23,9 @@ def build(folder, sizes, points=None):
     gds.mkdir(parents=True, exist_ok=True)
     spice.mkdir(parents=True, exist_ok=True)
     for cell in drawn:
-        cell.write_gds(gds / f"{cell.name}.gds")
+        # a schematic composition has no layout of its own yet, so only its netlist is written
+        if not getattr(cell, "schematic_only", False):
+            cell.write_gds(gds / f"{cell.name}.gds")
         (spice / f"{cell.name}.spice").write_text(cell.netlist())
     return [cell.name for cell in drawn]
 

@@ -24,7 +24,7 @@ PASSIVES = ("typ", "bcs", "wcs")
 MEASURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)(?:\s+at=\s*(\S+))?")
 # ngspice also drops a malformed instance line with no more than a warning ending in "ignored!"
 FAILED_MEASURE = re.compile(r"^\s*(Error: measure\s+\w+|\.meas\s+\w+\s+\w+\s.*failed!)", re.IGNORECASE)
-TROUBLE = re.compile(r"Error|error:|failed|interrupted|condition met|ignored|can't find")
+TROUBLE = re.compile(r"Error|error:|failed|interrupted|condition met|ignored|can't find|[Tt]imestep too small")
 
 
 class SimulationError(RuntimeError):

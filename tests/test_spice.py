@@ -188,3 +188,8 @@ def test_mim_scale_of_a_garbled_section(tmp_path):
                        ".LIB cap_bcs\n.param cap_carea = 0.9*x\n.ENDL cap_bcs\n")
     with pytest.raises(ValueError, match="cap_carea reads"):
         spice.mim_scale("bcs", kit_root=tmp_path)
+
+
+def test_timestep_too_small_is_trouble():
+    line = 'doAnalyses: TRAN:  Timestep too small; time = 3.21365e-06, timestep = 1.25e-21: trouble with node "xbuf.a1"'
+    assert spice.trouble(f"No. of Data Rows : 6464\n{line}\n") == [line]

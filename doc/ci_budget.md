@@ -11,6 +11,22 @@ CI must end within 60 minutes on a machine with 2 cores. The table holds the mea
 | make signoff (drc, lvs, pex of 55 cells, spec, one fault) | 19.7 s | 8 min + 10 min + 18 min | no bench yet, isolation_ring_dropped |
 | whole `.ci/run` (8 cores, fresh venv, at 77fbe29) | 39 s | 60 min | |
 
-The grid adds 48 cells to the seven of commit 66c6428, and sign-off of all 55 took 19.7 to 25.8 s on 2 cores in two runs, against 13.7 s for seven. The driver, latch and buffers benches do not exist yet, so the specification's simulations and the simulated faults have not been timed. Their budget (45 s a driver run on one core) is still a plan figure.
+The grid adds 48 cells to the seven of commit 66c6428, and sign-off of all 55 took 19.7 to 25.8 s on 2 cores in two runs, against 13.7 s for seven.
+
+## Driver bench
+
+The driver bench exists for its pump phases, and runs on charge_pump_conventional outside the sign-off run until switch_driver is built, so CI does not run it yet. One run at ss_cold, 1.08 V was timed on one core (taskset to one core of an 8-core machine with nothing else running), from the code of commit COMMIT. The phase times are ngspice's own analysis times.
+
+| Phase | Simulated | Step | Schematic | Extracted | Plan |
+|---|---|---|---|---|---|
+| start-up | 13 us, 240 clock periods | 1 ns | 29.6 s | 127.0 s | 12 s |
+| stop | 10 us, no clock | 50 ns | 0.3 s | 1.8 s | 10 s with the restart |
+| restart | 3 us, 60 periods | 1 ns | 7.3 s | 33.2 s | |
+| settled window | 2 us, 40 periods | 100 ps | 17.3 s | 66.7 s | 9 s |
+| whole run | | | 56 s | 229 s | 45 s budget |
+
+The schematic netlist holds 50 MOS devices. The extracted one holds 170 fingers, which the bench merges into 52 devices, and 866 wiring capacitors, which make each time point about five times as costly. The number of time points hardly depends on the maximum step, because the clock edges set it: doubling both steps saved 12 to 14 % in the convergence run. The bench is therefore five times over its budget on the extracted netlist, and 18 runs would take about 35 minutes on 2 cores for the spec rows alone. This is listed as pauk:miss:driver_bench_time. The ways left are a shorter start-up phase (the pump settles in 0.5 us, so 4 us of clock would pass the same drift check but fail a legal pump that settles after 3 us), fewer settled periods, and fewer devices in the detector.
+
+The tests of the bench (tests/test_driver_bench.py) run it on a stand-in pump of eight devices, seven runs in 45 s on 2 workers.
 
 The model study's full sweeps (`make studies`, outside CI) took 318 s for 90 ngspice runs on 2 workers, about 6 s a run.

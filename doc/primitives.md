@@ -227,7 +227,7 @@ The picture shows grid point 1 (pmos, w = 2.0, l = 0.5, fingers = 2, ratio = 2, 
 
 ## Grid and abutment cells
 
-The parameter grid is designs/grid.toml. It has one array of points for each primitive, chosen for the extremes, with the kit's minimum among them, and an `[abutment]` table. `python3 -m pauk.grid` (or `make grid`) writes the cell names of the grid into signoff/grid.toml, which signoff/switch_driver.toml includes. `python3 -m pauk.grid --check` fails when that list is out of date. `make gds` draws pump_core and every grid cell into build/gds and writes the netlists into build/spice, 55 cells in all.
+The parameter grid is designs/grid.toml. It has one array of points for each primitive, chosen for the extremes, with the kit's minimum among them, and an `[abutment]` table. `python3 -m pauk.grid` (or `make grid`) writes the cell names of the grid into signoff/grid.toml, which signoff/switch_driver.toml includes. `python3 -m pauk.grid --check` fails when that list is out of date. `make gds` draws the block cells (pump_core, clock_buffer and reservoir) and every grid cell into build/gds, 57 layouts in all, and writes their netlists and that of the schematic composition charge_pump_conventional into build/spice.
 
 The grid gives 54 cells:
 
@@ -251,7 +251,7 @@ The pictures are drawn from build/gds by `.venv/bin/python doc/images/render.py 
 
 ## Sign-off of the grid
 
-DRC, LVS and extraction were run over pump_core and the grid, from a build/gds freshly drawn by `make gds`, with this command:
+DRC, LVS and extraction were run over pump_core and the grid (55 cells, before clock_buffer and reservoir were added), from a build/gds freshly drawn by `make gds`, with this command:
 
     cd /work/main && signoff run signoff/switch_driver.toml --only drc,lvs,pex 2>&1 | grep -v "^        note"
 

@@ -1,0 +1,121 @@
+# Driver bench, pump phases
+
+benches/driver.py is the driver bench as a command bench. It runs on any cell that holds one pump_core, here charge_pump_conventional (clock_buffer, pump_core and the 16-unit MIM reservoir, 40 pF), and will run on switch_driver once that exists. One ngspice process runs four phases, each restarted from the node voltages that the phase before it left (alterparam and reset, with .ic on VNEG, N1 and N2).
+
+| Phase | Run | Step | Prints |
+|---|---|---|---|
+| start-up | VNEG from 0 V, first CLK edge 1 us after VDD, 240 clock periods | 1 ns | startup_us, first-edge skew |
+| stop | CLK held low for 10 us from the settled state | 50 ns | the highest VNEG, which must stay under +10 mV |
+| restart | CLK returns, 60 periods | 1 ns | first-edge skew after the stop |
+| settled | from the start-up's end, 1 us of settling and 20 periods | 100 ps | vneg_v, supply_ua, ripple_mv, settled skew |
+
+stress_v (the largest |VGS|, |VGD|, |VGB| or |VDS| of every MOS device) and junction_v (the largest forward bias of a drain or source junction of MP1, MP2, MN1 and MN2, p+ above its n-well or n+ below its isolated p-well) cover all four phases. ngspice keeps only their maxima, so no waveform is written.
+
+- startup_us runs from the first CLK edge to the first time VNEG reaches 90 % of the mean of the start-up's last microsecond. If that mean moves by more than 1 % against the microsecond before, or VNEG ends above -0.1 V, the bench fails the run instead of printing a start-up time.
+- iload is a leakage load, iload tanh(-VNEG/5 mV). It is iload from VSS into VNEG once |VNEG| passes a few tens of mV and reverses above 0 V, so it cannot drive VNEG positive when the clock stops. A stop phase in which VNEG still passes +10 mV is refused.
+- The first edge after the clock returns (A rising, B falling) is timed where each output has left its rail by 10 % of VDD, because with the limit engaged both outputs then slow down on the flying capacitors at rates that depend on the pump's state. Settled edges are timed at VDD/2 both ways. skew_first_ps and skew_settled_ps are the largest magnitudes.
+- Extraction gives every finger its own device. The bench merges fingers in parallel (same gate and body, drain and source in either order, same model and length) into one device with the widths, finger counts and junction areas summed, which is exact for the PSP model.
+- cload and rload are read from the corner and will load the level-shifter outputs of switch_driver.
+
+## Results at every corner and supply
+
+The schematic runs come from `python3 studies/pump_bench/run.py`, which calls `signoff sim signoff/pump_bench.toml driver --schematic --at vdd=1.08,1.32` and writes results.csv. The extracted runs come from `python3 studies/pump_bench/extracted.py --workers 6`, which puts signoff's extracted netlists of clock_buffer, pump_core and reservoir (build/signoff/switch_driver/netlists, from `make signoff`) into the schematic composition and writes results_extracted.csv. Both ran on commit COMMIT. signoff sim exits 1 for this configuration, because the locked rows name switch_driver, and run.py reads its figures from every condition instead.
+
+The worst of each figure is the one nearest its limit, and the margin is its distance from it. The locked rows name switch_driver and stay pending until it exists, so these margins are those of the conventional pump alone, before the level shifter adds its load and its CON transitions.
+
+| Figure | Row | Schematic worst | Where | Margin | Extracted worst | Where | Margin |
+|---|---|---|---|---|---|---|---|
+| vneg_v | vneg, max -0.85 V | -1.0013 | ff_cold, 1.08 V | 0.151 | -0.9996 | ff_cold, 1.08 V | 0.15 |
+| supply_ua | supply, max 120 uA | 103.3 | ff_hot, 1.32 V | 16.7 | 97.2 | ff_hot, 1.32 V | 22.8 |
+| ripple_mv | ripple, max 20 mV | 15.07 | ff_cold, 1.32 V | 4.93 | 15.06 | ff_cold, 1.32 V | 4.94 |
+| startup_us | startup, max 10 us | 0.452 | ss_hot, 1.08 V | 9.55 | 0.477 | ss_hot, 1.08 V | 9.52 |
+| stress_v | stress, max 1.65 V | 1.533 | ss_cold, 1.32 V | 0.117 | 1.484 | sf_cold, 1.32 V | 0.166 |
+| junction_v | junction_v (own), max 0.5 V | 0.495 | sf_cold, 1.32 V | 0.00486 | 0.493 | sf_cold, 1.32 V | 0.00672 |
+| skew_first_ps | bound 30 ps (this study) | 6.4 | sf_hot, 1.08 V | 23.6 | 12.6 | sf_hot, 1.08 V | 17.4 |
+| skew_settled_ps | bound 25 ps (this study) | 3.9 | sf_hot, 1.08 V | 21.1 | 4.8 | sf_hot, 1.08 V | 20.2 |
+
+### Schematic, through `signoff sim`
+
+| Corner | VDD | VNEG (V) | supply (uA) | ripple (mV) | start-up (us) | stress (V) | junction (V) | first skew (ps) | settled skew (ps) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.08 | -1.0107 | 76.6 | 11.40 | 0.401 | 1.250 | 0.393 | 2.2 | 2.1 |
+| ss_cold | 1.08 | -1.0073 | 72.8 | 12.04 | 0.427 | 1.254 | 0.467 | 4.0 | 2.2 |
+| ss_hot | 1.08 | -1.0177 | 74.1 | 9.64 | 0.452 | 1.252 | 0.380 | 6.3 | 2.4 |
+| ff_cold | 1.08 | -1.0013 | 80.1 | 13.30 | 0.327 | 1.247 | 0.393 | 0.0 | 2.7 |
+| ff_hot | 1.08 | -1.0127 | 84.9 | 10.70 | 0.354 | 1.227 | 0.330 | 1.7 | 2.6 |
+| sf_cold | 1.08 | -1.0112 | 76.9 | 11.19 | 0.402 | 1.260 | 0.481 | 5.2 | 3.4 |
+| sf_hot | 1.08 | -1.0092 | 79.1 | 11.35 | 0.378 | 1.245 | 0.410 | 6.4 | 3.9 |
+| fs_cold | 1.08 | -1.0109 | 76.1 | 11.61 | 0.402 | 1.254 | 0.389 | 0.1 | 2.4 |
+| fs_hot | 1.08 | -1.0093 | 77.6 | 11.39 | 0.378 | 1.246 | 0.332 | 1.8 | 2.7 |
+| tt | 1.32 | -1.2435 | 92.9 | 13.01 | 0.351 | 1.518 | 0.406 | 1.8 | 1.6 |
+| ss_cold | 1.32 | -1.2389 | 88.6 | 13.99 | 0.376 | 1.533 | 0.478 | 1.4 | 2.3 |
+| ss_hot | 1.32 | -1.2513 | 89.8 | 11.18 | 0.401 | 1.524 | 0.398 | 0.7 | 2.2 |
+| ff_cold | 1.32 | -1.2332 | 97.5 | 15.07 | 0.302 | 1.512 | 0.409 | 2.1 | 2.1 |
+| ff_hot | 1.32 | -1.2460 | 103.3 | 12.16 | 0.351 | 1.485 | 0.349 | 1.2 | 2.5 |
+| sf_cold | 1.32 | -1.2442 | 93.5 | 12.93 | 0.352 | 1.523 | 0.495 | 1.5 | 2.6 |
+| sf_hot | 1.32 | -1.2419 | 96.1 | 12.89 | 0.351 | 1.508 | 0.429 | 0.5 | 3.6 |
+| fs_cold | 1.32 | -1.2439 | 92.6 | 13.20 | 0.352 | 1.521 | 0.399 | 2.4 | 1.5 |
+| fs_hot | 1.32 | -1.2425 | 94.1 | 12.93 | 0.351 | 1.498 | 0.355 | 0.7 | 2.1 |
+
+### Extracted parts, through the same bench
+
+| Corner | VDD | VNEG (V) | supply (uA) | ripple (mV) | start-up (us) | stress (V) | junction (V) | first skew (ps) | settled skew (ps) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.08 | -1.0089 | 74.0 | 11.51 | 0.402 | 1.203 | 0.395 | 10.0 | 2.0 |
+| ss_cold | 1.08 | -1.0037 | 71.0 | 12.33 | 0.451 | 1.201 | 0.470 | 7.5 | 2.5 |
+| ss_hot | 1.08 | -1.0163 | 71.9 | 9.70 | 0.477 | 1.203 | 0.380 | 5.9 | 2.7 |
+| ff_cold | 1.08 | -0.9996 | 76.7 | 13.40 | 0.351 | 1.197 | 0.395 | 6.4 | 2.0 |
+| ff_hot | 1.08 | -1.0120 | 80.6 | 10.66 | 0.377 | 1.200 | 0.328 | 4.7 | 2.7 |
+| sf_cold | 1.08 | -1.0100 | 73.8 | 11.26 | 0.426 | 1.200 | 0.480 | 6.7 | 3.1 |
+| sf_hot | 1.08 | -1.0079 | 76.1 | 11.23 | 0.401 | 1.201 | 0.408 | 12.6 | 4.8 |
+| fs_cold | 1.08 | -1.0090 | 73.7 | 11.65 | 0.426 | 1.197 | 0.398 | 6.9 | 2.2 |
+| fs_hot | 1.08 | -1.0075 | 74.8 | 11.49 | 0.401 | 1.202 | 0.331 | 5.9 | 3.4 |
+| tt | 1.32 | -1.2420 | 89.0 | 13.10 | 0.352 | 1.481 | 0.410 | 2.4 | 1.5 |
+| ss_cold | 1.32 | -1.2362 | 85.7 | 14.19 | 0.376 | 1.482 | 0.486 | 6.9 | 2.0 |
+| ss_hot | 1.32 | -1.2498 | 86.6 | 11.38 | 0.426 | 1.474 | 0.396 | 5.5 | 2.6 |
+| ff_cold | 1.32 | -1.2319 | 92.4 | 15.06 | 0.326 | 1.467 | 0.411 | 4.2 | 1.5 |
+| ff_hot | 1.32 | -1.2454 | 97.2 | 12.14 | 0.351 | 1.465 | 0.347 | 6.2 | 2.5 |
+| sf_cold | 1.32 | -1.2428 | 89.2 | 12.98 | 0.353 | 1.484 | 0.493 | 3.9 | 3.1 |
+| sf_hot | 1.32 | -1.2409 | 91.1 | 12.96 | 0.352 | 1.480 | 0.428 | 4.7 | 4.4 |
+| fs_cold | 1.32 | -1.2432 | 88.1 | 13.02 | 0.376 | 1.480 | 0.406 | 1.9 | 1.7 |
+| fs_hot | 1.32 | -1.2415 | 89.5 | 12.90 | 0.352 | 1.478 | 0.353 | 3.0 | 1.9 |
+
+Every condition meets every locked row and the junction row. The junction row has the least margin, 5 mV on the schematic and 7 mV on the extracted parts, in the restart after the clock stop at sf_cold, 1.32 V. There the stop leaves one pump node about 0.4 V below VNEG, so the first restart edge drives the other node's n+ below its p-well before MN2 turns on. The start-up from 0 V gives at most 0.454 V and the stop itself 0.394 V (the junction values of each phase in the run logs). The extracted parts draw less supply current than the schematic (97 against 103 uA at ff_hot, 1.32 V), because the extracted junction areas of the wide devices are smaller than the areas the kit's model assumes for a schematic finger.
+
+The reservoir (16 cap_cmim units of 40.8 um, 40 pF typical) holds ripple to 14.2 mV at ss_cold, 1.32 V extracted, where the sizing asked for 20 mV with margin. The worst ripple, 15.1 mV, is at ff_cold, 1.32 V, where the MIM is low and the edges fastest.
+
+## Convergence
+
+`python3 studies/pump_bench/convergence.py --workers 2` ran the bench at ss_cold and ff_cold at 1.32 V with three step pairs and wrote convergence.csv.
+
+| Condition | Coarse / fine step | Ripple (mV) | Against the 10 ps run | Junction (V) | Stress (V) | Run time (s) |
+|---|---|---|---|---|---|---|
+| ss_cold, 1.32 V | 0.2 ns / 10 ps | 13.758 | | 0.478 | 1.533 | 233 |
+| ss_cold, 1.32 V | 1 ns / 100 ps | 13.992 | +1.7 % | 0.478 | 1.533 | 55 |
+| ss_cold, 1.32 V | 2 ns / 200 ps | 14.367 | +4.4 % | 0.478 | 1.533 | 47 |
+| ff_cold, 1.32 V | 0.2 ns / 10 ps | 14.892 | | 0.409 | 1.512 | 220 |
+| ff_cold, 1.32 V | 1 ns / 100 ps | 15.070 | +1.2 % | 0.409 | 1.512 | 52 |
+| ff_cold, 1.32 V | 2 ns / 200 ps | 15.229 | +2.3 % | 0.409 | 1.512 | 46 |
+
+The bench uses 1 ns and 100 ps, which keep ripple within 1.7 % of the 10 ps run. 200 ps stays within 5 % too, but with little margin. The coarse step moves no other figure, because the clock edges set the time points.
+
+## Skew bound
+
+`python3 studies/pump_bench/skew_bound.py --workers 3` put a resistor into the gate line of one last stage of clock_buffer, on a copy of the netlist, and ran the bench at sf_cold, 1.32 V, where the junction figure is worst. skew_bound.csv holds the runs.
+
+| Delay | First-edge skew (ps) | Settled skew (ps) | junction_v (V) | stress_v (V) | ripple_mv | supply_ua |
+|---|---|---|---|---|---|---|
+| none | 1.5 | 2.6 | 0.495 | 1.523 | 12.9 | 93.5 |
+| B, 300 Ohm | 88.3 | 52.3 | 0.492 | 1.850 | 21.8 | 97.8 |
+| B, 1 kOhm | 241.3 | 158.8 | 0.571 | 1.908 | 39.3 | 121.8 |
+| A, 300 Ohm | 65.9 | 54.7 | 0.516 | 1.857 | 22.2 | 97.9 |
+| A, 1 kOhm | 186.6 | 163.6 | 0.599 | 1.908 | 39.9 | 122.5 |
+
+About 50 ps of settled skew already breaks the ripple and stress rows, so the 100 ps of the plan is too loose for this design. A first edge with A 66 ps late breaks the junction row, while B 88 ps late does not. We take half of each as the bound that the bench's figures are held to in run.py: 30 ps at the first edge and 25 ps settled. The worst figures are 12.6 and 4.8 ps.
+
+## Checks of our own figures
+
+- Stress and junction against a hand calculation on a two-device deck (a stand-in pump_core whose N1 and N2 are held by sources), in both device orders: tests/test_driver_bench.py.
+- A deliberate skew both ways, a slow and a dead pump, a load that overshoots in the stop, a garbled or repeated value, a missing value, a failed run and a garbled netlist: tests/test_driver_bench.py.
+- The worst-of-18 pick against a max and a min in both orders, a case just past a limit, and a missing, garbled or repeated condition: tests/test_pump_bench_report.py.
+- The same bench through `signoff sim` and through driver.run with our own header agree to every printed digit at ss_cold, 1.08 V (-1.0073 V, 72.812 uA, 12.037 mV, results.csv against the single-core run of doc/ci_budget.md) and at ss_cold, 1.32 V (13.992 mV of ripple, results.csv against convergence.csv).
