@@ -15,7 +15,7 @@ The grid adds 48 cells to the seven of commit 66c6428, and sign-off of all 55 to
 
 ## Driver bench
 
-The driver bench exists for its pump phases, and runs on charge_pump_conventional outside the sign-off run until switch_driver is built, so CI does not run it yet. One run at ss_cold, 1.08 V was timed on one core (taskset to one core of an 8-core machine with nothing else running), from the code of commit COMMIT. The phase times are ngspice's own analysis times.
+The driver bench exists for its pump phases, and runs on charge_pump_conventional outside the sign-off run until switch_driver is built, so CI does not run it yet. One run at ss_cold, 1.08 V was timed on one core (taskset to one core of an 8-core machine with nothing else running), from the code of commit 39a275c. The phase times are ngspice's own analysis times.
 
 | Phase | Simulated | Step | Schematic | Extracted | Plan |
 |---|---|---|---|---|---|

@@ -19,7 +19,7 @@ stress_v (the largest |VGS|, |VGD|, |VGB| or |VDS| of every MOS device) and junc
 
 ## Results at every corner and supply
 
-The schematic runs come from `python3 studies/pump_bench/run.py`, which calls `signoff sim signoff/pump_bench.toml driver --schematic --at vdd=1.08,1.32` and writes results.csv. The extracted runs come from `python3 studies/pump_bench/extracted.py --workers 6`, which puts signoff's extracted netlists of clock_buffer, pump_core and reservoir (build/signoff/switch_driver/netlists, from `make signoff`) into the schematic composition and writes results_extracted.csv. Both ran on commit COMMIT. signoff sim exits 1 for this configuration, because the locked rows name switch_driver, and run.py reads its figures from every condition instead.
+The schematic runs come from `python3 studies/pump_bench/run.py`, which calls `signoff sim signoff/pump_bench.toml driver --schematic --at vdd=1.08,1.32` and writes results.csv. The extracted runs come from `python3 studies/pump_bench/extracted.py --workers 6`, which puts signoff's extracted netlists of clock_buffer, pump_core and reservoir (build/signoff/switch_driver/netlists, from `make signoff`) into the schematic composition and writes results_extracted.csv. Both ran on commit 39a275c. signoff sim exits 1 for this configuration, because the locked rows name switch_driver, and run.py reads its figures from every condition instead.
 
 The worst of each figure is the one nearest its limit, and the margin is its distance from it. The locked rows name switch_driver and stay pending until it exists, so these margins are those of the conventional pump alone, before the level shifter adds its load and its CON transitions.
 

@@ -14,7 +14,7 @@ RELEASE rises when X falls below Y, that is when |VNEG| passes VDD (p - m)/(1 - 
 
 ## Levels at every corner
 
-`python3 studies/softstart_detector/run.py --workers 3` ramps VNEG from 0 V to -VDD in 20 us and back with CLK held low, on build/spice/clock_buffer.spice of commit COMMIT, and writes levels.csv. The tables give the magnitude of VNEG at each crossing of RELEASE through VDD/2.
+`python3 studies/softstart_detector/run.py --workers 3` ramps VNEG from 0 V to -VDD in 20 us and back with CLK held low, on build/spice/clock_buffer.spice of commit 39a275c, and writes levels.csv. The tables give the magnitude of VNEG at each crossing of RELEASE through VDD/2.
 
 | Supply | Release (V) | Engage (V) | Release spread (mV) | Hysteresis (V) | By the ratios alone (V) |
 |---|---|---|---|---|---|
