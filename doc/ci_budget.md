@@ -11,6 +11,14 @@ CI must end within 60 minutes on a machine with 2 cores. The table holds the mea
 | make signoff (drc, lvs, pex of 55 cells, spec, one fault) | 19.7 s | 8 min + 10 min + 18 min | no bench yet, isolation_ring_dropped |
 | whole `.ci/run` (8 cores, fresh venv, at 77fbe29) | 39 s | 60 min | |
 
+At commit 99327af the same two steps were timed again in a clean clone with an empty HOME, on 2 cores (`taskset -c 0,1`):
+
+| Step | Measured | Budget | Contents at 99327af |
+|---|---|---|---|
+| make test | 67.5 s | 5 min | 584 tests, with the model study's short form at six conditions (27 s), the driver bench on a stand-in pump (45 s on 2 workers) and one signoff sim |
+| make signoff (drc, lvs, pex of 57 cells, spec, one fault) | 22.5 s | 8 min + 10 min + 18 min | the driver bench does not run in sign-off yet |
+| whole `.ci/run` (8 cores, fresh venv) | 93 s | 60 min | |
+
 The grid adds 48 cells to the seven of commit 66c6428, and sign-off of all 55 took 19.7 to 25.8 s on 2 cores in two runs, against 13.7 s for seven.
 
 ## Driver bench
