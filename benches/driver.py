@@ -4,7 +4,6 @@ import math
 import os
 import pathlib
 import re
-import subprocess
 import sys
 
 REPOSITORY = pathlib.Path(__file__).resolve().parents[1]
@@ -457,19 +456,15 @@ def run(cell, folder, header, netlist, vdd, iload):
     if not devices:
         raise BenchError(f"{cell} holds no MOS device")
 
-    folder = spice.prepare(pathlib.Path(folder))
+    folder = spice.run_folder(pathlib.Path(folder))
     merged = folder / "cells_merged.spice"
     merged.write_text(text)
-    kit = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    (folder / ".spiceinit").write_text((kit / spice.SPICEINIT).read_text() + "\nset num_threads=1\n")
     header = pathlib.Path(header).resolve()
     if not header.is_file():
         raise BenchError(f"{header}: header not found")
     (folder / "driver.sp").write_text(deck(cell, pins, devices, cores[0], vdd, iload, header, merged.name))
-    environment = dict(os.environ, PDK=spice.KIT, PDK_ROOT=str(kit), OMP_NUM_THREADS="1")
     # ngspice's notes on stderr would split the echoed lines, so the two streams are kept apart
-    result = subprocess.run(["ngspice", "-b", "driver.sp"], cwd=folder, env=environment,
-                            stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    result = spice.ngspice(folder, "driver.sp", merged=False)
     (folder / "driver.log").write_text(result.stdout)
     (folder / "driver.err").write_text(result.stderr)
     if result.returncode != 0:
@@ -486,7 +481,7 @@ def run(cell, folder, header, netlist, vdd, iload):
 def write_header(path, corner, vdd, iload=20e-6, kit_root=None):
     """The models, temperature and parameters of a corner, as signoff writes them, for runs outside signoff."""
     condition = spice.corner(corner)
-    models = pathlib.Path(kit_root or os.environ.get("PDK_ROOT", "/opt/pdk")) / spice.KIT / "libs.tech" / "ngspice" / "models"
+    models = pathlib.Path(kit_root or spice.kit_folder()) / spice.KIT / "libs.tech" / "ngspice" / "models"
     lines = [f".lib {models / 'cornerMOSlv.lib'} mos_{condition.process}",
              f".lib {models / 'cornerRES.lib'} res_{condition.res}",
              f".lib {models / 'cornerCAP.lib'} cap_{condition.cap}",

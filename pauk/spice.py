@@ -69,7 +69,7 @@ class Corner:
 
 def mim_scale(cap, kit_root=None):
     """cap_carea of the kit's cornerCAP.lib section cap_<cap>, over that of cap_typ."""
-    path = pathlib.Path(kit_root or os.environ.get("PDK_ROOT", "/opt/pdk")) / CAP_CORNERS
+    path = pathlib.Path(kit_root or kit_folder()) / CAP_CORNERS
     if not path.is_file():
         raise ValueError(f"{path}: file not found")
     text = path.read_text()
@@ -196,26 +196,36 @@ def prepare(folder):
     return folder
 
 
-def simulate(deck, folder, measures, steps=STEPS, files=None, may_fail=(), name=None):
+def run_folder(folder):
+    """A fresh run folder holding the kit's .spiceinit for one ngspice thread."""
     folder = prepare(folder)
-    name = name or folder.name
-    kit_root = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-
-    # RUN FOLDER
-    spiceinit = (kit_root / SPICEINIT).read_text()
+    spiceinit = (kit_folder() / SPICEINIT).read_text()
     (folder / ".spiceinit").write_text(spiceinit + "\nset num_threads=1\n")
+    return folder
+
+
+def kit_folder():
+    return pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+
+
+def ngspice(folder, deck_name, merged=True):
+    # PDK is forced because the kit's .spiceinit builds its model and OSDI paths from it, and a
+    # shell can carry another kit's value.
+    environment = dict(os.environ, PDK=KIT, PDK_ROOT=str(kit_folder()), OMP_NUM_THREADS="1")
+    return subprocess.run(["ngspice", "-b", deck_name], cwd=folder, env=environment, stdout=subprocess.PIPE,
+                          stderr=subprocess.STDOUT if merged else subprocess.PIPE, text=True)
+
+
+def simulate(deck, folder, measures, steps=STEPS, files=None, may_fail=(), name=None):
+    folder = run_folder(folder)
+    name = name or folder.name
     for file_name, text in (files or {}).items():
         (folder / file_name).write_text(text)
     deck_path = folder / f"{name}.sp"
     deck_path.write_text(limited(deck, steps))
 
-    # NGSPICE
-    # PDK is forced because the kit's .spiceinit builds its model and OSDI paths from it, and a
-    # shell can carry another kit's value.
-    environment = dict(os.environ, PDK=KIT, PDK_ROOT=str(kit_root), OMP_NUM_THREADS="1")
     start = time.monotonic()
-    run = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, env=environment,
-                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    run = ngspice(folder, deck_path.name)
     seconds = time.monotonic() - start
     log = run.stdout
     (folder / "ngspice.log").write_text(log)
