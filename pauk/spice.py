@@ -66,6 +66,12 @@ class Corner:
             lines.append(f".lib cornerRES.lib res_{self.res}")
         return "\n".join(lines)
 
+    def header(self, vdd, includes=(), resistor=False, **parameters):
+        """Libraries, includes, temperature and parameters of a deck at this corner and supply."""
+        lines = [self.libraries(resistor), *(f".include {name}" for name in includes), f".temp {self.temp:g}",
+                 " ".join([f".param vdd={vdd:g}", *(f"{name}={value}" for name, value in parameters.items())])]
+        return "\n".join(lines) + "\n"
+
 
 def mim_scale(cap, kit_root=None):
     """cap_carea of the kit's cornerCAP.lib section cap_<cap>, over that of cap_typ."""

@@ -1,15 +1,13 @@
 import concurrent.futures
-import importlib.util
 import pathlib
 import re
 
 import pytest
 
+from pauk import driver_bench as driver
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "driver"
-SPECIFICATION = importlib.util.spec_from_file_location("driver", ROOT / "benches" / "driver.py")
-driver = importlib.util.module_from_spec(SPECIFICATION)
-SPECIFICATION.loader.exec_module(driver)
 
 VDD = 1.2
 # name: parameter changes of the stand-in pump, iload

@@ -193,3 +193,9 @@ def test_mim_scale_of_a_garbled_section(tmp_path):
 def test_timestep_too_small_is_trouble():
     line = 'doAnalyses: TRAN:  Timestep too small; time = 3.21365e-06, timestep = 1.25e-21: trouble with node "xbuf.a1"'
     assert spice.trouble(f"No. of Data Rows : 6464\n{line}\n") == [line]
+
+
+def test_corner_header():
+    assert spice.corner("ss_cold").header(1.32, ["cells.spice"], resistor=True, iload="2e-05").splitlines() == [
+        ".lib cornerMOSlv.lib mos_ss", ".lib cornerCAP.lib cap_bcs", ".lib cornerRES.lib res_wcs",
+        ".include cells.spice", ".temp -40", ".param vdd=1.32 iload=2e-05"]

@@ -80,8 +80,7 @@ def with_params(text, values):
 def deck(condition, vdd, iout_ua, values):
     text = with_params(DECK.read_text(), values)
     title, rest = text.split("\n", 1)
-    header = (f"{condition.libraries()}\n.include pump_core.spice\n.temp {condition.temp:g}\n"
-              f".param vdd={vdd:g} iload={iout_ua:g}u\n")
+    header = condition.header(vdd, ["pump_core.spice"], iload=f"{iout_ua:g}u")
     return f"{title}\n{header}{rest}"
 
 

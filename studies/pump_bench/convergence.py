@@ -1,7 +1,6 @@
 import argparse
 import concurrent.futures
 import csv
-import importlib.util
 import pathlib
 import sys
 
@@ -10,9 +9,7 @@ REPOSITORY = HERE.parents[1]
 if str(REPOSITORY) not in sys.path:
     sys.path.insert(0, str(REPOSITORY))
 
-SPECIFICATION = importlib.util.spec_from_file_location("driver", REPOSITORY / "benches" / "driver.py")
-driver = importlib.util.module_from_spec(SPECIFICATION)
-SPECIFICATION.loader.exec_module(driver)
+from pauk import driver_bench as driver  # noqa: E402
 
 RUNS = REPOSITORY / "build" / "convergence"
 # (corner, vdd, coarse step, fine step); the first row of each corner is the reference

@@ -1,7 +1,6 @@
 import argparse
 import concurrent.futures
 import csv
-import importlib.util
 import os
 import pathlib
 import re
@@ -9,13 +8,13 @@ import sys
 
 HERE = pathlib.Path(__file__).resolve().parent
 REPOSITORY = HERE.parents[1]
+if str(REPOSITORY) not in sys.path:
+    sys.path.insert(0, str(REPOSITORY))
 sys.path.insert(0, str(HERE))
 
 import run as report  # noqa: E402
 
-SPECIFICATION = importlib.util.spec_from_file_location("driver", REPOSITORY / "benches" / "driver.py")
-driver = importlib.util.module_from_spec(SPECIFICATION)
-SPECIFICATION.loader.exec_module(driver)
+from pauk import driver_bench as driver  # noqa: E402
 
 CELL = "charge_pump_conventional"
 PARTS = ("clock_buffer", "pump_core", "reservoir")
@@ -65,6 +64,7 @@ def main():
         print(", ".join(f"{name} {value:.5g}" for name, value in results.items()))
         print("phase seconds: " + ", ".join(f"{phase} {seconds:.1f}" for phase, seconds
                                             in zip(("start-up", "stop", "restart", "settled"), places["seconds"])))
+        print(f"MOS devices: {places['devices'][0]} in the netlist, {places['devices'][1]} after merging fingers")
         return 0
 
     points = [(corner, vdd) for vdd in report.SUPPLIES for corner in report.CORNERS]

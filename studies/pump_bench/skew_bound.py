@@ -1,16 +1,15 @@
 import argparse
 import concurrent.futures
 import csv
-import importlib.util
 import pathlib
 import sys
 
 HERE = pathlib.Path(__file__).resolve().parent
 REPOSITORY = HERE.parents[1]
+if str(REPOSITORY) not in sys.path:
+    sys.path.insert(0, str(REPOSITORY))
 
-SPECIFICATION = importlib.util.spec_from_file_location("driver", REPOSITORY / "benches" / "driver.py")
-driver = importlib.util.module_from_spec(SPECIFICATION)
-SPECIFICATION.loader.exec_module(driver)
+from pauk import driver_bench as driver  # noqa: E402
 
 CELL = "charge_pump_conventional"
 CORNER, VDD = "sf_cold", 1.32          # the worst junction of the pump bench

@@ -21,10 +21,7 @@ STEPS = 20 * 1000
 PAIR = re.compile(r"^(XMPAIR \S+ \S+ )X( .*)$", re.MULTILINE)
 
 BENCH = """{title}
-{libraries}
-.include cells.spice
-.temp {temp:g}
-VDD vdd 0 {vdd:g}
+{header}VDD vdd 0 {vdd:g}
 VSS vss 0 0
 VCLK clk vss PULSE(0 {vdd:g} 12.5n 100p 100p 24.9n 50n)
 XPUMP clk a b n1 n2 release vneg vdd vss charge_pump_conventional
@@ -52,7 +49,7 @@ def netlist():
 def job(corner, vdd, level):
     condition = spice.corner(corner)
     name = f"strong_{corner}_{vdd:g}_{level:g}"
-    deck = BENCH.format(title=name, libraries=condition.libraries(resistor=True), temp=condition.temp, vdd=vdd,
+    deck = BENCH.format(title=name, header=condition.header(vdd, ["cells.spice"], resistor=True), vdd=vdd,
                         start=-level, stop=1e-6, measures=STRONG, step=1e-9)
     return spice.Job(name.replace(".", "p"), deck, ("pplus_v", "nplus_v", "stress_v"), {"cells.spice": netlist()},
                      STEPS)

@@ -50,8 +50,7 @@ def job(corner, vdd, netlist):
     condition = spice.corner(corner)
     deck = (HERE / "detector.sp").read_text()
     title, rest = deck.split("\n", 1)
-    header = (f"{condition.libraries(resistor=True)}\n.include clock_buffer.spice\n.temp {condition.temp:g}\n"
-              f".param vdd={vdd:g}\n")
+    header = condition.header(vdd, ["clock_buffer.spice"], resistor=True)
     name = f"{corner}_{vdd:g}".replace(".", "v")
     return spice.Job(name, f"{title}\n{header}{rest}", MEASURES, {"clock_buffer.spice": netlist}, STEPS)
 
