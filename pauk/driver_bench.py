@@ -63,6 +63,17 @@ class Device:
     in_core: bool
 
 
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def number(text):
+    """A SPICE number with its scale suffix; any letters after the suffix are a unit."""
+    found = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.lower())
+    if not found:
+        raise BenchError(f"netlist: {text!r} is not a number")
+    return float(found.group(1)) * SUFFIXES.get(found.group(2), 1.0)
+
+
 def logical_lines(text):
     lines = []
     for raw in text.splitlines():
@@ -138,62 +149,6 @@ def flatten(subcircuits, top, connections, path="xdut", in_core=False):
             devices += found
             cores += inner_cores
     return devices, cores
-
-
-# PARALLEL DEVICES
-# Extraction gives every finger its own device. Fingers in parallel (same gate, body and drain and
-# source in either order, same model and length) are merged into one device with their widths,
-# finger counts and junction areas summed, which is exact for the PSP model and cuts the run time.
-SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-SUMMED = ("w", "ng", "ad", "as", "pd", "ps")
-SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
-
-
-def number(text):
-    found = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.lower())
-    if not found:
-        raise BenchError(f"netlist: {text!r} is not a number")
-    return float(found.group(1)) * SUFFIXES.get(found.group(2), 1.0)
-
-
-def merge_parallel(text):
-    lines, merged, count = [], {}, 0
-    for words in (line.split() for line in logical_lines(text)):
-        head = words[0].lower()
-        if head.startswith((".subckt", ".ends")):
-            lines += list(merged.values())
-            merged = {}
-            lines.append(" ".join(words))
-            continue
-        if not head.startswith(("x", "m")):
-            lines.append(" ".join(words))
-            continue
-        name, nodes, model = instance_parts(words)
-        if model not in MOS_MODELS or len(nodes) != 4:
-            lines.append(" ".join(words))
-            continue
-        parameters = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
-        drain, gate, source, body = nodes
-        flipped = drain > source
-        if flipped:
-            drain, source = source, drain
-            parameters = {SWAPPED.get(key, key): value for key, value in parameters.items()}
-        key = (model, gate, body, drain, source, parameters.get("l"),
-               tuple(sorted((k, v) for k, v in parameters.items() if k not in SUMMED)))
-        count += 1
-        if key not in merged:
-            parameters.setdefault("ng", "1")
-            merged[key] = [name, drain, gate, source, body, model, parameters]
-            continue
-        total = merged[key][6]
-        for item in SUMMED:
-            if item in total or item in parameters:
-                value = number(total.get(item, "0")) + number(parameters.get(item, "1" if item == "ng" else "0"))
-                total[item] = f"{value:.6g}"
-    lines += list(merged.values())
-    text = "\n".join(" ".join(map(str, line[:6])) + " " + " ".join(f"{k}={v}" for k, v in line[6].items())
-                     if isinstance(line, list) else line for line in lines)
-    return text + "\n", count
 
 
 # DECK
@@ -438,8 +393,11 @@ def describe(name, devices):
 
 # RUN
 def run(cell, folder, header, netlist, vdd, iload):
-    text, fingers = merge_parallel(pathlib.Path(netlist).read_text())
-    subcircuits = read_netlist(text)
+    # Fingers are simulated as extracted. Merging parallel fingers into one device with ng, widths and
+    # junction areas summed is not exact for the kit's PSP devices: eight 5 um fingers merged showed 20 %
+    # less gate and 26 % less drain capacitance, and 10 % less supply current in this bench.
+    netlist = pathlib.Path(netlist)
+    subcircuits = read_netlist(netlist.read_text())
     if cell not in subcircuits:
         raise BenchError(f"netlist: no subcircuit {cell}")
     pins = subcircuits[cell].pins
@@ -453,12 +411,12 @@ def run(cell, folder, header, netlist, vdd, iload):
         raise BenchError(f"{cell} holds no MOS device")
 
     folder = spice.run_folder(pathlib.Path(folder))
-    merged = folder / "cells_merged.spice"
-    merged.write_text(text)
+    cells = folder / "cells.spice"
+    cells.write_text(netlist.read_text())
     header = pathlib.Path(header).resolve()
     if not header.is_file():
         raise BenchError(f"{header}: header not found")
-    (folder / "driver.sp").write_text(deck(cell, pins, devices, cores[0], vdd, iload, header, merged.name))
+    (folder / "driver.sp").write_text(deck(cell, pins, devices, cores[0], vdd, iload, header, cells.name))
     # ngspice's notes on stderr would split the echoed lines, so the two streams are kept apart
     result = spice.ngspice(folder, "driver.sp", merged=False)
     (folder / "driver.log").write_text(result.stdout)
@@ -470,7 +428,7 @@ def run(cell, folder, header, netlist, vdd, iload):
         raise BenchError(problems[0])
     results, places = figures(values_of(result.stdout), devices)
     places["seconds"] = [float(value) for value in TIME.findall(result.stdout)]
-    places["devices"] = (fingers, len(devices))
+    places["devices"] = len(devices)
     return results, places
 
 

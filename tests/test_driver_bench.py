@@ -171,3 +171,15 @@ def test_garbled_corner_parameter_fails(monkeypatch, capsys, tmp_path):
     monkeypatch.setenv("SIGNOFF_ILOAD", "20u")
     assert driver.main(["fake_pump"]) == 1
     assert "$SIGNOFF_ILOAD reads '20u'" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("text, value", [("5u", 5e-6), ("2.5meg", 2.5e6), ("1e-15", 1e-15), ("3pF", 3e-12),
+                                         ("-0.5", -0.5), ("10Meg", 1e7)])
+def test_netlist_numbers_with_their_suffixes(text, value):
+    assert driver.number(text) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["", "u5", "1..2", "{w}"])
+def test_garbled_netlist_number_fails(text):
+    with pytest.raises(driver.BenchError, match="is not a number"):
+        driver.number(text)

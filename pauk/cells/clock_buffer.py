@@ -105,14 +105,22 @@ def read_sizes(sizes):
         "cross": [inverter_size(item, f"{path}.cross[{k}]") for k, item in enumerate(listed(top, "cross", path, 3))],
         "soft_gate": inverter_size(entry(top, "soft_gate", path), f"{path}.soft_gate"),
     }
-    soft = entry(top, "soft_resistor", path)
-    buffer["soft_resistor"] = (entry(soft, "w", f"{path}.soft_resistor"), entry(soft, "l", f"{path}.soft_resistor"))
-    try:
-        check_resistor(*buffer["soft_resistor"], 1)
-    except ParameterError as error:
-        raise SizingError(f"{path}.soft_resistor: {error}") from None
+    buffer["soft_resistor"] = single_resistor(top, "soft_resistor", path)
+    return buffer, read_detector(top)
 
-    table = entry(top, "detector", path)
+
+def single_resistor(table, key, path):
+    unit = entry(table, key, path)
+    size = (entry(unit, "w", f"{path}.{key}"), entry(unit, "l", f"{path}.{key}"))
+    try:
+        check_resistor(*size, 1)
+    except ParameterError as error:
+        raise SizingError(f"{path}.{key}: {error}") from None
+    return size
+
+
+def read_detector(top):
+    table = entry(top, "detector", "clock_buffer")
     path = "clock_buffer.detector"
     detector = {key: resistor_unit(table, key, path) for key in ("unit", "unit_vdd")}
     for key, count in (("divider_vneg", 2), ("divider_vdd", 3)):
@@ -131,7 +139,7 @@ def read_sizes(sizes):
             check(*shape)
         except ParameterError as error:
             raise SizingError(f"{path}.{key}: {error}") from None
-    return buffer, detector
+    return detector
 
 
 # DRAWING IN HALF COORDINATES
@@ -343,6 +351,7 @@ class Plan:
     vdd_spine: tuple
     vss_spine: tuple
     reach: float
+    soft: float = INNER   # origin of the soft-start column
 
 
 def chain_plan(layout, buffer):
@@ -385,9 +394,9 @@ def soft_site(layout, plan, buffer, last):
     """Where the soft-start resistor goes above the last slice: laid flat when the half is wide enough."""
     unit = shared_resistor(layout, *buffer["soft_resistor"], 1)
     extb = unit.bbox()
-    drains = Placed(plan.inner[3][1], INNER, 0.0, True).drains()
-    left = snap(INNER + drains[0].center().x - WIRE / 2)
-    right = min(snap(INNER + drains[-1].center().x + WIRE / 2), snap(left + 3.00))
+    drains = Placed(plan.inner[3][1], plan.soft, 0.0, True).drains()
+    left = snap(plan.soft + drains[0].center().x - WIRE / 2)
+    right = min(snap(plan.soft + drains[-1].center().x + WIRE / 2), snap(left + 3.00))
     u = snap(left + 0.10 + unit.port("MINUS").box.top)
     if u - extb.bottom <= plan.reach - 0.60:
         y = snap(last.vdd[1] + 0.60 + extb.right)
@@ -398,7 +407,6 @@ def soft_site(layout, plan, buffer, last):
 
 
 def chain(cell, buffer, bottom, plan):
-    layout = cell.layout
     inner, outer, origins = plan.inner, plan.outer, plan.origins
     trunk, reach = plan.trunk, plan.reach
 
@@ -425,21 +433,29 @@ def chain(cell, buffer, bottom, plan):
         straps[name] = wire_half(half, name, slices, placed, plan, buffer)
 
     # NWELL ACROSS EACH PMOS ROW
-    for k, s in enumerate(slices):
-        wells = []
-        for name in halves:
-            for role in ("XP", "SP"):
-                device = placed[name, k][role]
-                well = db.Region(device.cell.cell.begin_shapes_rec(layers.index(layout, "NWell"))).bbox()
-                wells.append(halves[name].real(device.box(well.to_dtype(layout.dbu))))
-        low = max(box.bottom for box in wells)
-        high = min(box.top for box in wells)
-        rect(cell, "NWell", min(b.left for b in wells), low, max(b.right for b in wells), high)
+    for k in range(len(slices)):
+        row_well(cell, [(halves[name], placed[name, k][role]) for name in halves for role in ("XP", "SP")])
 
-    # CROSS-COUPLING BUSES AND TRUNKS
+    cross_buses(cell, slices, halves, straps, trunk, 3)
+    return Chain(slices, halves, placed, straps)
+
+
+def row_well(cell, devices, whole=False):
+    """One NWell over the band that the wells of all the given (half, device) pairs share, or over all of them."""
+    layout = cell.layout
+    wells = []
+    for half, device in devices:
+        well = db.Region(device.cell.cell.begin_shapes_rec(layers.index(layout, "NWell"))).bbox()
+        wells.append(half.real(device.box(well.to_dtype(layout.dbu))))
+    low = (min if whole else max)(box.bottom for box in wells)
+    high = (max if whole else min)(box.top for box in wells)
+    rect(cell, "NWell", min(b.left for b in wells), low, max(b.right for b in wells), high)
+
+
+def cross_buses(cell, slices, halves, straps, trunk, levels):
     # the a and b buses both cross the axis, so they take rows 2 and 1 at equal lengths, and both trunks
     # start at row 1 so that they stay mirror images, only their cuts differing
-    for k in range(3):
+    for k in range(levels):
         s = slices[k]
         a_row, b_row = s.row(2), s.row(1)
         a_end = halves["B"].real(straps["B"][k]["cross"]).right
@@ -453,8 +469,6 @@ def chain(cell, buffer, bottom, plan):
             half.cuts("Via3", trunk - WIRE / 2, own_row - TRACK / 2, trunk + WIRE / 2, own_row + TRACK / 2)
             landing = following.row(0)
             half.cuts("Via2", trunk - WIRE / 2, landing - WIRE / 2, trunk + WIRE / 2, landing + WIRE / 2)
-
-    return Chain(slices, halves, placed, straps)
 
 
 def slice_nets(k, name, own, other):
@@ -480,8 +494,7 @@ def slice_nets(k, name, own, other):
 
 def wire_half(half, name, slices, placed, plan, buffer):
     """Wiring of one chain, slice by slice, and its soft-start resistor above the last slice."""
-    own = name.lower()
-    origins, trunk, a4_spine = plan.origins, plan.trunk, plan.a4_spine
+    trunk, a4_spine = plan.trunk, plan.a4_spine
     straps = {}
     for k, s in enumerate(slices):
         devices = placed[name, k]
@@ -529,54 +542,67 @@ def wire_half(half, name, slices, placed, plan, buffer):
             straps[k] = wiring
             continue
 
-        # LAST STAGE, ITS DRAINS OUT TO THE a4 SPINE
+        # LAST STAGE AND SOFT START
         spine = (a4_spine, snap(a4_spine + OUTPUT_SPINE))
-        low, high = drain_overlay(half, sn), drain_overlay(half, sp)
-        half.rect("Metal3", max(low.left, high.left), low.bottom, min(low.right, high.right), high.top)
-        for drains in (low, high):
-            half.rect("Metal3", spine[0], drains.bottom, drains.left, drains.top)
-
-        # SOFT-START PASS GATE, a4 ON THE SOURCES AND THE OUTPUT ON THE DRAINS
-        low, high = drain_overlay(half, xn), drain_overlay(half, xp)
-        output = (high.left, min(high.right, snap(high.left + 3.00)))  # as soft_site() has it
-        half.rect("Metal3", max(low.left, high.left), low.bottom, min(low.right, high.right), high.top)
-        u = INNER - STACK
-        for device, track in ((xn, s.row(1)), (xp, s.row(2))):
-            gate = device.port("G")
-            half.rect("Metal2", INNER - INNER_REACH, gate.bottom, gate.left, gate.top)
-            half.cuts("Via2", u - WIRE / 2, gate.bottom, u + WIRE / 2, gate.top)
-            lower, upper = min(gate.bottom, track - PAD / 2), max(gate.top, track + PAD / 2)
-            half.rect("Metal3", u - WIRE / 2, lower, u + WIRE / 2, upper)
-            half.cuts("Via3", u - WIRE / 2, track - TRACK / 2, u + WIRE / 2, track + TRACK / 2)
-        for device, start in ((xn, None), (xp, snap(output[1] + SPACE))):
-            bar = device.port("S")
-            half.rect("Metal2", bar.right, bar.bottom, spine[1], bar.top)
-            left = bar.left if start is None else start
-            half.rect("Metal3", left, bar.bottom, spine[1], bar.top)
-            half.cuts("Via2", left, bar.bottom, spine[1], bar.top)
-
-        # SOFT-START RESISTOR ABOVE THE SLICE
-        site = soft_site(half.cell.layout, plan, buffer, s)
-        nets = {"PLUS": f"{own}4", "MINUS": name, "B": "VSS"}
-        if site.flat:
-            # laid flat, the output head inside the exit and a4 at the outer head
-            r = half.turn(site.unit, site.u, site.y, f"R{name}", nets)
-            plus, minus = r.port("PLUS"), r.port("MINUS")
-            half.rect("Metal3", min(spine[0], plus.left), plus.bottom, max(spine[1], plus.right), plus.top)
-        else:
-            r = half.place(site.unit, site.u, site.y, False, f"R{name}", nets)
-            plus, minus = r.port("PLUS"), r.port("MINUS")
-            half.rect("Metal3", plus.left, plus.bottom, spine[1], plus.top)
-            half.rect("Metal3", output[0], minus.bottom, minus.right, minus.top)
-        half.rect("Metal3", spine[0], s.vss[1] + 0.30, spine[1], plus.top)
-        for head in (plus, minus):
-            half.rect("Metal2", head.left, head.bottom, head.right, head.top)
-            half.cuts("Via1", head.left, head.bottom, head.right, head.top)
-            half.cuts("Via2", head.left, head.bottom, head.right, head.top)
-        wiring["exit"] = (output[0], output[1], high.top)
-        wiring["tap"] = r.port("B")
-        straps[k] = wiring
+        output_drains(half, sn, sp, spine)
+        straps[k] = {**wiring, **soft_start(half, name, s, xn, xp, spine, plan, buffer)}
     return straps
+
+
+def output_drains(half, n, p, spine):
+    """Drains of the last stage joined on Metal3 and run inward to the a4 spine."""
+    low, high = drain_overlay(half, n), drain_overlay(half, p)
+    half.rect("Metal3", max(low.left, high.left), low.bottom, min(low.right, high.right), high.top)
+    for drains in (low, high):
+        half.rect("Metal3", spine[0], drains.bottom, drains.left, drains.top)
+
+
+def soft_start(half, name, s, xn, xp, spine, plan, buffer):
+    """Soft-start pass gate beside the last stage and its resistor above the slice."""
+    own = name.lower()
+    wiring = {}
+
+    # SOFT-START PASS GATE, a4 ON THE SOURCES AND THE OUTPUT ON THE DRAINS
+    low, high = drain_overlay(half, xn), drain_overlay(half, xp)
+    wiring["drains"] = (low, high)
+    output = (high.left, min(high.right, snap(high.left + 3.00)))  # as soft_site() has it
+    half.rect("Metal3", max(low.left, high.left), low.bottom, min(low.right, high.right), high.top)
+    u = plan.soft - STACK
+    for device, track in ((xn, s.row(1)), (xp, s.row(2))):
+        gate = device.port("G")
+        half.rect("Metal2", plan.soft - INNER_REACH, gate.bottom, gate.left, gate.top)
+        half.cuts("Via2", u - WIRE / 2, gate.bottom, u + WIRE / 2, gate.top)
+        lower, upper = min(gate.bottom, track - PAD / 2), max(gate.top, track + PAD / 2)
+        half.rect("Metal3", u - WIRE / 2, lower, u + WIRE / 2, upper)
+        half.cuts("Via3", u - WIRE / 2, track - TRACK / 2, u + WIRE / 2, track + TRACK / 2)
+    for device, start in ((xn, None), (xp, snap(output[1] + SPACE))):
+        bar = device.port("S")
+        half.rect("Metal2", bar.right, bar.bottom, spine[1], bar.top)
+        left = bar.left if start is None else start
+        half.rect("Metal3", left, bar.bottom, spine[1], bar.top)
+        half.cuts("Via2", left, bar.bottom, spine[1], bar.top)
+
+    # SOFT-START RESISTOR ABOVE THE SLICE
+    site = soft_site(half.cell.layout, plan, buffer, s)
+    nets = {"PLUS": f"{own}4", "MINUS": name, "B": "VSS"}
+    if site.flat:
+        # laid flat, the output head inside the exit and a4 at the outer head
+        r = half.turn(site.unit, site.u, site.y, f"R{name}", nets)
+        plus, minus = r.port("PLUS"), r.port("MINUS")
+        half.rect("Metal3", min(spine[0], plus.left), plus.bottom, max(spine[1], plus.right), plus.top)
+    else:
+        r = half.place(site.unit, site.u, site.y, False, f"R{name}", nets)
+        plus, minus = r.port("PLUS"), r.port("MINUS")
+        half.rect("Metal3", plus.left, plus.bottom, spine[1], plus.top)
+        half.rect("Metal3", output[0], minus.bottom, minus.right, minus.top)
+    half.rect("Metal3", spine[0], s.vss[1] + 0.30, spine[1], plus.top)
+    for head in (plus, minus):
+        half.rect("Metal2", head.left, head.bottom, head.right, head.top)
+        half.cuts("Via1", head.left, head.bottom, head.right, head.top)
+        half.cuts("Via2", head.left, head.bottom, head.right, head.top)
+    wiring["exit"] = (output[0], output[1], high.top)
+    wiring["tap"] = r.port("B")
+    return wiring
 
 
 def clk_column(devices):
@@ -935,6 +961,13 @@ def clock_buffer(layout, sizes):
     buffer, detector = read_sizes(sizes)
     cell = Cell(layout, "clock_buffer", PINS)
     plan = chain_plan(layout, buffer)
+    height = soft_site(layout, plan, buffer, chain_rows(plan, 0.0)[3]).top
+    return frame(cell, plan, detector, height, lambda bottom: chain(cell, buffer, bottom, plan))
+
+
+def frame(cell, plan, detector, height, build):
+    """Detector, divider, ring, supplies and ports around the chains that build(bottom) draws, height tall."""
+    layout = cell.layout
     reach = plan.reach
 
     # SUPPLY BARS AND DETECTOR
@@ -957,9 +990,8 @@ def clock_buffer(layout, sizes):
     taps = {**column.taps, **rows_vdd.taps}
 
     # CHAINS, THEIR TOP LEVEL WITH THE DIVIDER'S SO THAT THE OUTPUTS STAY SHORT
-    height = soft_site(layout, plan, buffer, chain_rows(plan, 0.0)[3]).top
     bottom = snap(max(found.top + SLICE_GAP, divider_top - height))
-    chained = chain(cell, buffer, bottom, plan)
+    chained = build(bottom)
     slices = chained.slices
     last = slices[3]
     inner = db.DBox(-reach - 0.80, 0.0, snap(far + 0.80), snap(max(bottom + height, divider_top) + 0.60))
@@ -995,7 +1027,7 @@ def clock_buffer(layout, sizes):
         rect(cell, "Metal3", x - WIRE / 2, foot, x + WIRE / 2, row + PAD / 2)
         via(cell, "Via3", x, y)
         via(cell, "Via3", x, row)
-        rect(cell, "Metal4", -(INNER - STACK) - 0.20, row - TRACK / 2, x + 0.20, row + TRACK / 2)
+        rect(cell, "Metal4", -(plan.soft - STACK) - 0.20, row - TRACK / 2, x + 0.20, row + TRACK / 2)
     release = db.DBox(gap["RELEASE"] - WIRE / 2, outer.bottom, gap["RELEASE"] + WIRE / 2, inner.bottom)
     cell.add_port("RELEASE", "Metal3", release)
     for net in ("H", "Y", "X"):

@@ -22,11 +22,11 @@ EXTRACTED = REPOSITORY / "build" / "signoff" / "switch_driver" / "netlists"
 RUNS = REPOSITORY / "build" / "pump_bench"
 
 
-def composite():
+def composite(netlists=EXTRACTED):
     # the schematic composition of the three parts, each as signoff extracted it
     texts = []
     for part in PARTS:
-        path = EXTRACTED / f"{part}.spice"
+        path = netlists / f"{part}.spice"
         if not path.is_file():
             raise SystemExit(f"{path}: missing, run make signoff first")
         texts.append(path.read_text())
@@ -56,15 +56,17 @@ def main():
     parser.add_argument("--budget", action="store_true",
                         help="one run at ss_cold, 1.08 V on one core, for the phase times of the CI budget")
     parser.add_argument("--csv", type=pathlib.Path, default=HERE / "results_extracted.csv")
+    parser.add_argument("--netlists", type=pathlib.Path, default=EXTRACTED,
+                        help="the extracted clock_buffer, pump_core and reservoir, as signoff wrote them")
     arguments = parser.parse_args()
-    netlist = composite()
+    netlist = composite(arguments.netlists)
 
     if arguments.budget:
         results, places = one("ss_cold", 1.08, netlist, core=min(os.sched_getaffinity(0)))
         print(", ".join(f"{name} {value:.5g}" for name, value in results.items()))
         print("phase seconds: " + ", ".join(f"{phase} {seconds:.1f}" for phase, seconds
                                             in zip(("start-up", "stop", "restart", "settled"), places["seconds"])))
-        print(f"MOS devices: {places['devices'][0]} in the netlist, {places['devices'][1]} after merging fingers")
+        print(f"MOS devices: {places['devices']}, every finger as extracted")
         return 0
 
     points = [(corner, vdd) for vdd in report.SUPPLIES for corner in report.CORNERS]

@@ -1,0 +1,225 @@
+import copy
+import re
+
+import klayout.db as db
+import pytest
+
+from pauk import design, layers, pcell
+from pauk.cell import ParameterError
+from pauk.cells.clock_buffer import PINS, SizingError
+from pauk.cells.clock_buffer_recycling import clock_buffer_recycling
+from test_clock_buffer import flat_count, instances, lines_of, mos_name, unit_name
+
+NAME = "clock_buffer_recycling"
+
+
+@pytest.fixture(scope="module")
+def sizes():
+    return design.load()
+
+
+@pytest.fixture(scope="module")
+def cell(sizes):
+    return clock_buffer_recycling(pcell.new_layout(), sizes)
+
+
+@pytest.fixture(scope="module")
+def lines(cell):
+    return set(cell.netlist().split(f".subckt {NAME} ")[1].splitlines())
+
+
+# NETLIST
+def test_pins_in_order(cell):
+    assert cell.pins == PINS
+    assert cell.netlist().splitlines()[-1] == f".ends {NAME}"
+    assert f".subckt {NAME} CLK A B RELEASE VNEG VDD VSS\n" in cell.netlist()
+
+
+def test_device_count(cell, sizes):
+    detector = sizes["clock_buffer"]["detector"]
+    vneg = sum(detector["divider_vneg"]) + 2 * len(lines_of(cell, unit_name(detector["unit"])))
+    vdd = sum(detector["divider_vdd"]) + 2 * len(lines_of(cell, unit_name(detector["unit_vdd"])))
+    units = vneg * detector["unit"]["segments"] + vdd * detector["unit_vdd"]["segments"]
+    counts = flat_count(cell.netlist(), NAME)
+    # chains: 8 of each kind up to a2 and b2, 16 in the logic, 4 in the last stages and S3;
+    # the detector adds 7 NMOS, and 9 PMOS with the pair's four fingers
+    assert counts == {"sg13_lv_nmos": 36, "sg13_lv_pmos": 38, "rppd": 4 + units, "cap_cmim": 2}
+
+
+def test_no_multiplier(cell):
+    for line in cell.netlist().splitlines():
+        assert not re.search(r"\bm=", line), line
+
+
+def test_conventional_part(cell, lines, sizes):
+    table = sizes[NAME]
+    split, stage, soft = table["split"], table["stages"][0], table["soft_gate"]
+    assert f"XMA0SN a1 CLK VSS VSS {mos_name('nmos', split, 'n')}" in lines
+    assert f"XMB0SN b1 VDD CLK VSS {mos_name('nmos', split, 'n')}" in lines
+    assert f"XMB0SP b1 VSS CLK VDD {mos_name('pmos', split, 'p')}" in lines
+    for own, other in (("a", "b"), ("b", "a")):
+        name = own.upper()
+        assert f"XM{name}1SN {own}2 {own}1 VSS VSS {mos_name('nmos', stage, 'n')}" in lines
+        for level, cross in enumerate(table["cross"]):
+            assert f"XM{name}{level}XP {other}{level + 1} {own}{level + 1} VDD VDD {mos_name('pmos', cross, 'p')}" in lines
+        assert f"XM{name}3XN {name} RELEASE {own}4 VSS {mos_name('nmos', soft, 'n')}" in lines
+        assert f"XM{name}3XP {name} SOFT {own}4 VDD {mos_name('pmos', soft, 'p')}" in lines
+        assert any(line.startswith(f"XR{name} {own}4 {name} VSS resistor_") for line in lines)
+    removed = [line for line in lines if re.match(r"XM[AB]2[SX]", line)]
+    assert removed == []
+
+
+def test_delay_and_gates(cell, lines, sizes):
+    table = sizes[NAME]
+    first, second = table["delay_inverters"]
+    nand, nor, last = table["nand"], table["nor"], table["last"]
+    resistor = unit_name({**table["delay_resistor"], "segments": 1})
+    for own in ("a", "b"):
+        name = own.upper()
+        expected = [
+            f"XR{name}D {own}2 {own}dc VSS {resistor}",
+            f"XC{name}D {own}dc VSS cap_array_u{table['delay_capacitor']:g}_r1_c1",
+            f"XM{name}D1N {own}db {own}dc VSS VSS {mos_name('nmos', first, 'n')}",
+            f"XM{name}D1P {own}db {own}dc VDD VDD {mos_name('pmos', first, 'p')}",
+            f"XM{name}D2N {own}d {own}db VSS VSS {mos_name('nmos', second, 'n')}",
+            f"XM{name}D2P {own}d {own}db VDD VDD {mos_name('pmos', second, 'p')}",
+            f"XM{name}NANDP1 pg{own} {own}2 VDD VDD {mos_name('pmos', nand, 'p')}",
+            f"XM{name}NANDP2 pg{own} {own}d VDD VDD {mos_name('pmos', nand, 'p')}",
+            f"XM{name}NANDN1 pg{own} {own}2 {own}m VSS {mos_name('nmos', nand, 'n')}",
+            f"XM{name}NANDN2 {own}m {own}d VSS VSS {mos_name('nmos', nand, 'n')}",
+            f"XM{name}NORN1 ng{own} {own}2 VSS VSS {mos_name('nmos', nor, 'n')}",
+            f"XM{name}NORN2 ng{own} {own}d VSS VSS {mos_name('nmos', nor, 'n')}",
+            f"XM{name}NORP1 ng{own} {own}2 {own}q VDD {mos_name('pmos', nor, 'p')}",
+            f"XM{name}NORP2 {own}q {own}d VDD VDD {mos_name('pmos', nor, 'p')}",
+            f"XM{name}3SN {own}4 ng{own} VSS VSS {mos_name('nmos', last, 'n')}",
+            f"XM{name}3SP {own}4 pg{own} VDD VDD {mos_name('pmos', last, 'p')}",
+        ]
+        for line in expected:
+            assert line in lines
+
+
+def test_shared_devices(cell, lines, sizes):
+    table = sizes[NAME]
+    enable, s3 = table["enable"], table["s3"]
+    n, p = mos_name("nmos", enable, "n"), mos_name("pmos", enable, "p")
+    expected = [
+        f"XMENN1 en nga VSS VSS {n}", f"XMENN2 en ngb VSS VSS {n}",
+        f"XMENP1 en nga eq VDD {p}", f"XMENP2 eq ngb VDD VDD {p}",
+        f"XMENBP1 enb pga VDD VDD {p}", f"XMENBP2 enb pgb VDD VDD {p}",
+        f"XMENBN1 enb pga em VSS {n}", f"XMENBN2 em pgb VSS VSS {n}",
+        f"XMS3N A en B VSS {mos_name('nmos', s3, 'n')}",
+        f"XMS3P A enb B VDD {mos_name('pmos', s3, 'p')}",
+    ]
+    for line in expected:
+        assert line in lines
+
+
+def test_detector_shared(lines):
+    for name in ("XMTAIL", "XMPAIR", "XMHYST", "XMMIRROR", "XMGAIN", "XMLOAD", "XMINV0N", "XMINV2P"):
+        assert any(line.startswith(name + " ") for line in lines), name
+    assert any(line.startswith("XRDIVN1 ") for line in lines)
+    assert any(line.startswith("XRDIVP1 ") for line in lines)
+
+
+# LAYOUT
+def test_ring_around_everything(cell):
+    rings = [instance for instance in cell.cell.each_inst() if instance.cell.name.startswith("guard_ring_substrate")]
+    assert len(rings) == 1
+    ring = rings[0].dbbox()
+    for instance in cell.cell.each_inst():
+        assert ring.contains(instance.dbbox().p1) and ring.contains(instance.dbbox().p2), instance.cell.name
+    assert "XRING VSS " in cell.netlist()
+
+
+def test_chains_are_mirror_images(cell, sizes):
+    detector = sizes["clock_buffer"]["detector"]
+    divider = {unit_name(detector["unit"]), unit_name(detector["unit_vdd"])}
+    bottom = cell.chains.slices[0].vss[0]
+    chain = [box for box in instances(cell)
+             if box[2] >= bottom and box[0] not in divider and not box[0].startswith("guard_ring")]
+    left = sorted((name, -right, low, -left_, high) for name, left_, low, right, high in chain if right <= 0)
+    right = sorted(box for box in chain if box[1] >= 0)
+    middle = [box for box in chain if box[1] < 0 < box[3]]
+    # per side: two slices of two inverters or an inverter and a pass gate, eight logic columns with the delay
+    # resistor and capacitor, the last stage, the soft-start gate and its resistor
+    assert len(left) == len(right) == 31
+    assert left == right
+    assert len(middle) == 2
+    for name, x1, low, x2, high in middle:
+        assert x1 == pytest.approx(-x2)
+
+
+def test_ports_on_their_sides(cell):
+    outline = cell.boundary
+    assert set(cell.ports) == set(PINS)
+    for pin in ("A", "B"):
+        port = cell.port(pin)
+        assert port.layer == "Metal3" and port.box.top == pytest.approx(outline.top) and port.box.width() >= 2.0
+    for pin in ("VNEG", "RELEASE"):
+        assert cell.port(pin).box.bottom == pytest.approx(outline.bottom)
+    assert cell.port("CLK").box.left == pytest.approx(outline.left)
+    for pin in ("VDD", "VSS"):
+        box = cell.port(pin).box
+        assert (box.left, box.right) == (pytest.approx(outline.left), pytest.approx(outline.right))
+
+
+def test_labels_in_top_cell_only(cell, tmp_path):
+    path = tmp_path / f"{NAME}.gds"
+    cell.write_gds(path)
+    written = db.Layout()
+    written.read(str(path))
+    top = written.top_cell()
+    labels = set()
+    for index in written.layer_indexes():
+        if written.get_info(index).datatype == layers.LABEL_DATATYPE:
+            labels |= {shape.text.string for shape in top.shapes(index).each() if shape.is_text()}
+            for child in top.each_child_cell():
+                assert written.cell(child).shapes(index).is_empty()
+    assert labels == set(PINS)
+
+
+# REFUSALS
+def refused(sizes, change, table=NAME):
+    broken = copy.deepcopy(sizes)
+    change(broken[table])
+    return broken, pcell.new_layout()
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda table: table["nand"].pop("p"), f"{NAME}.nand.p is missing from the sizing file"),
+    (lambda table: table.pop("delay_capacitor"), f"{NAME}.delay_capacitor is missing from the sizing file"),
+    (lambda table: table["delay_resistor"].pop("l"), f"{NAME}.delay_resistor.l is missing from the sizing file"),
+    (lambda table: table.pop("s3"), f"{NAME}.s3 is missing from the sizing file"),
+])
+def test_missing_key_refused(sizes, change, message):
+    broken, target = refused(sizes, change)
+    with pytest.raises(SizingError, match=re.escape(message)):
+        clock_buffer_recycling(target, broken)
+    assert target.cells() == 0
+
+
+def test_missing_detector_refused(sizes):
+    broken, target = refused(sizes, lambda table: table.pop("detector"), "clock_buffer")
+    with pytest.raises(SizingError, match=re.escape("clock_buffer.detector is missing")):
+        clock_buffer_recycling(target, broken)
+    assert target.cells() == 0
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda table: table.__setitem__("delay_capacitor", "2.0"),
+     f"{NAME}.delay_capacitor: unit = '2.0' is outside its limit (a finite number)"),
+    (lambda table: table.__setitem__("delay_capacitor", 2.003),
+     f"{NAME}.delay_capacitor: unit = 2.003 is outside its limit (a multiple of 5 nm)"),
+    (lambda table: table["delay_resistor"].__setitem__("l", 10.002),
+     f"{NAME}.delay_resistor: l = 10.002 is outside its limit (a multiple of 5 nm)"),
+    (lambda table: table["enable"].__setitem__("n", True), f"{NAME}.enable: w = True is outside its limit"),
+    (lambda table: table["s3"].__setitem__("p_fingers", 7), f"{NAME}.s3: w / fingers"),
+    (lambda table: table["delay_inverters"][1].__setitem__("p", 2.001), f"{NAME}.delay_inverters[1]: w = 2.001"),
+    (lambda table: table.__setitem__("stages", []), f"{NAME}.stages = [] is outside its limit (a list of 1)"),
+    (lambda table: table["cross"].pop(), f"{NAME}.cross = "),
+])
+def test_malformed_sizes_refused(sizes, change, message):
+    broken, target = refused(sizes, change)
+    with pytest.raises(ParameterError, match=re.escape(message)):
+        clock_buffer_recycling(target, broken)
+    assert target.cells() == 0
