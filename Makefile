@@ -36,7 +36,7 @@ check-isolation: gds
 test: gds
 	$(PYTHON) -m pytest -q
 
-# the studies' full runs, outside CI (over an hour on 2 cores, most of it the extracted driver runs)
+# the studies' full runs, outside CI (several hours on 2 cores, most of it the extracted driver and buffers runs)
 studies: gds
 	$(PYTHON) -m pip install --quiet -e ".[test,studies]"
 	$(PYTHON) studies/model/sweep.py --workers 2
@@ -51,6 +51,11 @@ studies: gds
 	$(PYTHON) studies/pump_bench/skew_bound.py --workers 2
 	signoff run $(CONFIG) --only lvs,pex > /dev/null
 	$(PYTHON) studies/pump_bench/extracted.py --workers 2
+	$(PYTHON) studies/recycling_time/run.py --workers 2
+	$(PYTHON) studies/recycling_time/run.py --workers 2 --delays
+	$(PYTHON) studies/recycling_time/run.py --report
+	$(PYTHON) studies/buffer_comparison/run.py --workers 2
+	$(PYTHON) studies/buffer_comparison/run.py --report
 
 signoff: gds
 	signoff run $(CONFIG); status=$$?; \

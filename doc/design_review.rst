@@ -35,19 +35,19 @@ Findings of the design review
      - Breaks ripple and vneg for a weak S3, and weakens the t_r study and the stretch row.
      - During EN the core keeps MP1 and MN2 on, so S3 closes the loop GND, MP1, C1, A, S3, B, C2, MN2, VNEG. At tt, 1.08 V, S3 at 1 kOhm with t_r of 0.3 ns raised supply by 19 % and lost 46 mV of VNEG, and a 0.5 ns VDD/2 plateau at ff_hot, 1.32 V raised ripple from 18 to 29 mV.
      - S3 much stronger than the pump switches (100 Ohm with t_r of 0.05 to 0.25 ns cut supply by 18 % for a loss of 6 to 10 mV), and t_r near the sharing time constant and under the reversion one, both stated. Gating the pump switches off during EN stays a design option.
-     - The recycling-time study, which records supply, VNEG and ripple against t_r with both RCs from the extracted netlist. Not built: comes with clock_buffer_recycling and the recycling-time study.
+     - studies/recycling_time/README.md, from commit 5bb7bb6 on the extracted netlists: S3 is 159 to 707 Ohm against 59 to 162 Ohm for MP1 and MN2, tau_share is 36 to 157 ps and tau_reversion 1.2 to 4.8 ns at tt, ss_hot and ff_cold. The reversion loop costs 11 to 43 mV of VNEG over the t_r sweep and nothing with S3 open, so the case stands and is not fixed: the recycling pump loses 9 to 28 mV against the conventional one at the design's own t_r (studies/buffer_comparison/README.md, pauk:miss:buffers_equal_vneg). Holding the pump switches off during EN is not built.
    * - R4
      - A and B skew breaks ripple and supply
      - Breaks the ripple and supply rows.
      - At ss_cold, 1.32 V, B late by 0.5 ns (1 % of the period) raised ripple from 16 to 66 mV and supply from 57 to 130 uA, and ripple reached 74 mV at ff_hot. A skew of 100 ps cost about 1 mV.
      - Skew under about 100 ps both ways at every corner after extraction, from matched paths off one CLK edge. Letting each falling edge lead was rejected, because with both phases low MP1 empties C1 into ground.
-     - The skew figures printed by the driver bench (settled 4.8 ps and first edge 12.6 ps at worst, extracted), and tests/test_driver_bench.py::test_deliberate_skew_shows_both_ways. The run in studies/pump_bench/skew_bound.py tightens the bound to 25 ps for our design (section Clock buffer and the driver bench below).
+     - The skew figures printed by the driver bench (settled 7.9 ps and first edge 15.9 ps at worst, extracted, every finger as extracted), and tests/test_driver_bench.py::test_deliberate_skew_shows_both_ways. The run in studies/pump_bench/skew_bound.py tightens the bound to 25 ps for our design (section Clock buffer and the driver bench below).
    * - R5
      - The driver bench and CI do not fit in time
      - Blocks CI.
      - Four devices at a 20 ps step took 17.6 s for 4 us, and 64 devices about 540 us per time point before parasitics. An 8 us fine-step run takes over 200 s, so 45 driver runs need about 80 minutes on 2 cores before fault rebuilds are counted.
      - The driver bench runs in phases (coarse start-up, fine settled window from the start-up state, transitions), the fine step comes from a convergence run, the fault rebuilds are counted, and the first measured times go into doc/ci_budget.md.
-     - The convergence run (studies/pump_bench/convergence.py, 100 ps keeps ripple within 1.7 % of a 10 ps run) and the phase times in doc/ci_budget.md. The bench takes 56 s on the schematic and 229 s on the extracted netlist on one core, against 45 s, so the budget is not met (pauk:miss:driver_bench_time).
+     - The convergence run (studies/pump_bench/convergence.py, 100 ps keeps ripple within 1.7 % of a 10 ps run) and the phase times in doc/ci_budget.md. The bench takes 56 s on the schematic and 266 s on the extracted netlist on one core, against 45 s, so the budget is not met (pauk:miss:driver_bench_time).
    * - R6
      - The start-up figure passes a slow or dead pump
      - Weakens a proof.
@@ -71,7 +71,7 @@ Findings of the design review
      - Weakens a proof.
      - rppd runs 234 to 286 Ohm/sq and the MIM 0.9 to 1.1 times nominal. With high resistance paired with low MIM and the reverse, an RC delay stayed within 1 % of nominal at every corner, while its real spread is 0.81 to 1.21.
      - The locked corners pair both passives high at ss_hot and both low at ff_cold, and the crossings run adds hot at 1.08 V with both high.
-     - The locked corners, which are in place (ss_hot with resistor and MIM at wcs, ff_cold with both at bcs). The crossings run is not built and comes with the corner-crossings run after clock_buffer_recycling.
+     - The locked corners, which are in place (ss_hot with resistor and MIM at wcs, ff_cold with both at bcs), and the delay of clock_buffer_recycling at all nine corners (studies/recycling_time/README.md, section Delay at every corner, commit 5bb7bb6, extracted): t_r is 249 to 561 ps, and the rppd and MIM make only about a fifth of it, so ss_cold and ss_hot differ by 13 ps while the MOS corners and VDD move t_r by a factor of 2.3. The crossings run is not built (pauk:study:corner_crossings).
    * - R10
      - The mismatch row and the plan disagreed on the held VNEG
      - Breaks a row.
@@ -99,7 +99,7 @@ A second review of the plan was made by reading it, and nothing was simulated. I
    * - 2. A timed soft start does not cover a late or restarted clock
      - Pump core start-up, and the start-up phase of the driver bench.
      - With the pump settled at 1.32 V, CLK stops and iload (20 uA) empties 45 pF from 1.3 V in about 3 us. When CLK returns, VNEG is near 0 V but a soft start timed from VDD or from the first edge has expired, so full edges put up to 2.08 V across MN1 and MP2. The bench starts once with CLK from t = 0, so the stress row passes.
-     - Met on charge_pump_conventional. The soft start of clock_buffer is released by the level of VNEG and engages again below 0.48 VDD, and the driver bench has a first CLK edge 1 us after VDD and a 10 us stop followed by a restart, with stress_v and junction_v over both. At all 18 conditions stress_v is at most 1.533 V (schematic) and 1.484 V (extracted), and the restart is the worst phase of junction_v (section Clock buffer and the driver bench below). The recycling buffer must keep the same soft start. The added simulated time counts against the bench's 45 s, which is not met.
+     - Met on charge_pump_conventional. The soft start of clock_buffer is released by the level of VNEG and engages again below 0.48 VDD, and the driver bench has a first CLK edge 1 us after VDD and a 10 us stop followed by a restart, with stress_v and junction_v over both. At all 18 conditions stress_v is at most 1.533 V (schematic) and 1.526 V (extracted), and the restart is the worst phase of junction_v (section Clock buffer and the driver bench below). The recycling buffer must keep the same soft start. The added simulated time counts against the bench's 45 s, which is not met.
    * - 3. No bench checks the latch power-up state
      - Level shifter, and the driver and latch benches.
      - The plan requires the latch to resolve to CON from any start, because VNEG is at 0 V at power-up. The latch bench holds VNEG at -0.85 V throughout, and the driver bench measures the rails only after CON has toggled, which forces the latch. A latch that powers up in the wrong state and recovers only on a toggle passes both.
@@ -212,7 +212,7 @@ A review of the landed parts ran the isolation check on layout variants of the i
 Clock buffer and the driver bench's pump phases
 -----------------------------------------------
 
-clock_buffer drives pump_core from two tapered chains off one CLK edge, with cross-coupled pairs at each level, and a soft start that puts about 1.65 kOhm (rppd) in series with each last stage until |VNEG| passes 0.55 VDD (studies/softstart_detector/README.md). The driver bench (benches/driver.py) runs its start-up, stop, restart and settled phases on charge_pump_conventional, the schematic composition of clock_buffer, pump_core and a 40 pF MIM reservoir. The figures below come from studies/pump_bench/README.md, where the schematic ran through `signoff sim` and the extracted parts of the three cells ran through the same bench, at all nine corners and both supplies.
+clock_buffer drives pump_core from two tapered chains off one CLK edge, with cross-coupled pairs at each level, and a soft start that puts about 1.65 kOhm (rppd) in series with each last stage until |VNEG| passes 0.55 VDD (studies/softstart_detector/README.md). The driver bench (benches/driver.py) runs its start-up, stop, restart and settled phases on charge_pump_conventional, the schematic composition of clock_buffer, pump_core and a 40 pF MIM reservoir. The figures below come from studies/pump_bench/README.md, where the schematic ran through `signoff sim` and the extracted parts of the three cells ran through the same bench, at all nine corners and both supplies. The extracted runs were repeated at commit 5bb7bb6 with every finger simulated as extracted, because the earlier merging of parallel fingers was not exact for the PSP devices and read about 10 % less supply current.
 
 .. list-table::
    :header-rows: 1
@@ -223,10 +223,10 @@ clock_buffer drives pump_core from two tapered chains off one CLK edge, with cro
      - Result
    * - R2
      - Stress and junction figures of the driver bench over every phase, at 18 conditions, schematic and extracted
-     - stress_v 1.533 V (schematic, ss_cold, 1.32 V) and 1.484 V (extracted). junction_v 0.495 V and 0.493 V, both at sf_cold, 1.32 V in the restart after the stop. Met, with 5 to 7 mV of margin on the 0.5 V row.
+     - stress_v 1.533 V (schematic, ss_cold, 1.32 V) and 1.526 V (extracted, tt, 1.32 V). junction_v 0.495 V and 0.493 V, both at sf_cold, 1.32 V in the restart after the stop. Met, with 5 to 7 mV of margin on the 0.5 V row.
    * - R4
      - Settled skew figure at 18 conditions, tests/test_driver_bench.py::test_deliberate_skew_shows_both_ways, and studies/pump_bench/skew_bound.py
-     - Settled skew 3.9 ps (schematic) and 4.8 ps (extracted) at worst. The skew run found that 52 ps of settled skew already raises ripple to 21.8 mV and stress to 1.85 V at sf_cold, 1.32 V, so the bound for this design is 25 ps, not 100 ps.
+     - Settled skew 3.9 ps (schematic) and 7.9 ps (extracted) at worst. The skew run found that 52 ps of settled skew already raises ripple to 21.8 mV and stress to 1.85 V at sf_cold, 1.32 V, so the bound for this design is 25 ps, not 100 ps.
    * - R5
      - studies/pump_bench/convergence.py and the phase times in doc/ci_budget.md
      - A 100 ps step keeps ripple within 1.7 % of a 10 ps run, and the coarse step moves no other figure. The bench does not fit its 45 s (pauk:miss:driver_bench_time).
@@ -238,7 +238,7 @@ clock_buffer drives pump_core from two tapered chains off one CLK edge, with cro
      - VNEG stays within 1 mV of ground in the stop at every condition. A stand-in with an ideal 60 uA push into VNEG is refused.
    * - S2
      - First-edge skew figure after the first edge and after the stop, and the skew run
-     - First-edge skew 6.4 ps (schematic) and 12.6 ps (extracted) at worst. A first edge with A 66 ps late raised the junction to 0.516 V, so the bound is 30 ps.
+     - First-edge skew 6.4 ps (schematic) and 15.9 ps (extracted) at worst. A first edge with A 66 ps late raised the junction to 0.516 V, so the bound is 30 ps.
    * - S3
      - studies/softstart_detector/run.py at 18 conditions, and bounds.py for a full-strength restart
      - Release at 0.597 to 0.602 V (1.08 V) and 0.729 to 0.734 V (1.32 V), engage at 0.520 to 0.524 V and 0.634 to 0.638 V, 5.4 mV of spread. A full-strength restart from the engage level gives 0.387 V (1.08 V) and 0.481 V (1.32 V) on the junctions.
@@ -276,3 +276,26 @@ Start-up budget
      - 0.5 V (own row)
 
 The weak pump's reach above the release level is shown only by the bench releasing at every condition. A direct measurement with the soft start held engaged for 5 us did not converge at one to four of the 18 conditions in each of six tries (the time step collapsed at the comparator's tail and output, or at VNEG), so no reach figure is given (pauk:miss:weak_reach_measurement). An earlier sizing (2 kOhm, release at 0.67 VDD) stalled at -0.78 V without releasing at ff_hot, 1.32 V in a `signoff sim` run of the bench over the 18 conditions, which is why the resistor went down to 1.65 kOhm and the release level to 0.55 VDD.
+
+Recycling clock buffer
+----------------------
+
+clock_buffer_recycling is the conventional buffer with each last stage driven by a NAND and a NOR of a2 and a2 delayed by an rppd and MIM line, so that both devices of a last stage are off for a dead time after every edge, while S3 joins A and B. It is DRC, LVS and PEX clean in `signoff run`. The runs below used the extracted netlists of commit 5bb7bb6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 52
+
+   * - ID
+     - Test or run
+     - Result
+   * - R3
+     - studies/recycling_time/run.py, the t_r sweep at tt, ss_hot and ff_cold with R_S3, C_A, R_MP, R_MN and the series capacitance taken from the extracted netlists, and the S3-open runs
+     - S3 is two to six times stronger than MP1 and MN2. Supply is least at 4 to 7 tau_share (0.13 to 0.21 tau_reversion), and VNEG is lost as soon as S3 closes: 11 to 21 mV at the shortest pulse, none with S3 open. The loss stands (pauk:miss:buffers_equal_vneg).
+   * - R9
+     - studies/recycling_time/run.py --delays, the EN width at all nine corners
+     - t_r 249 to 561 ps, mostly gate delay. The passive pairing of ss_hot and ff_cold moves it far less than the MOS corners do.
+   * - Stretch row
+     - The buffers bench in `signoff run` at 18 conditions, and studies/buffer_comparison/run.py on the same netlists
+     - saving_pct -1.3 to 3.2 %, against 15 %. The ceiling of perfect sharing is about 12 % for this buffer (studies/buffer_comparison/README.md, section Why the saving stays under 15 %).
+

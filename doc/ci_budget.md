@@ -27,14 +27,18 @@ The driver bench exists for its pump phases, and runs on charge_pump_conventiona
 
 | Phase | Simulated | Step | Schematic | Extracted | Plan |
 |---|---|---|---|---|---|
-| start-up | 13 us, 240 clock periods | 1 ns | 29.6 s | 127.0 s | 12 s |
-| stop | 10 us, no clock | 50 ns | 0.3 s | 1.8 s | 10 s with the restart |
-| restart | 3 us, 60 periods | 1 ns | 7.3 s | 33.2 s | |
-| settled window | 2 us, 40 periods | 100 ps | 17.3 s | 66.7 s | 9 s |
-| whole run | | | 56 s | 229 s | 45 s budget |
+| start-up | 13 us, 240 clock periods | 1 ns | 29.6 s | 145.1 s | 12 s |
+| stop | 10 us, no clock | 50 ns | 0.3 s | 1.6 s | 10 s with the restart |
+| restart | 3 us, 60 periods | 1 ns | 7.3 s | 35.4 s | |
+| settled window | 2 us, 40 periods | 100 ps | 17.3 s | 84.2 s | 9 s |
+| whole run | | | 56 s | 266 s | 45 s budget |
 
-The schematic netlist holds 50 MOS devices. The extracted one holds 170 fingers, which the bench merges into 52 devices, and 866 wiring capacitors, which make each time point about five times as costly. The number of time points hardly depends on the maximum step, because the clock edges set it: doubling both steps saved 12 to 14 % in the convergence run. The bench is therefore five times over its budget on the extracted netlist, and 18 runs would take about 35 minutes on 2 cores for the spec rows alone. This is listed as pauk:miss:driver_bench_time. The ways left are a shorter start-up phase (the pump settles in 0.5 us, so 4 us of clock would pass the same drift check but fail a legal pump that settles after 3 us), fewer settled periods, and fewer devices in the detector.
+The schematic netlist holds 50 MOS devices. The extracted one holds 170 fingers, which the bench simulates as extracted, and 866 wiring capacitors, which make each time point about five times as costly. The extracted column was timed again from the code of commit 5bb7bb6 (`python3 studies/pump_bench/extracted.py --netlists build/extracted --budget`), after the bench stopped merging parallel fingers, which was not exact for the PSP devices; with merging it took 229 s. The number of time points hardly depends on the maximum step, because the clock edges set it: doubling both steps saved 12 to 14 % in the convergence run. The bench is therefore six times over its budget on the extracted netlist, and 18 runs would take about 40 minutes on 2 cores for the spec rows alone. This is listed as pauk:miss:driver_bench_time. The ways left are a shorter start-up phase (the pump settles in 0.5 us, so 4 us of clock would pass the same drift check but fail a legal pump that settles after 3 us), fewer settled periods, and fewer devices in the detector.
 
 The tests of the bench (tests/test_driver_bench.py) run it on a stand-in pump of eight devices, seven runs in 45 s on 2 workers.
+
+## Buffers bench
+
+The buffers bench runs in `signoff run` at all 18 conditions on the extracted netlists, for the stretch row recycling_saving. One run simulates both buffers, each with its own pump_core and reservoir, over 16 clock periods of settling and 10 periods of window at a 100 ps step. At ss_cold, 1.08 V it took 141 s on one core (`python3 studies/buffer_comparison/run.py --netlists build/extracted --budget`, code of commit 5bb7bb6, one core of an 8-core machine with other runs on the remaining cores), against the plan's 20 s. The 18 runs therefore add about 21 minutes on 2 cores, and the whole sign-off run took 1023 s for the spec step on 4 cores at the same commit. This is listed as pauk:miss:buffers_bench_time. The bench cannot start from a settled state of the extracted pumps, because its .ic reaches only VNEG, so most of the time is the settling.
 
 The model study's full sweeps (`make studies`, outside CI) took 318 s for 90 ngspice runs on 2 workers, about 6 s a run.

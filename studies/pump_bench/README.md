@@ -14,25 +14,25 @@ stress_v (the largest |VGS|, |VGD|, |VGB| or |VDS| of every MOS device) and junc
 - startup_us runs from the first CLK edge to the first time VNEG reaches 90 % of the mean of the start-up's last microsecond. If that mean moves by more than 1 % against the microsecond before, or VNEG ends above -0.1 V, the bench fails the run instead of printing a start-up time.
 - iload is a leakage load, iload tanh(-VNEG/5 mV). It is iload from VSS into VNEG once |VNEG| passes a few tens of mV and reverses above 0 V, so it cannot drive VNEG positive when the clock stops. A stop phase in which VNEG still passes +10 mV is refused.
 - The first edge after the clock returns (A rising, B falling) is timed where each output has left its rail by 10 % of VDD, because with the limit engaged both outputs then slow down on the flying capacitors at rates that depend on the pump's state. Settled edges are timed at VDD/2 both ways. skew_first_ps and skew_settled_ps are the largest magnitudes.
-- Extraction gives every finger its own device. The bench merges fingers in parallel (same gate and body, drain and source in either order, same model and length) into one device with the widths, finger counts and junction areas summed, which is exact for the PSP model.
+- Extraction gives every finger its own device, and the bench simulates every finger as extracted. An earlier version merged parallel fingers into one device with the widths, finger counts and junction areas summed. That is not exact for the kit's PSP devices: eight 5 um fingers merged into one showed 20 % less gate and 26 % less drain capacitance, and the merged runs read about 10 % less supply current than signoff's own run of the same netlists.
 - cload and rload are read from the corner and will load the level-shifter outputs of switch_driver.
 
 ## Results at every corner and supply
 
-The schematic runs come from `python3 studies/pump_bench/run.py`, which calls `signoff sim signoff/pump_bench.toml driver --schematic --at vdd=1.08,1.32` and writes results.csv. The extracted runs come from `python3 studies/pump_bench/extracted.py --workers 6`, which puts signoff's extracted netlists of clock_buffer, pump_core and reservoir (build/signoff/switch_driver/netlists, from `make signoff`) into the schematic composition and writes results_extracted.csv. Both ran on commit 39a275c. signoff sim exits 1 for this configuration, because the locked rows name switch_driver, and run.py reads its figures from every condition instead.
+The schematic runs come from `python3 studies/pump_bench/run.py`, which calls `signoff sim signoff/pump_bench.toml driver --schematic --at vdd=1.08,1.32` and writes results.csv. The extracted runs come from `python3 studies/pump_bench/extracted.py --netlists build/extracted --workers 4`, which puts signoff's extracted netlists of clock_buffer, pump_core and reservoir into the schematic composition and writes results_extracted.csv. build/extracted held copies of the netlists that `signoff run signoff/switch_driver.toml --only drc,lvs,pex` extracted at commit 5bb7bb6, and the extracted runs used that commit's code, with every finger as extracted. The schematic runs are those of commit 39a275c. signoff sim exits 1 for this configuration, because the locked rows name switch_driver, and run.py reads its figures from every condition instead.
 
 The worst of each figure is the one nearest its limit, and the margin is its distance from it. The locked rows name switch_driver and stay pending until it exists, so these margins are those of the conventional pump alone, before the level shifter adds its load and its CON transitions.
 
 | Figure | Row | Schematic worst | Where | Margin | Extracted worst | Where | Margin |
 |---|---|---|---|---|---|---|---|
-| vneg_v | vneg, max -0.85 V | -1.0013 | ff_cold, 1.08 V | 0.151 | -0.9996 | ff_cold, 1.08 V | 0.15 |
-| supply_ua | supply, max 120 uA | 103.3 | ff_hot, 1.32 V | 16.7 | 97.2 | ff_hot, 1.32 V | 22.8 |
-| ripple_mv | ripple, max 20 mV | 15.07 | ff_cold, 1.32 V | 4.93 | 15.06 | ff_cold, 1.32 V | 4.94 |
+| vneg_v | vneg, max -0.85 V | -1.0013 | ff_cold, 1.08 V | 0.151 | -0.9976 | ff_cold, 1.08 V | 0.148 |
+| supply_ua | supply, max 120 uA | 103.3 | ff_hot, 1.32 V | 16.7 | 107.0 | ff_hot, 1.32 V | 13.0 |
+| ripple_mv | ripple, max 20 mV | 15.07 | ff_cold, 1.32 V | 4.93 | 15.18 | ff_cold, 1.32 V | 4.82 |
 | startup_us | startup, max 10 us | 0.452 | ss_hot, 1.08 V | 9.55 | 0.477 | ss_hot, 1.08 V | 9.52 |
-| stress_v | stress, max 1.65 V | 1.533 | ss_cold, 1.32 V | 0.117 | 1.484 | sf_cold, 1.32 V | 0.166 |
+| stress_v | stress, max 1.65 V | 1.533 | ss_cold, 1.32 V | 0.117 | 1.526 | tt, 1.32 V | 0.124 |
 | junction_v | junction_v (own), max 0.5 V | 0.495 | sf_cold, 1.32 V | 0.00486 | 0.493 | sf_cold, 1.32 V | 0.00672 |
-| skew_first_ps | bound 30 ps (this study) | 6.4 | sf_hot, 1.08 V | 23.6 | 12.6 | sf_hot, 1.08 V | 17.4 |
-| skew_settled_ps | bound 25 ps (this study) | 3.9 | sf_hot, 1.08 V | 21.1 | 4.8 | sf_hot, 1.08 V | 20.2 |
+| skew_first_ps | bound 30 ps (this study) | 6.4 | sf_hot, 1.08 V | 23.6 | 15.9 | ss_hot, 1.08 V | 14.1 |
+| skew_settled_ps | bound 25 ps (this study) | 3.9 | sf_hot, 1.08 V | 21.1 | 7.9 | sf_hot, 1.08 V | 17.1 |
 
 ### Schematic, through `signoff sim`
 
@@ -61,26 +61,26 @@ The worst of each figure is the one nearest its limit, and the margin is its dis
 
 | Corner | VDD | VNEG (V) | supply (uA) | ripple (mV) | start-up (us) | stress (V) | junction (V) | first skew (ps) | settled skew (ps) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 1.08 | -1.0089 | 74.0 | 11.51 | 0.402 | 1.203 | 0.395 | 10.0 | 2.0 |
-| ss_cold | 1.08 | -1.0037 | 71.0 | 12.33 | 0.451 | 1.201 | 0.470 | 7.5 | 2.5 |
-| ss_hot | 1.08 | -1.0163 | 71.9 | 9.70 | 0.477 | 1.203 | 0.380 | 5.9 | 2.7 |
-| ff_cold | 1.08 | -0.9996 | 76.7 | 13.40 | 0.351 | 1.197 | 0.395 | 6.4 | 2.0 |
-| ff_hot | 1.08 | -1.0120 | 80.6 | 10.66 | 0.377 | 1.200 | 0.328 | 4.7 | 2.7 |
-| sf_cold | 1.08 | -1.0100 | 73.8 | 11.26 | 0.426 | 1.200 | 0.480 | 6.7 | 3.1 |
-| sf_hot | 1.08 | -1.0079 | 76.1 | 11.23 | 0.401 | 1.201 | 0.408 | 12.6 | 4.8 |
-| fs_cold | 1.08 | -1.0090 | 73.7 | 11.65 | 0.426 | 1.197 | 0.398 | 6.9 | 2.2 |
-| fs_hot | 1.08 | -1.0075 | 74.8 | 11.49 | 0.401 | 1.202 | 0.331 | 5.9 | 3.4 |
-| tt | 1.32 | -1.2420 | 89.0 | 13.10 | 0.352 | 1.481 | 0.410 | 2.4 | 1.5 |
-| ss_cold | 1.32 | -1.2362 | 85.7 | 14.19 | 0.376 | 1.482 | 0.486 | 6.9 | 2.0 |
-| ss_hot | 1.32 | -1.2498 | 86.6 | 11.38 | 0.426 | 1.474 | 0.396 | 5.5 | 2.6 |
-| ff_cold | 1.32 | -1.2319 | 92.4 | 15.06 | 0.326 | 1.467 | 0.411 | 4.2 | 1.5 |
-| ff_hot | 1.32 | -1.2454 | 97.2 | 12.14 | 0.351 | 1.465 | 0.347 | 6.2 | 2.5 |
-| sf_cold | 1.32 | -1.2428 | 89.2 | 12.98 | 0.353 | 1.484 | 0.493 | 3.9 | 3.1 |
-| sf_hot | 1.32 | -1.2409 | 91.1 | 12.96 | 0.352 | 1.480 | 0.428 | 4.7 | 4.4 |
-| fs_cold | 1.32 | -1.2432 | 88.1 | 13.02 | 0.376 | 1.480 | 0.406 | 1.9 | 1.7 |
-| fs_hot | 1.32 | -1.2415 | 89.5 | 12.90 | 0.352 | 1.478 | 0.353 | 3.0 | 1.9 |
+| tt | 1.08 | -1.0080 | 79.5 | 11.38 | 0.402 | 1.233 | 0.392 | 6.7 | 1.6 |
+| ss_cold | 1.08 | -0.9993 | 79.6 | 12.67 | 0.451 | 1.217 | 0.469 | 15.6 | 4.8 |
+| ss_hot | 1.08 | -1.0115 | 80.1 | 10.31 | 0.477 | 1.257 | 0.382 | 15.9 | 5.6 |
+| ff_cold | 1.08 | -0.9976 | 84.9 | 13.25 | 0.351 | 1.208 | 0.394 | 8.0 | 4.0 |
+| ff_hot | 1.08 | -1.0062 | 90.1 | 11.41 | 0.376 | 1.245 | 0.328 | 15.7 | 2.5 |
+| sf_cold | 1.08 | -1.0091 | 80.3 | 11.16 | 0.426 | 1.235 | 0.480 | 10.3 | 1.5 |
+| sf_hot | 1.08 | -1.0056 | 83.0 | 11.53 | 0.401 | 1.211 | 0.408 | 3.3 | 7.9 |
+| fs_cold | 1.08 | -1.0087 | 79.0 | 11.59 | 0.426 | 1.238 | 0.396 | 5.3 | 1.9 |
+| fs_hot | 1.08 | -1.0051 | 81.7 | 11.94 | 0.401 | 1.222 | 0.331 | 6.4 | 2.5 |
+| tt | 1.32 | -1.2368 | 98.5 | 13.62 | 0.352 | 1.526 | 0.407 | 4.7 | 2.2 |
+| ss_cold | 1.32 | -1.2351 | 94.3 | 14.07 | 0.376 | 1.507 | 0.481 | 4.5 | 1.4 |
+| ss_hot | 1.32 | -1.2479 | 96.5 | 11.12 | 0.426 | 1.491 | 0.399 | 10.7 | 2.5 |
+| ff_cold | 1.32 | -1.2283 | 101.5 | 15.18 | 0.326 | 1.465 | 0.410 | 3.7 | 2.1 |
+| ff_hot | 1.32 | -1.2413 | 107.0 | 12.45 | 0.351 | 1.475 | 0.347 | 7.3 | 3.3 |
+| sf_cold | 1.32 | -1.2379 | 98.9 | 13.51 | 0.353 | 1.491 | 0.493 | 6.1 | 2.5 |
+| sf_hot | 1.32 | -1.2372 | 102.0 | 13.22 | 0.352 | 1.504 | 0.427 | 9.2 | 5.4 |
+| fs_cold | 1.32 | -1.2388 | 97.5 | 13.19 | 0.376 | 1.483 | 0.405 | 3.7 | 3.6 |
+| fs_hot | 1.32 | -1.2371 | 100.3 | 13.86 | 0.352 | 1.479 | 0.352 | 7.0 | 4.3 |
 
-Every condition meets every locked row and the junction row. The junction row has the least margin, 5 mV on the schematic and 7 mV on the extracted parts, in the restart after the clock stop at sf_cold, 1.32 V. There the stop leaves one pump node about 0.4 V below VNEG, so the first restart edge drives the other node's n+ below its p-well before MN2 turns on. The start-up from 0 V gives at most 0.454 V and the stop itself 0.394 V (the junction values of each phase in the run logs). The extracted parts draw less supply current than the schematic (97 against 103 uA at ff_hot, 1.32 V), because the extracted junction areas of the wide devices are smaller than the areas the kit's model assumes for a schematic finger.
+Every condition meets every locked row and the junction row. The junction row has the least margin, 5 mV on the schematic and 7 mV on the extracted parts, in the restart after the clock stop at sf_cold, 1.32 V. There the stop leaves one pump node about 0.4 V below VNEG, so the first restart edge drives the other node's n+ below its p-well before MN2 turns on. The start-up from 0 V gives at most 0.454 V and the stop itself 0.394 V (the junction values of each phase in the run logs). The extracted parts draw more supply current than the schematic (107.0 against 103.3 uA at ff_hot, 1.32 V), from the wiring capacitance at A, B and inside the buffer. The earlier extracted figures, which read less than the schematic, came from the finger merging described above.
 
 The reservoir (16 cap_cmim units of 40.8 um, 40 pF typical) holds ripple to 14.2 mV at ss_cold, 1.32 V extracted, where the sizing asked for 20 mV with margin. The worst ripple, 15.1 mV, is at ff_cold, 1.32 V, where the MIM is low and the edges fastest.
 
@@ -111,7 +111,7 @@ The bench uses 1 ns and 100 ps, which keep ripple within 1.7 % of the 10 ps run.
 | A, 300 Ohm | 65.9 | 54.7 | 0.516 | 1.857 | 22.2 | 97.9 |
 | A, 1 kOhm | 186.6 | 163.6 | 0.599 | 1.908 | 39.9 | 122.5 |
 
-About 50 ps of settled skew already breaks the ripple and stress rows, so the 100 ps of the plan is too loose for this design. A first edge with A 66 ps late breaks the junction row, while B 88 ps late does not. We take half of each as the bound that the bench's figures are held to in run.py: 30 ps at the first edge and 25 ps settled. The worst figures are 12.6 and 4.8 ps.
+About 50 ps of settled skew already breaks the ripple and stress rows, so the 100 ps of the plan is too loose for this design. A first edge with A 66 ps late breaks the junction row, while B 88 ps late does not. We take half of each as the bound that the bench's figures are held to in run.py: 30 ps at the first edge and 25 ps settled. The worst extracted figures are 15.9 and 7.9 ps.
 
 ## Checks of our own figures
 
