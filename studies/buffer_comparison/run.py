@@ -1,7 +1,5 @@
 import argparse
-import concurrent.futures
 import csv
-import multiprocessing
 import os
 import pathlib
 import sys
@@ -12,6 +10,8 @@ if str(REPOSITORY) not in sys.path:
     sys.path.insert(0, str(REPOSITORY))
 
 from pauk import buffers_bench  # noqa: E402
+from pauk import batch  # noqa: E402
+from pauk.batch import ReportError  # noqa: E402
 from pauk.driver_bench import BenchError, write_header  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot", "sf_cold", "sf_hot", "fs_cold", "fs_hot")
@@ -21,24 +21,11 @@ FIGURES = ("supply_conventional_ua", "supply_recycling_ua", "saving_pct", "vneg_
            "vneg_difference_mv", "ripple_conventional_mv", "ripple_recycling_mv", "skew_conventional_ps",
            "skew_recycling_ps")
 RUNS = REPOSITORY / "build" / "buffer_comparison"
-BEGIN, END = "<!-- table: begin -->", "<!-- table: end -->"
-
-
-class ReportError(RuntimeError):
-    pass
 
 
 # RUNS
-WORKER_FOLDER = None
-
-
-def claim(folders):
-    global WORKER_FOLDER
-    WORKER_FOLDER = folders.get()
-
-
 def one(corner, vdd, netlists):
-    folder = WORKER_FOLDER / f"{corner}_{vdd:g}"
+    folder = batch.worker_folder() / f"{corner}_{vdd:g}"
     folder.mkdir(parents=True, exist_ok=True)
     header = write_header(folder / "header.spice", corner, vdd, ILOAD)
     try:
@@ -53,14 +40,9 @@ def netlists_in(folder, suffix):
 
 
 def run_all(netlists, workers):
-    points = [(corner, vdd) for vdd in SUPPLIES for corner in CORNERS]
-    folders = multiprocessing.Queue()
-    for number in range(workers):
-        folders.put(RUNS / f"worker_{number}")
-    with concurrent.futures.ProcessPoolExecutor(max_workers=workers, initializer=claim,
-                                                initargs=(folders,)) as pool:
-        outcomes = pool.map(one, *zip(*points), [netlists] * len(points))
-        return dict(zip(points, outcomes))
+    points = [(corner, vdd, netlists) for vdd in SUPPLIES for corner in CORNERS]
+    outcomes = batch.run_points(one, points, RUNS, workers)
+    return {(corner, vdd): outcome for (corner, vdd, _), outcome in zip(points, outcomes)}
 
 
 # REPORT
@@ -108,13 +90,7 @@ def summary(found):
 
 
 def rewrite(readme, found):
-    text = readme.read_text()
-    if BEGIN not in text or END not in text:
-        raise ReportError(f"{readme}: no table markers")
-    head, rest = text.split(BEGIN, 1)
-    _, tail = rest.split(END, 1)
-    body = "\n".join(table(found) + [""] + summary(found))
-    readme.write_text(f"{head}{BEGIN}\n{body}\n{END}{tail}")
+    batch.replace_table(readme, "\n".join(table(found) + [""] + summary(found)))
 
 
 def write(path, found):
@@ -144,9 +120,7 @@ def main(argv=None):
         netlists = netlists_in(arguments.netlists, arguments.suffix)
         if arguments.budget:
             os.sched_setaffinity(0, {min(os.sched_getaffinity(0))})
-            folders = multiprocessing.Queue()
-            folders.put(RUNS / "budget")
-            claim(folders)
+            batch.claim_alone(RUNS / "budget")
             result = one("ss_cold", 1.08, netlists)
             print(", ".join(f"{name} {value:.5g}" for name, value in result.items()))
             return 0
