@@ -23,7 +23,7 @@ Findings of the design review
      - Breaks the stress row and blocks the design.
      - In a PG pull-down stack with 2 pF on the output, the cascode (gate at GND) sees VDD plus the magnitude of VNEG while the output is still at VDD. Schematic checks gave 2.1 to 2.3 V at 1.32 V and 1.7 to 1.9 V at 1.08 V, at tt, ss and ff, for any sizes.
      - Every PG and SG transition passes through GND, break-before-make, timed from the output. Dynamic cascode bias is the alternative.
-     - The stress row over both CON transitions at the fastest edges at 1.32 V, and a toggle case in the level-shifter tests. Not built: comes with level_shifter and the driver bench with its stress measurement.
+     - The latch bench's stress over both CON toggles with 50 ps edges, in studies/level_shifter at all nine corners on the extracted level_shifter. Every PG and SG transition passes through VSS, timed from the output through the cascode's middle node, and the output cascodes stay below 1.65 V. At 1.32 V with VNEG held at -1.25 V the translators' input stacks reach 1.710 V (ss_cold) and 1.678 V (fs_cold), so the case is not met yet (pauk:miss:level_shifter_stress). The stress row itself comes with the driver bench on switch_driver.
    * - R2
      - Pump core overstressed and junctions forward biased at start-up
      - Breaks the stress row at 1.32 V and weakens the latch-up argument.
@@ -77,7 +77,7 @@ Findings of the design review
      - Breaks a row.
      - The plan held VNEG at -0.85 V and the locked row at -1.08 V, so a bench built from the plan would have measured under a condition the row does not name.
      - The locked row holds VNEG at -0.85 V, the weakest VNEG that the vneg row allows.
-     - The latch bench. The locked row is in place. The latch bench is not built and comes with level_shifter.
+     - The latch bench (pauk/latch_bench.py) holds VNEG at -0.85 V, and the row rails_mismatch passed in a `signoff run` of the latch bench on the extracted level_shifter with 20 mismatch samples at tt, 1.08 V (rail errors 1.51 to 1.60 mV). It runs in every `signoff run`.
 
 Second review of the plan
 -------------------------
@@ -103,7 +103,7 @@ A second review of the plan was made by reading it, and nothing was simulated. I
    * - 3. No bench checks the latch power-up state
      - Level shifter, and the driver and latch benches.
      - The plan requires the latch to resolve to CON from any start, because VNEG is at 0 V at power-up. The latch bench holds VNEG at -0.85 V throughout, and the driver bench measures the rails only after CON has toggled, which forces the latch. A latch that powers up in the wrong state and recovers only on a toggle passes both.
-     - Not built yet (level_shifter and the latch bench). The latch bench must also ramp VNEG from 0 V to -0.85 V with CON held at 0 and at 1, the latch preset to the opposite state, and count the outputs in rail_error_mv. The outputs must be measured only after VNEG is held at -0.85 V, because the rails_mismatch row names that condition.
+     - Met. The latch bench ramps VNEG from 0 V to -0.85 V in 1 us with CON held at 0 and at 1 and every latch net preset to the other state, fails a preset that never resolves, and counts the outputs in rail_error_mv once VNEG is held. At all nine corners the outputs end within 2 mV of their rails (studies/level_shifter, extracted), and tests/test_latch_bench.py fails a stand-in whose preset never resolves.
    * - 4. The pump PMOS junctions conduct at start-up
      - Pump core (PMOS wells at GND) and the forward-bias figure of the driver bench.
      - With VNEG near 0 V, a rising A lifts N1 on an empty C1 to about 1.28 V above GND. The p+ of MP1 at N1 is then above its n-well at GND, the junction conducts and the parasitic vertical pnp injects into the substrate. MP2 at N2 is the same on the other phase. The forward-bias figure watches only the isolated NMOS junctions.

@@ -6,6 +6,7 @@ from pauk import design, grid, pcell
 from pauk.cells.charge_pump_conventional import charge_pump_conventional
 from pauk.cells.clock_buffer import clock_buffer
 from pauk.cells.clock_buffer_recycling import clock_buffer_recycling
+from pauk.cells.level_shifter import level_shifter
 from pauk.cells.pump_core import pump_core
 from pauk.cells.reservoir import reservoir
 
@@ -13,7 +14,7 @@ from pauk.cells.reservoir import reservoir
 def cells(sizes, points):
     blocks = [lambda layout: pump_core(layout, sizes), lambda layout: clock_buffer(layout, sizes),
               lambda layout: clock_buffer_recycling(layout, sizes), lambda layout: reservoir(layout, sizes),
-              lambda layout: charge_pump_conventional(layout, sizes)]
+              lambda layout: charge_pump_conventional(layout, sizes), lambda layout: level_shifter(layout, sizes)]
     return blocks + grid.makers(points)
 
 

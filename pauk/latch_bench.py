@@ -33,7 +33,7 @@ VNEG_RAMP = 1e-6
 # PHASES
 EDGE = 50e-12
 POWERUP = 1.6e-6            # CON held, from VDD on to the first measurement
-TOGGLE = 300e-9             # each CON edge to the measurement after it
+TOGGLE = 600e-9             # each CON edge to the measurement after it; PG takes over 300 ns at ss_cold on extraction
 DRIFT_WINDOW = 50e-9        # an output is settled when it moves less than DRIFT_LIMIT over this
 DRIFT_LIMIT = 1e-3
 CURRENT_WINDOW = 50e-9      # the settled VNEG current, at the end of each toggle window
