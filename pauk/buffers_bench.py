@@ -5,7 +5,7 @@ import sys
 
 from pauk import spice
 from pauk.driver_bench import (EDGE, LOAD_KNEE, PERIOD, STEP_MARGIN, TIME, BenchError,
-                               logical_lines, read_netlist, values_of)
+                               logical_lines, read_netlist, run_deck, values_of)
 
 REPOSITORY = pathlib.Path(__file__).resolve().parents[1]
 SCHEMATICS = REPOSITORY / "build" / "spice"
@@ -192,16 +192,9 @@ def run(netlists, folder, header, vdd, iload, extra=()):
     if not header.is_file():
         raise BenchError(f"{header}: header not found")
     (folder / "buffers.sp").write_text(deck(subcircuits, vdd, iload, header, "cells.spice", extra))
-    result = spice.ngspice(folder, "buffers.sp", merged=False)
-    (folder / "buffers.log").write_text(result.stdout)
-    (folder / "buffers.err").write_text(result.stderr)
-    if result.returncode != 0:
-        raise BenchError(f"ngspice exit {result.returncode}")
-    problems = spice.trouble(result.stdout + "\n" + result.stderr)
-    if problems:
-        raise BenchError(problems[0])
-    seconds = [float(value) for value in TIME.findall(result.stdout)]
-    values = values_of(result.stdout)
+    log = run_deck(folder, "buffers.sp")
+    seconds = [float(value) for value in TIME.findall(log)]
+    values = values_of(log)
     return figures(values), seconds, values
 
 

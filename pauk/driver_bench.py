@@ -392,6 +392,21 @@ def describe(name, devices):
 
 
 # RUN
+def run_deck(folder, deck_name):
+    """ngspice's output of a bench deck, kept beside it, once the run is free of errors and time-step trouble."""
+    # ngspice's notes on stderr would split the echoed lines, so the two streams are kept apart
+    result = spice.ngspice(folder, deck_name, merged=False)
+    stem = pathlib.Path(deck_name).stem
+    (folder / f"{stem}.log").write_text(result.stdout)
+    (folder / f"{stem}.err").write_text(result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"ngspice exit {result.returncode}")
+    problems = spice.trouble(result.stdout + "\n" + result.stderr)
+    if problems:
+        raise BenchError(problems[0])
+    return result.stdout
+
+
 def run(cell, folder, header, netlist, vdd, iload):
     # Fingers are simulated as extracted. Merging parallel fingers into one device with ng, widths and
     # junction areas summed is not exact for the kit's PSP devices: eight 5 um fingers merged showed 20 %
@@ -417,17 +432,9 @@ def run(cell, folder, header, netlist, vdd, iload):
     if not header.is_file():
         raise BenchError(f"{header}: header not found")
     (folder / "driver.sp").write_text(deck(cell, pins, devices, cores[0], vdd, iload, header, cells.name))
-    # ngspice's notes on stderr would split the echoed lines, so the two streams are kept apart
-    result = spice.ngspice(folder, "driver.sp", merged=False)
-    (folder / "driver.log").write_text(result.stdout)
-    (folder / "driver.err").write_text(result.stderr)
-    if result.returncode != 0:
-        raise BenchError(f"ngspice exit {result.returncode}")
-    problems = spice.trouble(result.stdout + "\n" + result.stderr)
-    if problems:
-        raise BenchError(problems[0])
-    results, places = figures(values_of(result.stdout), devices)
-    places["seconds"] = [float(value) for value in TIME.findall(result.stdout)]
+    log = run_deck(folder, "driver.sp")
+    results, places = figures(values_of(log), devices)
+    places["seconds"] = [float(value) for value in TIME.findall(log)]
     places["devices"] = len(devices)
     return results, places
 
@@ -449,21 +456,27 @@ def environment_value(name):
         raise BenchError(f"${name} reads {text!r}, not a number") from None
 
 
+def command_environment(bench):
+    """Netlist, header, run folder and VDD of a command bench under signoff, with the corner's loads present."""
+    for name in ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR"):
+        if not os.environ.get(name):
+            raise BenchError(f"${name} is not set")
+    vdd = environment_value("SIGNOFF_VDD")
+    environment_value("SIGNOFF_CLOAD")
+    environment_value("SIGNOFF_RLOAD")
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"]) / bench
+    return os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_HEADER"], folder, vdd
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 benches/driver.py")
     parser.add_argument("cell")
     arguments = parser.parse_args(argv)
     try:
-        for name in ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR"):
-            if not os.environ.get(name):
-                raise BenchError(f"${name} is not set")
         # cload and rload load the level-shifter outputs, which this cell does not have yet
-        vdd, iload = environment_value("SIGNOFF_VDD"), environment_value("SIGNOFF_ILOAD")
-        environment_value("SIGNOFF_CLOAD")
-        environment_value("SIGNOFF_RLOAD")
-        folder = pathlib.Path(os.environ["SIGNOFF_DIR"]) / "driver"
-        results, worst_places = run(arguments.cell.lower(), folder, os.environ["SIGNOFF_HEADER"],
-                                    os.environ["SIGNOFF_NETLIST"], vdd, iload)
+        netlist, header, folder, vdd = command_environment("driver")
+        iload = environment_value("SIGNOFF_ILOAD")
+        results, worst_places = run(arguments.cell.lower(), folder, header, netlist, vdd, iload)
     except (BenchError, OSError) as error:
         print(f"driver: {error}", file=sys.stderr)
         return 1

@@ -1,12 +1,11 @@
 import argparse
-import os
 import pathlib
 import sys
 import time
 
 from pauk import spice
-from pauk.driver_bench import PAIRS, TIME, BenchError, describe, environment_value, flatten, read_netlist
-from pauk.driver_bench import stress_lines, values_of, worst
+from pauk.driver_bench import PAIRS, TIME, BenchError, command_environment, describe, flatten, read_netlist
+from pauk.driver_bench import run_deck, stress_lines, values_of, worst
 
 PINS = ("con", "pg", "pb", "sg", "sb", "vdd", "vss", "vneg")
 OUTPUTS = ("pg", "pb", "sg", "sb")
@@ -263,17 +262,10 @@ def run(cell, folder, header, netlist, vdd, vneg=VNEG_HELD):
         raise BenchError(f"{header}: header not found")
     (folder / "latch.sp").write_text(deck(cell, pins, devices, vdd, vneg, header, cells.name))
     start = time.monotonic()
-    result = spice.ngspice(folder, "latch.sp", merged=False)
+    log = run_deck(folder, "latch.sp")
     seconds = time.monotonic() - start
-    (folder / "latch.log").write_text(result.stdout)
-    (folder / "latch.err").write_text(result.stderr)
-    if result.returncode != 0:
-        raise BenchError(f"ngspice exit {result.returncode}")
-    problems = spice.trouble(result.stdout + "\n" + result.stderr)
-    if problems:
-        raise BenchError(problems[0])
-    results, places = figures(values_of(result.stdout), devices, vdd, vneg)
-    places["seconds"] = [float(value) for value in TIME.findall(result.stdout)]
+    results, places = figures(values_of(log), devices, vdd, vneg)
+    places["seconds"] = [float(value) for value in TIME.findall(log)]
     places["wall_seconds"] = seconds
     places["devices"] = len(devices)
     return results, places
@@ -312,16 +304,9 @@ def main(argv=None):
     parser.add_argument("cell")
     arguments = parser.parse_args(argv)
     try:
-        for name in ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR"):
-            if not os.environ.get(name):
-                raise BenchError(f"${name} is not set")
-        vdd = environment_value("SIGNOFF_VDD")
-        # the deck takes the loads from the header by name, so these only show that they are there
-        environment_value("SIGNOFF_CLOAD")
-        environment_value("SIGNOFF_RLOAD")
-        folder = pathlib.Path(os.environ["SIGNOFF_DIR"]) / "latch"
-        results, places = run(arguments.cell.lower(), folder, os.environ["SIGNOFF_HEADER"],
-                              os.environ["SIGNOFF_NETLIST"], vdd)
+        # the deck takes the loads from the header by name
+        netlist, header, folder, vdd = command_environment("latch")
+        results, places = run(arguments.cell.lower(), folder, header, netlist, vdd)
     except (BenchError, OSError) as error:
         print(f"latch: {error}", file=sys.stderr)
         return 1

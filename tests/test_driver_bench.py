@@ -168,6 +168,8 @@ def test_garbled_corner_parameter_fails(monkeypatch, capsys, tmp_path):
     for name in ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR"):
         monkeypatch.setenv(name, str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_CLOAD", "2e-12")
+    monkeypatch.setenv("SIGNOFF_RLOAD", "1e6")
     monkeypatch.setenv("SIGNOFF_ILOAD", "20u")
     assert driver.main(["fake_pump"]) == 1
     assert "$SIGNOFF_ILOAD reads '20u'" in capsys.readouterr().err
