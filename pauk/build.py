@@ -3,6 +3,7 @@ import pathlib
 import sys
 
 from pauk import design, grid, pcell
+from pauk.cells.charge_pump import charge_pump
 from pauk.cells.charge_pump_conventional import charge_pump_conventional
 from pauk.cells.clock_buffer import clock_buffer
 from pauk.cells.clock_buffer_recycling import clock_buffer_recycling
@@ -14,7 +15,8 @@ from pauk.cells.reservoir import reservoir
 def cells(sizes, points):
     blocks = [lambda layout: pump_core(layout, sizes), lambda layout: clock_buffer(layout, sizes),
               lambda layout: clock_buffer_recycling(layout, sizes), lambda layout: reservoir(layout, sizes),
-              lambda layout: charge_pump_conventional(layout, sizes), lambda layout: level_shifter(layout, sizes)]
+              lambda layout: charge_pump_conventional(layout, sizes), lambda layout: charge_pump(layout, sizes),
+              lambda layout: level_shifter(layout, sizes)]
     return blocks + grid.makers(points)
 
 

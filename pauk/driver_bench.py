@@ -5,29 +5,38 @@ import os
 import pathlib
 import re
 import sys
+import tomllib
 
-from pauk import spice
+from pauk import design, spice
 
 MOS_MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 CORE = "pump_core"
 PAIRS = (("g", "s"), ("g", "d"), ("g", "b"), ("d", "s"))
 
 # CLOCK AND PHASES
-PERIOD = 50e-9
 EDGE = 100e-12
 FIRST_EDGE = 1e-6           # the first CLK edge comes this long after VDD
-STARTUP_PERIODS = 240       # 12 us of clock in the start-up phase
-SETTLED_WINDOW = 1e-6       # start-up: the last microsecond against the one before
-DRIFT_LIMIT = 0.01          # of |VNEG|, between the last two microseconds of the start-up
+PIECE = 1e-6                # start-up pieces, each a whole number of periods near this
+STARTUP_PIECES = 12         # the start-up ends once settled, after this many pieces at most
+DRIFT_LIMIT = 0.01          # of |VNEG|, between the last two pieces of the start-up
 DEAD_LEVEL = 0.1            # V, a pump that ends the start-up above -0.1 V is dead
 STOP = 10e-6                # clock stop
-RESTART_PERIODS = 60        # 3 us of clock after the stop
+RESTART = 3e-6              # clock after the stop
 SETTLE = 1e-6               # settled phase, before its window
 WINDOW_PERIODS = 20
+PRESET_TIME_CONSTANTS = 8   # preset phase: reservoir time constants of settling from an estimated VNEG
 COARSE_STEP = 1e-9
 STOP_STEP = 50e-9
 FINE_STEP = 100e-12         # from studies/pump_bench/convergence.py
 STEP_MARGIN = 20            # accepted time points per maximum step, as the step limit of a run
+PERIOD = design.period()    # the design frequency's period, for decks that do not take their own
+
+# Phases of one run. The full bench runs the first four; a short form runs the start-up with the
+# stop and restart, or the settled window from a preset VNEG.
+FULL = ("startup", "stop", "restart", "settled")
+STARTUP = ("startup", "stop", "restart")
+SETTLED = ("preset", "settled")
+PHASES = ("startup", "stop", "restart", "preset", "settled")
 
 # LOAD
 # iload is a leakage load: iload into VNEG once |VNEG| passes a few mV, falling through 0 A at
@@ -45,6 +54,33 @@ FIRST_EDGE_FRACTION = 0.1
 
 class BenchError(RuntimeError):
     pass
+
+
+# ROWS
+# figure: locked row, or the row of the project's configuration
+ROWS = {"vneg_v": "vneg", "supply_ua": "supply", "ripple_mv": "ripple", "startup_us": "startup", "stress_v": "stress"}
+OWN_ROWS = {"junction_v": ("signoff/switch_driver.toml", "junction_v")}
+# skew bounds from studies/pump_bench/skew_bound.py: at sf_cold, 1.32 V a first edge with A 66 ps late
+# raised junction_v to 0.516 V, and 52 ps of settled skew raised ripple to 21.8 mV, so half of each
+SKEW_FIRST_LIMIT_PS = 30.0
+SKEW_SETTLED_LIMIT_PS = 25.0
+
+
+def own_bound(path, name):
+    with (spice.REPOSITORY / path).open("rb") as handle:
+        rows = [row for row in tomllib.load(handle).get("spec", []) if row.get("name") == name]
+    if len(rows) != 1 or "max" not in rows[0]:
+        raise BenchError(f"{path}: no single max for row {name}")
+    return "max", float(rows[0]["max"])
+
+
+def bounds():
+    """(max or min, limit) of every figure of the bench that a row or a study bounds."""
+    result = {figure: spice.row_bound(row) for figure, row in ROWS.items()}
+    result.update({figure: own_bound(*where) for figure, where in OWN_ROWS.items()})
+    result["skew_first_ps"] = ("max", SKEW_FIRST_LIMIT_PS)
+    result["skew_settled_ps"] = ("max", SKEW_SETTLED_LIMIT_PS)
+    return result
 
 
 # NETLIST
@@ -152,11 +188,11 @@ def flatten(subcircuits, top, connections, path="xdut", in_core=False):
 
 
 # DECK
-def source_lines(pins, vdd, iload):
+def source_lines(pins, vdd, iload, period):
     return "\n".join([
         f"VDD vdd 0 {vdd:g}",
         "VSS vss 0 0",
-        f"VCLK clk vss PULSE(0 {vdd:g} {{clock_first}} {EDGE:g} {EDGE:g} {PERIOD / 2 - EDGE:g} {PERIOD:g})",
+        f"VCLK clk vss PULSE(0 {vdd:g} {{clock_first}} {EDGE:g} {EDGE:g} {period / 2 - EDGE:g} {period:g})",
         f"XDUT {' '.join(pins)} {{cell}}",
         f"BLOAD vss vneg I={{{iload:g}*tanh(-v(vneg)/{LOAD_KNEE:g})}}",
     ])
@@ -214,30 +250,70 @@ def set_lines(nodes, prefix):
     return [f"alterparam {name}0=${prefix}_{name}" for name in nodes]
 
 
-def startup_stop():
-    # the start-up ends in the middle of a low half period, where the settled phase's clock starts
-    return FIRST_EDGE + (STARTUP_PERIODS + 0.75) * PERIOD
+def piece_periods(period):
+    return max(1, round(PIECE / period))
 
 
-def deck(cell, pins, devices, core, vdd, iload, header, netlist):
-    probes = {"vneg": "vneg", "n1": core["n1"], "n2": core["n2"]}
-    a, b = core["a"], core["b"]
-    stop = startup_stop()
-    settled_stop = PERIOD / 4 + SETTLE + WINDOW_PERIODS * PERIOD
-    restart_stop = PERIOD / 4 + RESTART_PERIODS * PERIOD
-    steps = STEP_MARGIN * round(max(stop / COARSE_STEP, settled_stop / FINE_STEP, STOP / STOP_STEP))
-    ic = " ".join(f"v({node})={{{name}0}}" for name, node in probes.items())
+def piece_end(piece, period):
+    # pieces end in the middle of a low half period, where the settled phase's clock starts
+    return FIRST_EDGE + (piece * piece_periods(period) + 0.75) * period
 
-    control = [
-        f"stop after {steps}",
 
+def preset_stop(duration, period):
+    # with the clock's first edge a quarter period in, the middle of a low half period falls on a whole period
+    return max(1, math.ceil(duration / period - 1e-9)) * period
+
+
+def restart_stop(period):
+    return period / 4 + max(1, round(RESTART / period)) * period
+
+
+def settled_stop(period):
+    return period / 4 + SETTLE + WINDOW_PERIODS * period
+
+
+def step_limit(period, preset_duration=0.0):
+    spans = [piece_end(STARTUP_PIECES, period) / COARSE_STEP, restart_stop(period) / COARSE_STEP,
+             STOP / STOP_STEP, settled_stop(period) / FINE_STEP, preset_stop(preset_duration, period) / COARSE_STEP]
+    return STEP_MARGIN * round(max(spans))
+
+
+def startup_lines(probes, devices, a, b, vdd, period, steps):
+    # The start-up runs in pieces: ngspice pauses at the end of each, and the run resumes until the
+    # mean VNEG of the last piece is within DRIFT_LIMIT of the piece before, or STARTUP_PIECES have run.
+    # A breakpoint keeps firing once passed, so each pause clears the breakpoints and sets the next.
+    first, last = piece_end(0, period), piece_end(STARTUP_PIECES, period)
+    span = piece_periods(period) * period
+    return [
         "* START-UP",
-        f"tran {COARSE_STEP:g} {stop:g} 0 {COARSE_STEP:g}",
+        f"stop when time > {piece_end(2, period):.12g}",
+        f"tran {COARSE_STEP:g} {last:.12g} 0 {COARSE_STEP:g}",
+        "let startup_pieces = 2",
+        f"while startup_pieces <= {STARTUP_PIECES}",
+        f"  let piece_to = {first:.12g} + startup_pieces*{span:.12g}",
+        f"  let piece_from = piece_to - {span:.12g}",
+        f"  let piece_before = piece_from - {span:.12g}",
+        "  meas tran vneg_last AVG v(vneg) FROM=$&piece_from TO=$&piece_to",
+        "  meas tran vneg_before AVG v(vneg) FROM=$&piece_before TO=$&piece_from",
+        f"  if abs(vneg_last - vneg_before) <= {DRIFT_LIMIT:g}*abs(vneg_last)",
+        "    break",
+        "  end",
+        f"  if startup_pieces >= {STARTUP_PIECES}",
+        "    break",
+        "  end",
+        "  let startup_pieces = startup_pieces + 1",
+        f"  let piece_next = {first:.12g} + startup_pieces*{span:.12g}",
+        "  delete all",
+        f"  stop after {steps}",
+        "  stop when time > $&piece_next",
+        "  resume",
+        "end",
         "rusage time",
-        f"meas tran vneg_last AVG v(vneg) FROM={stop - SETTLED_WINDOW:g} TO={stop:g}",
-        f"meas tran vneg_before AVG v(vneg) FROM={stop - 2 * SETTLED_WINDOW:g} TO={stop - SETTLED_WINDOW:g}",
+        "delete all",
+        f"stop after {steps}",
         'echo "value vneg_last = $&vneg_last"',
         'echo "value vneg_before = $&vneg_before"',
+        'echo "value startup_pieces = $&startup_pieces"',
         "let startup_target = 0.9*vneg_last",
         "meas tran startup_at WHEN v(vneg)=$&startup_target FALL=1",
         'echo "value startup_at = $&startup_at"',
@@ -245,7 +321,11 @@ def deck(cell, pins, devices, core, vdd, iload, header, netlist):
         *stress_lines(devices, "startup"),
         *junction_lines(devices, "startup"),
         *end_lines(probes, "startup"),
+    ]
 
+
+def stop_lines(probes, devices):
+    return [
         "* STOP",
         *set_lines(probes, "startup"),
         "alterparam clock_first=1",
@@ -257,40 +337,91 @@ def deck(cell, pins, devices, core, vdd, iload, header, netlist):
         *stress_lines(devices, "stop"),
         *junction_lines(devices, "stop"),
         *end_lines(probes, "stop"),
+    ]
 
+
+def restart_lines(probes, devices, a, b, vdd, period):
+    return [
         "* RESTART",
         *set_lines(probes, "stop"),
-        f"alterparam clock_first={PERIOD / 4:g}",
+        f"alterparam clock_first={period / 4:g}",
         "reset",
-        f"tran {COARSE_STEP:g} {restart_stop:g} 0 {COARSE_STEP:g}",
+        f"tran {COARSE_STEP:g} {restart_stop(period):.12g} 0 {COARSE_STEP:g}",
         "rusage time",
         *skew_lines("skew_restart", a, b, vdd, 0, FIRST_EDGE_FRACTION, both=False),
         *stress_lines(devices, "restart"),
         *junction_lines(devices, "restart"),
+    ]
 
-        "* SETTLED WINDOW",
-        *set_lines(probes, "startup"),
-        f"alterparam clock_first={PERIOD / 4:g}",
+
+def preset_lines(probes, period, duration):
+    # From the estimated VNEG of the .ic, at the coarse step, to a state that the settled phase restarts
+    # from. Its stress and junctions are not measured, because its first edges come from a made-up state.
+    return [
+        "* PRESET",
+        f"alterparam clock_first={period / 4:g}",
         "reset",
-        f"tran {FINE_STEP:g} {settled_stop:g} 0 {FINE_STEP:g}",
+        f"tran {COARSE_STEP:g} {preset_stop(duration, period):.12g} 0 {COARSE_STEP:g}",
         "rusage time",
-        f"meas tran vneg_v AVG v(vneg) FROM={settled_stop - WINDOW_PERIODS * PERIOD:g} TO={settled_stop:g}",
-        f"meas tran supply_a AVG i(vdd) FROM={settled_stop - WINDOW_PERIODS * PERIOD:g} TO={settled_stop:g}",
-        f"meas tran ripple_v PP v(vneg) FROM={settled_stop - WINDOW_PERIODS * PERIOD:g} TO={settled_stop:g}",
+        *end_lines(probes, "preset"),
+    ]
+
+
+def settled_lines(probes, devices, a, b, vdd, period, source):
+    stop = settled_stop(period)
+    start = stop - WINDOW_PERIODS * period
+    return [
+        "* SETTLED WINDOW",
+        *set_lines(probes, source),
+        f"alterparam clock_first={period / 4:g}",
+        "reset",
+        f"tran {FINE_STEP:g} {stop:.12g} 0 {FINE_STEP:g}",
+        "rusage time",
+        f"meas tran vneg_v AVG v(vneg) FROM={start:.12g} TO={stop:.12g}",
+        f"meas tran supply_a AVG i(vdd) FROM={start:.12g} TO={stop:.12g}",
+        f"meas tran ripple_v PP v(vneg) FROM={start:.12g} TO={stop:.12g}",
         'echo "value vneg_v = $&vneg_v"',
         'echo "value supply_a = $&supply_a"',
         'echo "value ripple_v = $&ripple_v"',
-        *skew_lines("skew_settled", a, b, vdd, settled_stop - 2.75 * PERIOD, 0.5),
+        *skew_lines("skew_settled", a, b, vdd, stop - 2.75 * period, 0.5),
         *stress_lines(devices, "settled"),
         *junction_lines(devices, "settled"),
     ]
-    parameters = " ".join(f"{name}0=0" for name in probes)
+
+
+def deck(cell, pins, devices, core, vdd, iload, header, netlist, period=PERIOD, phases=FULL, preset=None):
+    """The bench deck for the given phases; preset is (VNEG, settling time) of a settled window run alone."""
+    if phases not in (FULL, STARTUP, SETTLED):
+        raise BenchError(f"phases {phases} are not a form of the bench")
+    if (preset is None) == ("preset" in phases):
+        raise BenchError("a preset VNEG and settling time go with the preset phase, and only with it")
+    probes = {"vneg": "vneg", "n1": core["n1"], "n2": core["n2"]}
+    a, b = core["a"], core["b"]
+    steps = step_limit(period, preset[1] if preset else 0.0)
+    ic = " ".join(f"v({node})={{{name}0}}" for name, node in probes.items())
+    # a preset run starts with A low, so N1 sits at VNEG and N2 at ground
+    start = {"vneg": preset[0], "n1": preset[0], "n2": 0.0} if preset else dict.fromkeys(probes, 0.0)
+
+    control = [f"stop after {steps}"]
+    if "startup" in phases:
+        control += startup_lines(probes, devices, a, b, vdd, period, steps)
+    if "stop" in phases:
+        control += stop_lines(probes, devices)
+    if "restart" in phases:
+        control += restart_lines(probes, devices, a, b, vdd, period)
+    if "preset" in phases:
+        control += preset_lines(probes, period, preset[1])
+    if "settled" in phases:
+        control += settled_lines(probes, devices, a, b, vdd, period, "preset" if "preset" in phases else "startup")
+    parameters = " ".join(f"{name}0={value:g}" for name, value in start.items())
+    first = FIRST_EDGE if "startup" in phases else period / 4
     return "\n".join([
         f"driver bench on {cell}",
         f".include {header}",
         f".include {netlist}",
-        f".param clock_first={FIRST_EDGE:g} {parameters}",
-        source_lines(pins, vdd, iload).replace("{cell}", cell),
+        ".options klu",
+        f".param clock_first={first:g} {parameters}",
+        source_lines(pins, vdd, iload, period).replace("{cell}", cell),
         f".ic {ic}",
         ".control",
         *control,
@@ -324,10 +455,21 @@ def values_of(log):
     return values
 
 
-def expected(devices):
-    names = ["vneg_last", "vneg_before", "startup_at", "stop_vneg_max", "vneg_v", "supply_a", "ripple_v"]
-    names += ["skew_first_rise", "skew_restart_rise", "skew_settled_rise", "skew_settled_fall"]
-    for phase in ("startup", "stop", "restart", "settled"):
+NAMES = {
+    "startup": ["vneg_last", "vneg_before", "startup_pieces", "startup_at", "skew_first_rise"],
+    "stop": ["stop_vneg_max"],
+    "restart": ["skew_restart_rise"],
+    "preset": [],
+    "settled": ["vneg_v", "supply_a", "ripple_v", "skew_settled_rise", "skew_settled_fall"],
+}
+
+
+def expected(devices, phases=FULL):
+    names = []
+    for phase in phases:
+        names += NAMES[phase]
+        if phase == "preset":
+            continue
         for number, device in enumerate(devices):
             names += [f"stress_{phase}_{number}_{first}{second}" for first, second in PAIRS]
             if device.in_core:
@@ -347,43 +489,50 @@ def worst(values, prefix):
     return best
 
 
-def figures(values, devices):
-    missing = [name for name in expected(devices) if name not in values]
+def figures(values, devices, phases=FULL):
+    missing = [name for name in expected(devices, phases) if name not in values]
     if missing:
         raise BenchError(f"missing {len(missing)} values, first {missing[0]}")
+    results = {}
 
     # START-UP
-    last, before = values["vneg_last"], values["vneg_before"]
-    if last > -DEAD_LEVEL:
-        raise BenchError(f"start-up: VNEG ends at {last:.4f} V, the pump is dead")
-    drift = abs(last - before)
-    if drift > DRIFT_LIMIT * abs(last):
-        raise BenchError(f"start-up: VNEG moves by {drift * 1e3:.2f} mV between its last two microseconds, "
-                         f"more than 1 % of {last:.4f} V, so it has not settled")
-
-    if values["startup_at"] < FIRST_EDGE:
-        raise BenchError(f"start-up: VNEG reaches 90 % of {last:.4f} V at {values['startup_at'] * 1e6:.3f} us, "
-                         f"before the first CLK edge")
+    if "startup" in phases:
+        last, before = values["vneg_last"], values["vneg_before"]
+        if last > -DEAD_LEVEL:
+            raise BenchError(f"start-up: VNEG ends at {last:.4f} V, the pump is dead")
+        drift = abs(last - before)
+        if drift > DRIFT_LIMIT * abs(last):
+            raise BenchError(f"start-up: VNEG moves by {drift * 1e3:.2f} mV between its last two pieces of "
+                             f"{STARTUP_PIECES}, more than 1 % of {last:.4f} V, so it has not settled")
+        if values["startup_at"] < FIRST_EDGE:
+            raise BenchError(f"start-up: VNEG reaches 90 % of {last:.4f} V at {values['startup_at'] * 1e6:.3f} us, "
+                             f"before the first CLK edge")
+        results["startup_us"] = (values["startup_at"] - FIRST_EDGE) * 1e6
 
     # STOP
-    if values["stop_vneg_max"] > STOP_OVERSHOOT:
+    if "stop" in phases and values["stop_vneg_max"] > STOP_OVERSHOOT:
         raise BenchError(f"stop: the load drives VNEG to {values['stop_vneg_max']:.3f} V, above "
                          f"{STOP_OVERSHOOT * 1e3:g} mV")
 
+    # SETTLED WINDOW
+    if "settled" in phases:
+        results["vneg_v"] = values["vneg_v"]
+        results["supply_ua"] = -values["supply_a"] * 1e6
+        results["ripple_mv"] = values["ripple_v"] * 1e3
+
     stress, stress_name = worst(values, "stress_")
     junction, junction_name = worst(values, "junction_")
-    first = max(abs(values["skew_first_rise"]), abs(values["skew_restart_rise"]))
-    settled = max(abs(values[f"skew_settled_{edge}"]) for edge in ("rise", "fall"))
-    return {
-        "vneg_v": values["vneg_v"],
-        "supply_ua": -values["supply_a"] * 1e6,
-        "ripple_mv": values["ripple_v"] * 1e3,
-        "startup_us": (values["startup_at"] - FIRST_EDGE) * 1e6,
-        "stress_v": stress,
-        "junction_v": junction,
-        "skew_first_ps": first * 1e12,
-        "skew_settled_ps": settled * 1e12,
-    }, {"stress": describe(stress_name, devices), "junction": describe(junction_name, devices)}
+    results["stress_v"] = stress
+    results["junction_v"] = junction
+    firsts = [abs(values[name]) for name in ("skew_first_rise", "skew_restart_rise") if name in values]
+    if "startup" in phases:
+        results["skew_first_ps"] = max(firsts) * 1e12
+    if "settled" in phases:
+        results["skew_settled_ps"] = max(abs(values[f"skew_settled_{edge}"]) for edge in ("rise", "fall")) * 1e12
+    order = ["vneg_v", "supply_ua", "ripple_mv", "startup_us", "stress_v", "junction_v", "skew_first_ps",
+             "skew_settled_ps"]
+    return ({name: results[name] for name in order if name in results},
+            {"stress": describe(stress_name, devices), "junction": describe(junction_name, devices)})
 
 
 def describe(name, devices):
@@ -392,8 +541,14 @@ def describe(name, devices):
 
 
 # RUN
-def run_deck(folder, deck_name):
-    """ngspice's output of a bench deck, kept beside it, once the run is free of errors and time-step trouble."""
+# the lines of a pause at a "stop when time >" breakpoint of the start-up pieces
+PAUSE = re.compile(r"^(\d+\s*: condition met: stop\s+when time > \S+|doAnalyses: pause requested|"
+                   r"(tran )?simulation interrupted)$")
+
+
+def run_deck(folder, deck_name, pieces=False):
+    """ngspice's output of a bench deck, kept beside it, once the run is free of errors and time-step trouble.
+    With pieces, the pauses at the deck's own time breakpoints are not trouble; the step limit still is."""
     # ngspice's notes on stderr would split the echoed lines, so the two streams are kept apart
     result = spice.ngspice(folder, deck_name, merged=False)
     stem = pathlib.Path(deck_name).stem
@@ -401,13 +556,16 @@ def run_deck(folder, deck_name):
     (folder / f"{stem}.err").write_text(result.stderr)
     if result.returncode != 0:
         raise BenchError(f"ngspice exit {result.returncode}")
-    problems = spice.trouble(result.stdout + "\n" + result.stderr)
+    lines = (result.stdout + "\n" + result.stderr).splitlines()
+    if pieces:
+        lines = [line for line in lines if not PAUSE.match(line.strip())]
+    problems = spice.trouble("\n".join(lines))
     if problems:
         raise BenchError(problems[0])
     return result.stdout
 
 
-def run(cell, folder, header, netlist, vdd, iload):
+def run(cell, folder, header, netlist, vdd, iload, period=None, phases=FULL, preset=None):
     # Fingers are simulated as extracted. Merging parallel fingers into one device with ng, widths and
     # junction areas summed is not exact for the kit's PSP devices: eight 5 um fingers merged showed 20 %
     # less gate and 26 % less drain capacitance, and 10 % less supply current in this bench.
@@ -431,11 +589,16 @@ def run(cell, folder, header, netlist, vdd, iload):
     header = pathlib.Path(header).resolve()
     if not header.is_file():
         raise BenchError(f"{header}: header not found")
-    (folder / "driver.sp").write_text(deck(cell, pins, devices, cores[0], vdd, iload, header, cells.name))
-    log = run_deck(folder, "driver.sp")
-    results, places = figures(values_of(log), devices)
+    period = design.period() if period is None else period
+    (folder / "driver.sp").write_text(deck(cell, pins, devices, cores[0], vdd, iload, header, cells.name, period,
+                                           phases, preset))
+    log = run_deck(folder, "driver.sp", pieces="startup" in phases)
+    values = values_of(log)
+    results, places = figures(values, devices, phases)
     places["seconds"] = [float(value) for value in TIME.findall(log)]
     places["devices"] = len(devices)
+    if "startup" in phases:
+        places["startup_pieces"] = int(values["startup_pieces"])
     return results, places
 
 
@@ -471,13 +634,15 @@ def command_environment(bench):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 benches/driver.py")
     parser.add_argument("cell")
+    parser.add_argument("--sizes", default=str(design.DEFAULT), help="sizing file that gives the clock frequency")
     arguments = parser.parse_args(argv)
     try:
         # cload and rload load the level-shifter outputs, which this cell does not have yet
         netlist, header, folder, vdd = command_environment("driver")
         iload = environment_value("SIGNOFF_ILOAD")
-        results, worst_places = run(arguments.cell.lower(), folder, header, netlist, vdd, iload)
-    except (BenchError, OSError) as error:
+        period = design.period(design.load(arguments.sizes))
+        results, worst_places = run(arguments.cell.lower(), folder, header, netlist, vdd, iload, period)
+    except (BenchError, design.SizingError, OSError) as error:
         print(f"driver: {error}", file=sys.stderr)
         return 1
     for name, value in results.items():
@@ -485,6 +650,7 @@ def main(argv=None):
     print(f"* worst stress at {worst_places['stress']}, worst junction at {worst_places['junction']}")
     print("* phase seconds: " + ", ".join(f"{phase} {seconds:.1f}" for phase, seconds
                                          in zip(("start-up", "stop", "restart", "settled"), worst_places["seconds"])))
+    print(f"* start-up of {worst_places['startup_pieces']} pieces of {piece_periods(period)} periods")
     return 0
 
 

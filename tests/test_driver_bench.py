@@ -185,3 +185,54 @@ def test_netlist_numbers_with_their_suffixes(text, value):
 def test_garbled_netlist_number_fails(text):
     with pytest.raises(driver.BenchError, match="is not a number"):
         driver.number(text)
+
+
+# SHORT FORMS
+def test_settled_window_alone_against_the_full_bench(runs, tmp_path):
+    # the short form starts from a VNEG 5 % off the full bench's and must land within 2 % of its figures
+    full, _ = runs["base"]
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text((CASES / "fake_pump.spice").read_text())
+    header = driver.write_header(tmp_path / "header.spice", "tt", VDD)
+    short, places = driver.run("fake_pump", tmp_path / "run", header, netlist, VDD, 20e-6, phases=driver.SETTLED,
+                               preset=(0.95 * full["vneg_v"], 1e-6))
+    assert short["vneg_v"] == pytest.approx(full["vneg_v"], rel=0.02)
+    assert short["supply_ua"] == pytest.approx(full["supply_ua"], rel=0.02)
+    assert set(short) == {"vneg_v", "supply_ua", "ripple_mv", "stress_v", "junction_v", "skew_settled_ps"}
+    assert "settled phase" in places["stress"]
+
+
+def test_start_up_alone_gives_its_own_figures(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text((CASES / "fake_pump.spice").read_text())
+    header = driver.write_header(tmp_path / "header.spice", "tt", VDD)
+    results, places = driver.run("fake_pump", tmp_path / "run", header, netlist, VDD, 20e-6, phases=driver.STARTUP)
+    assert set(results) == {"startup_us", "stress_v", "junction_v", "skew_first_ps"}
+    assert results["stress_v"] == pytest.approx(1.4, abs=1e-3)
+    assert 2 <= places["startup_pieces"] <= driver.STARTUP_PIECES
+
+
+@pytest.mark.parametrize("phases, preset, message", [
+    (driver.SETTLED, None, "a preset VNEG"),
+    (driver.FULL, (-1.0, 1e-6), "a preset VNEG"),
+    (("settled",), None, "not a form of the bench"),
+])
+def test_a_preset_goes_with_the_preset_phase_only(phases, preset, message):
+    device = driver.Device("xdut.xpump.xmp", "pmos", dict(zip("dgsb", ["n1", "n2", "vss", "vss"])), True)
+    core = {"n1": "n1", "n2": "n2", "a": "a", "b": "b"}
+    with pytest.raises(driver.BenchError, match=message):
+        driver.deck("fake_pump", ["clk"], [device], core, VDD, 20e-6, "header", "cells", driver.PERIOD, phases, preset)
+
+
+def test_pieces_end_where_the_settled_clock_starts():
+    # the middle of a low half period, three quarters of a period after a rising edge
+    for period in (50e-9, 1 / 7.5e6, 25e-9):
+        end = driver.piece_end(3, period)
+        assert ((end - driver.FIRST_EDGE) / period) % 1 == pytest.approx(0.75)
+        assert driver.preset_stop(1e-6, period) / period == pytest.approx(round(driver.preset_stop(1e-6, period) / period))
+
+
+def test_a_pause_at_a_piece_is_not_trouble_but_the_step_limit_is():
+    assert driver.PAUSE.match("2 : condition met: stop  when time > 2e-06")
+    assert driver.PAUSE.match("10: condition met: stop  when time > 6e-06")
+    assert not driver.PAUSE.match("3 : condition met: stop  after 3000")

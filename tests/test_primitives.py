@@ -83,10 +83,10 @@ def test_pump_core_netlist(tmp_path):
     assert "XMP N1 N2 VSS VSS switch_pair_pmos_w20_l0p13_f10" in text
     assert "XMN N1 N2 VNEG VNEG VDD isolated_pair_w10_l0p13_f5_r1" in text
     assert "XC1 N1 A cap_array" in text and "XC2 N2 B cap_array" in text
-    # the schematic composition has a netlist and no layout
+    # the schematic compositions have a netlist and no layout
     for name in names:
         assert (tmp_path / "spice" / f"{name}.spice").stat().st_size > 0
-        assert (tmp_path / "gds" / f"{name}.gds").exists() is (name != "charge_pump_conventional")
+        assert (tmp_path / "gds" / f"{name}.gds").exists() is (name not in ("charge_pump_conventional", "charge_pump"))
 
 
 def test_no_multiplier_on_own_subcircuits(tmp_path):

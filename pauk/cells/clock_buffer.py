@@ -4,6 +4,7 @@ import klayout.db as db
 
 from pauk import layers
 from pauk.cell import Cell, ParameterError, drawn, number_name, require_count
+from pauk.design import SizingError
 from pauk.geometry import cuts, rect, snap, via_stack
 from pauk.primitives.current_mirror import check as check_mirror, current_mirror
 from pauk.primitives.guard_ring import guard_ring
@@ -37,10 +38,6 @@ DIVIDER_SPACE = 0.36  # EXTBlock of one divider unit to the tap pSD of the next,
 BAR = 0.30            # Metal1 VSS bar over a row of divider units
 JOG = 0.70            # divider tap jogs in one row, each above the riser end of the one before
 RING = 0.50
-
-
-class SizingError(ParameterError):
-    pass
 
 
 # SIZING

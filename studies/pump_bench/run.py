@@ -4,27 +4,19 @@ import pathlib
 import re
 import subprocess
 import sys
-import tomllib
 
 HERE = pathlib.Path(__file__).resolve().parent
 REPOSITORY = HERE.parents[1]
 if str(REPOSITORY) not in sys.path:
     sys.path.insert(0, str(REPOSITORY))
 
-from pauk import spice  # noqa: E402
+from pauk.driver_bench import BenchError, bounds  # noqa: E402
 
 COMMAND = ["signoff", "sim", "signoff/pump_bench.toml", "driver", "--schematic", "--at", "vdd=1.08,1.32"]
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot", "sf_cold", "sf_hot", "fs_cold", "fs_hot")
 SUPPLIES = (1.08, 1.32)
 FIGURES = ("vneg_v", "supply_ua", "ripple_mv", "startup_us", "stress_v", "junction_v", "skew_first_ps",
            "skew_settled_ps")
-# figure: locked row, or the row of the project's configuration
-ROWS = {"vneg_v": "vneg", "supply_ua": "supply", "ripple_mv": "ripple", "startup_us": "startup", "stress_v": "stress"}
-OWN_ROWS = {"junction_v": ("signoff/switch_driver.toml", "junction_v")}
-# skew bounds from studies/pump_bench/skew_bound.py: at sf_cold, 1.32 V a first edge with A 66 ps late
-# raised junction_v to 0.516 V, and 52 ps of settled skew raised ripple to 21.8 mV, so half of each
-SKEW_FIRST_LIMIT_PS = 30.0
-SKEW_SETTLED_LIMIT_PS = 25.0
 LINE = re.compile(r"^driver (\w+) vdd=([0-9.]+): (.*)$")
 
 
@@ -56,22 +48,6 @@ def parse(text):
     if absent:
         raise ReportError(f"no figures for {', '.join(absent)}")
     return found
-
-
-def own_bound(path, name):
-    with (REPOSITORY / path).open("rb") as handle:
-        rows = [row for row in tomllib.load(handle).get("spec", []) if row.get("name") == name]
-    if len(rows) != 1 or "max" not in rows[0]:
-        raise ReportError(f"{path}: no single max for row {name}")
-    return "max", float(rows[0]["max"])
-
-
-def bounds():
-    result = {figure: spice.row_bound(row) for figure, row in ROWS.items()}
-    result.update({figure: own_bound(*where) for figure, where in OWN_ROWS.items()})
-    result["skew_first_ps"] = ("max", SKEW_FIRST_LIMIT_PS)
-    result["skew_settled_ps"] = ("max", SKEW_SETTLED_LIMIT_PS)
-    return result
 
 
 def worst(found, figure, kind):
@@ -110,7 +86,7 @@ def main():
     try:
         found = parse(text)
         lines = summary(found)
-    except ReportError as error:
+    except (ReportError, BenchError) as error:
         raise SystemExit(f"pump bench: {error}")
 
     with arguments.csv.open("w", newline="") as file:
