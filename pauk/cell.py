@@ -1,8 +1,10 @@
+import functools
 import math
 import numbers
 from dataclasses import dataclass
 
 import klayout.db as db
+import numpy as np
 
 from pauk import layers
 from pauk.geometry import on_grid
@@ -32,9 +34,31 @@ def require_size(parameter, value, low, high):
 
 
 def require_count(parameter, value, low, high):
-    require(isinstance(value, int) and not isinstance(value, bool), parameter, repr(value), "a whole number")
+    # numpy integers are Integral as well, while bool is an int and numpy.bool_ is neither
+    require(isinstance(value, numbers.Integral) and not isinstance(value, bool), parameter, repr(value),
+            "a whole number")
     require(value >= low, parameter, value, f"at least {low}")
     require(value <= high, parameter, value, f"at most {high}")
+
+
+def plain(value):
+    # KLayout takes neither numpy integers nor numpy.float32, so numpy numbers become Python numbers, and numpy.bool_
+    # stays as it is, to be refused by name. A numpy float is read as the shortest decimal that gives it back, so
+    # numpy.float32(0.13) is taken as 0.13 um, not as the 0.12999999523 that float32 holds.
+    if isinstance(value, np.integer):
+        return int(value)
+    if isinstance(value, np.floating):
+        return float(str(value))
+    if type(value) in (list, tuple):
+        return type(value)(plain(item) for item in value)
+    return value
+
+
+def plain_numbers(draw):
+    @functools.wraps(draw)
+    def wrapped(*arguments, **parameters):
+        return draw(*map(plain, arguments), **{key: plain(value) for key, value in parameters.items()})
+    return wrapped
 
 
 def number_name(value):

@@ -1,3 +1,4 @@
+import numbers
 import os
 import sys
 
@@ -50,10 +51,10 @@ def to_string(value):
     # PCells take lengths as strings in metres with a suffix, such as '2u'
     if isinstance(value, str):
         return value
-    if isinstance(value, bool):
-        raise TypeError("a PCell parameter cannot be a bool")
-    if isinstance(value, int):
-        return str(value)
+    if isinstance(value, bool) or not isinstance(value, numbers.Real):
+        raise TypeError(f"a PCell parameter cannot be {value!r}")
+    if isinstance(value, numbers.Integral):
+        return str(int(value))
     nanometres = round(value * 1000)
     return f"{nanometres}n"
 

@@ -1,10 +1,14 @@
 import math
 import re
 
+import klayout.db as db
+import numpy as np
 import pytest
 
-from pauk import pcell
+from pauk import design, grid, pcell
+from pauk.build import cells
 from pauk.cell import ParameterError
+from pauk.cells.clock_buffer import read_sizes
 from pauk.primitives import cap_array, current_mirror, guard_ring, isolated_nmos, matched_pair, mos, resistor
 from pauk.primitives.switch_pair import isolated_switch_pair, switch_pair
 from pauk.primitives.unit_row import unit_row
@@ -85,7 +89,11 @@ CEILINGS = [
 ]
 
 NUMBERS = sorted({(primitive, parameter) for primitive, _, _, parameter, _ in CEILINGS if "/" not in parameter})
-NOT_NUMBERS = ["1", None, True, math.nan, math.inf]
+NOT_NUMBERS = ["1", None, True, np.True_, math.nan, math.inf]
+COUNT_CEILINGS = [row for row in CEILINGS if type(row[1].get(row[3])) is int]
+COUNTS = sorted({(primitive, parameter) for primitive, _, _, parameter, _ in COUNT_CEILINGS})
+NOT_COUNTS = [True, np.True_, 1.0, np.float64(1.0), np.float32(1.0), "1", None]
+INTEGERS = [np.int64, np.int32, np.int16, np.uint8]
 
 OFF_GRID = [
     ("isolated_nmos", "ring_width", 1.0025),
@@ -142,3 +150,127 @@ def test_not_a_number(primitive, parameter, value):
 @pytest.mark.parametrize("primitive, parameter, value", OFF_GRID)
 def test_off_grid(primitive, parameter, value):
     refused(primitive, {parameter: value}, parameter, "a multiple of 5 nm")
+
+
+# NUMPY NUMBERS
+def as_numpy(value, integer=np.int64, real=np.float32):
+    if isinstance(value, dict):
+        return {key: as_numpy(item, integer, real) for key, item in value.items()}
+    if isinstance(value, list):
+        return [as_numpy(item, integer, real) for item in value]
+    if type(value) is int:
+        return integer(value)
+    if type(value) is float:
+        return real(value)
+    return value
+
+
+def shapes(cell):
+    layout = cell.layout
+    found = {}
+    for index in layout.layer_indexes():
+        region = db.Region(cell.cell.begin_shapes_rec(index))
+        if not region.is_empty():
+            found[layout.get_info(index).to_s()] = region
+    return found
+
+
+def assert_same(cell, expected):
+    assert cell.name == expected.name
+    assert cell.netlist() == expected.netlist()
+    drawn, wanted = shapes(cell), shapes(expected)
+    assert drawn.keys() == wanted.keys()
+    assert all((drawn[layer] ^ wanted[layer]).is_empty() for layer in wanted)
+
+
+@pytest.mark.parametrize("primitive, parameter", COUNTS)
+@pytest.mark.parametrize("value", NOT_COUNTS, ids=repr)
+def test_not_a_count(primitive, parameter, value):
+    refused(primitive, {parameter: value}, parameter, "a whole number")
+
+
+@pytest.mark.parametrize("primitive, inside, outside, parameter, drawn", COUNT_CEILINGS)
+@pytest.mark.parametrize("integer", INTEGERS, ids=lambda kind: kind.__name__)
+def test_numpy_count_at_ceiling(integer, primitive, inside, outside, parameter, drawn):
+    draw, check, base = PRIMITIVES[primitive]
+    inside = {**inside, parameter: integer(inside[parameter])}
+    if drawn:
+        draw(pcell.new_layout(), **{**base, **inside})
+    else:
+        check(**{**base, **inside})
+    refused(primitive, {**outside, parameter: integer(outside[parameter])}, parameter, "at most")
+
+
+@pytest.mark.parametrize("primitive, changes, expected", [
+    ("mos", dict(fingers=np.int64(2)), dict(fingers=2)),
+    ("mos", dict(w=np.float32(1.2), l=np.float32(0.13), fingers=np.int32(4)), dict(w=1.2, l=0.13, fingers=4)),
+    ("isolated_switch_pair", dict(fingers=np.int64(2), ring_width=np.float32(0.78)), dict(fingers=2, ring_width=0.78)),
+    ("cap_array", dict(rows=np.int64(2), columns=np.int32(3)), dict(rows=2, columns=3)),
+    ("cap_array", dict(unit=np.float32(40.8)), dict(unit=40.8)),
+    ("guard_ring", dict(width=np.float64(5.0), ring=np.float32(0.3)), dict(width=5.0, ring=0.3)),
+    ("ringed", dict(margin=np.float32(1.5)), dict(margin=1.5)),
+    ("resistor", dict(w=np.float32(0.5), segments=np.int64(2)), dict(w=0.5, segments=2)),
+    ("matched_pair", dict(fingers=np.int64(4), dummies=np.int64(1)), dict(fingers=4, dummies=1)),
+    ("current_mirror", dict(ratio=[np.int64(2), np.int64(1)], dummies=np.uint8(1)), dict(ratio=[2, 1], dummies=1)),
+])
+def test_numpy_parameters_draw_the_same_cell(primitive, changes, expected):
+    draw, _, base = PRIMITIVES[primitive]
+    layouts = pcell.new_layout(), pcell.new_layout()
+    if primitive == "ringed":
+        for layout in layouts:
+            inner(layout)
+    assert_same(draw(layouts[0], **{**base, **changes}), draw(layouts[1], **{**base, **expected}))
+
+
+@pytest.mark.parametrize("primitive, parameter, value, limit", [
+    ("mos", "fingers", np.int64(0), "at least 1"),
+    ("matched_pair", "dummies", np.int32(-1), "at least 0"),
+    ("mos", "l", np.float32(0.125), "at least 0.13 um"),
+    ("mos", "l", np.float32(10.005), "at most 10 um"),
+    ("mos", "w", np.float32(1.0025), "a multiple of 5 nm"),
+    ("guard_ring", "ring", np.float64(math.nan), "a finite number"),
+    ("resistor", "l", np.float32(math.inf), "a finite number"),
+])
+def test_numpy_number_past_limit(primitive, parameter, value, limit):
+    refused(primitive, {parameter: value}, parameter, limit)
+
+
+def test_pcell_strings_of_numpy_numbers():
+    assert [pcell.to_string(value) for value in (4, np.int64(4), np.int32(4), 0.5, np.float64(0.5))] == \
+        ["4", "4", "4", "500n", "500n"]
+    for value in (True, np.True_, None):
+        with pytest.raises(TypeError, match="a PCell parameter cannot be"):
+            pcell.to_string(value)
+
+
+@pytest.mark.parametrize("real", [np.float64, np.float32], ids=lambda kind: kind.__name__)
+def test_numpy_sizes_draw_the_same_cells(real):
+    sizes = design.load()
+    numpy_sizes = as_numpy(sizes, np.int64, real)
+    assert read_sizes(numpy_sizes) == read_sizes(sizes)
+    for make, reference in zip(cells(numpy_sizes, {}), cells(sizes, {})):
+        assert_same(make(pcell.new_layout()), reference(pcell.new_layout()))
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda table: table["stages"][2].__setitem__("n_fingers", np.True_),
+     "clock_buffer.stages[2]: fingers = np.True_ is outside its limit (a whole number)"),
+    (lambda table: table["detector"].__setitem__("divider_vdd", [np.int64(7), np.float64(3.0), np.int64(1)]),
+     "clock_buffer.detector.divider_vdd[1] = 3.0 is outside its limit (a whole number)"),
+    (lambda table: table["split"].__setitem__("l", np.float32(0.125)),
+     "clock_buffer.split: l = 0.125 is outside its limit (at least 0.13 um)"),
+])
+def test_numpy_sizes_refused_by_name(change, message):
+    sizes = as_numpy(design.load())
+    change(sizes["clock_buffer"])
+    with pytest.raises(ParameterError, match=re.escape(message)):
+        read_sizes(sizes)
+
+
+def test_numpy_grid_draws_the_same_cells():
+    points = {"cap_array": [{"unit": 10.0, "rows": 2, "columns": 3}],
+              "mos": [{"kind": "nmos", "w": 1.2, "l": 0.13, "fingers": 2}],
+              "abutment": {"self": ["cap_array"], "neighbours": [[["mos", 0], ["cap_array", 0]]],
+                           "rings": [["mos", 0, "substrate"]]}}
+    for make, reference in zip(grid.makers(as_numpy(points)), grid.makers(points), strict=True):
+        assert_same(make(pcell.new_layout()), reference(pcell.new_layout()))

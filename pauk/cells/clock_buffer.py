@@ -3,7 +3,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from pauk import layers
-from pauk.cell import Cell, ParameterError, drawn, number_name, require_count
+from pauk.cell import Cell, ParameterError, drawn, number_name, plain, require_count
 from pauk.geometry import cuts, rect, snap, via_stack
 from pauk.primitives.current_mirror import check as check_mirror, current_mirror
 from pauk.primitives.guard_ring import guard_ring
@@ -47,7 +47,7 @@ class SizingError(ParameterError):
 def entry(table, key, path):
     if not isinstance(table, dict) or key not in table:
         raise SizingError(f"{path}.{key} is missing from the sizing file")
-    return table[key]
+    return plain(table[key])
 
 
 def listed(table, key, path, count):
@@ -59,8 +59,8 @@ def listed(table, key, path, count):
 
 def device_size(table, path, kind, width_key, fingers_key):
     w = entry(table, width_key, path)
-    l = table.get("l", LENGTH)
-    fingers = table.get(fingers_key, 1)
+    l = plain(table.get("l", LENGTH))
+    fingers = plain(table.get(fingers_key, 1))
     try:
         check_mos(kind, w, l, fingers)
     except ParameterError as error:

@@ -1,7 +1,7 @@
 import klayout.db as db
 
 from pauk import pcell
-from pauk.cell import Cell, number_name, require_count, require_size
+from pauk.cell import Cell, number_name, plain_numbers, require_count, require_size
 from pauk.geometry import rect, snap
 
 # LAYOUT RULES, SECTION 6.11 (MIM) AND 5.22 (TopMetal1)
@@ -28,6 +28,7 @@ def check(unit, rows, columns):
     require_count("columns", columns, 1, COUNT_MAXIMUM)
 
 
+@plain_numbers
 def cap_array(layout, unit=10.0, rows=1, columns=1, name=None):
     """cap_cmim units with every top plate on TopMetal1 pin T and every bottom plate on Metal5 pin B."""
     check(unit, rows, columns)

@@ -1,4 +1,4 @@
-from pauk.cell import ParameterError, number_name, require, require_count
+from pauk.cell import ParameterError, number_name, plain_numbers, require, require_count
 from pauk.geometry import snap
 from pauk.primitives.mos import MODELS
 from pauk.primitives.unit_row import check_row, unit_row
@@ -32,6 +32,7 @@ def check(kind, w, l, fingers, ratio, dummies):
     check_row(kind, w, l, fingers, dummies)
 
 
+@plain_numbers
 def current_mirror(layout, kind="nmos", w=1.0, l=0.13, fingers=1, ratio=1, dummies=1, name=None):
     """Diode-connected reference on pin IN in the middle of one or more outputs of ratio times its fingers."""
     check(kind, w, l, fingers, ratio, dummies)

@@ -2,7 +2,7 @@ import math
 
 import klayout.db as db
 
-from pauk.cell import Cell, ParameterError, number_name, require, require_size
+from pauk.cell import Cell, ParameterError, number_name, plain_numbers, require, require_size
 from pauk.geometry import GRID, band, rect, snap
 
 PINS = {"substrate": "VSS", "nwell": "VDD"}
@@ -86,6 +86,7 @@ def ring_cuts(cell, width, height, ring):
         rect(cell, "Via1", x, y, x + VIA, y + VIA)
 
 
+@plain_numbers
 def guard_ring(layout, kind="substrate", width=1.0, height=1.0, ring=RING_DEFAULT, name=None):
     """Closed tie ring around a clear width x height box whose lower-left corner is the origin.
 
@@ -126,6 +127,7 @@ def guard_ring(layout, kind="substrate", width=1.0, height=1.0, ring=RING_DEFAUL
     return cell
 
 
+@plain_numbers
 def guard_ring_pair(layout, kind="substrate", width=1.0, height=1.0, ring=RING_DEFAULT, name=None):
     """Two equal rings side by side, sharing the right side of the first as the left side of the second."""
     single = guard_ring(layout, kind, width, height, ring)
@@ -140,6 +142,7 @@ def guard_ring_pair(layout, kind="substrate", width=1.0, height=1.0, ring=RING_D
     return cell
 
 
+@plain_numbers
 def ringed(layout, inner, kind="substrate", ring=RING_DEFAULT, margin=1.0, name=None):
     """A ring around another primitive, whose body pin B becomes the ring's own pin."""
     if kind not in PINS:

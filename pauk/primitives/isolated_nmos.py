@@ -1,7 +1,7 @@
 import klayout.db as db
 
 from pauk import layers
-from pauk.cell import Cell, number_name, require, require_size
+from pauk.cell import Cell, number_name, plain_numbers, require, require_size
 from pauk.geometry import band, cut_positions, rect, snap
 from pauk.primitives.guard_ring import CONT, TIE_EXTENSION
 from pauk.primitives.mos import check as check_mos, mos
@@ -52,6 +52,7 @@ def ring_contacts(cell, box, width):
             rect(cell, "Cont", x, y, x + size, y + size)
 
 
+@plain_numbers
 def isolate(inner, name, width=1.0):
     """Put an NMOS cell into a p-well isolated by nBuLay with its NWell ring, tied to pin VDD."""
     require_size("ring_width", width, ring_minimum(), RING_MAXIMUM)
@@ -88,6 +89,7 @@ def isolate(inner, name, width=1.0):
     return cell
 
 
+@plain_numbers
 def isolated_nmos(layout, w=1.0, l=0.13, fingers=1, ring_width=1.0, name=None):
     check(w, l, fingers, ring_width)
     device = mos(layout, "nmos", w, l, fingers)

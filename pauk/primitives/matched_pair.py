@@ -1,4 +1,4 @@
-from pauk.cell import ParameterError, number_name
+from pauk.cell import ParameterError, number_name, plain_numbers
 from pauk.geometry import snap
 from pauk.primitives.mos import MODELS
 from pauk.primitives.unit_row import check_row, unit_row
@@ -22,6 +22,7 @@ def check(kind, w, l, fingers, pattern, dummies):
         raise ParameterError(f"fingers = {fingers} is outside its limit (an even number for common_centroid)")
 
 
+@plain_numbers
 def matched_pair(layout, kind="nmos", w=1.0, l=0.13, fingers=2, pattern="interdigitated", dummies=1, name=None):
     """Devices A and B of one size, finger by finger in one row, on their own drain and gate buses."""
     check(kind, w, l, fingers, pattern, dummies)

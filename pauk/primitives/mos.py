@@ -1,7 +1,7 @@
 import klayout.db as db
 
 from pauk import layers, pcell
-from pauk.cell import Cell, ParameterError, drawn, number_name, require, require_count, require_size
+from pauk.cell import Cell, ParameterError, drawn, number_name, plain_numbers, require, require_count, require_size
 from pauk.geometry import cuts, rect, snap
 
 MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
@@ -68,6 +68,7 @@ def tap_strip(cell, x0, x1, top, implant):
     return db.DBox(snap(x0), snap(bottom), snap(x1), snap(top))
 
 
+@plain_numbers
 def mos(layout, kind="nmos", w=1.0, l=0.13, fingers=1, tap=True, name=None):
     check(kind, w, l, fingers)
     existing = drawn(layout, name or cell_name(kind, w, l, fingers, tap))

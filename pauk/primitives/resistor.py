@@ -1,7 +1,7 @@
 import klayout.db as db
 
 from pauk import pcell
-from pauk.cell import Cell, number_name, require_count, require_size
+from pauk.cell import Cell, number_name, plain_numbers, require_count, require_size
 from pauk.geometry import rect, snap
 from pauk.primitives.guard_ring import CONT, CONT_ENCLOSURE, CONT_SPACE, PSD_ENCLOSURE, row
 from pauk.primitives.mos import strips
@@ -26,6 +26,7 @@ def check(w, l, segments):
     require_count("segments", segments, 1, MAXIMUM_SEGMENTS)
 
 
+@plain_numbers
 def resistor(layout, w=0.5, l=0.5, segments=1, name=None):
     """rppd in straight segments of length l joined in series on Metal1, from PLUS to MINUS, with a p+ substrate tap on B."""
     check(w, l, segments)

@@ -1,6 +1,6 @@
 import klayout.db as db
 
-from pauk.cell import Cell, number_name
+from pauk.cell import Cell, number_name, plain_numbers
 from pauk.geometry import cuts, rect, snap
 from pauk.primitives.isolated_nmos import check as check_isolated, isolate
 from pauk.primitives.mos import ABUTMENT_MARGIN, mos
@@ -17,6 +17,7 @@ def via2(cell, x, y):
     cuts(cell, "Via2", x - half_x, y - half_y, x + half_x, y + half_y, 0.05)
 
 
+@plain_numbers
 def switch_pair(layout, kind="nmos", w=1.0, l=0.13, fingers=1, name=None):
     """Cross-coupled pair: M1 from N1 to S with its gate on N2, M2 from N2 to S with its gate on N1."""
     device = mos(layout, kind, w, l, fingers)
@@ -65,6 +66,7 @@ def switch_pair(layout, kind="nmos", w=1.0, l=0.13, fingers=1, name=None):
     return cell
 
 
+@plain_numbers
 def isolated_switch_pair(layout, w=1.0, l=0.13, fingers=1, ring_width=1.0, name=None):
     check_isolated(w, l, fingers, ring_width)
     pair = switch_pair(layout, "nmos", w, l, fingers)

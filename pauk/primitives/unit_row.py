@@ -3,7 +3,7 @@ import math
 import klayout.db as db
 
 from pauk import layers
-from pauk.cell import Cell, require, require_count
+from pauk.cell import Cell, plain_numbers, require, require_count
 from pauk.geometry import GRID, cuts, rect, snap
 from pauk.primitives.mos import check, mos, via_row
 
@@ -51,6 +51,7 @@ def outward(value, up):
     return round((math.ceil(steps - 1e-6) if up else math.floor(steps + 1e-6)) * GRID, 3)
 
 
+@plain_numbers
 def unit_row(layout, kind, finger, l, name, pins, fingers, tracks, dummies):
     """Single-finger devices at one pitch, each a (drain, gate) pair of the Metal4 tracks, with shorted dummies at both ends."""
     require(len(fingers) <= UNIT_MAXIMUM, "fingers", len(fingers), f"at most {UNIT_MAXIMUM} units in a row")

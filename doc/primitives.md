@@ -1,6 +1,6 @@
 # PAUK primitives
 
-A primitive is a Python function of its parameters that returns a `Cell` (pauk.cell). The cell holds its layout as a KLayout cell, its ports (pin, layer and box) and its SPICE subcircuit. Every device comes from the kit's SG13_dev PCells through `pcell.device`, and the primitive adds only wiring, taps, wells, nBuLay and implants around it. Parameters are in um. Each primitive checks its parameters before it draws anything. A value outside its limit raises `ParameterError` with the message `<parameter> = <value> is outside its limit (<limit>)`. `python3 -m pauk.build` draws every cell before it writes any file, so a refusal leaves build/ as it was.
+A primitive is a Python function of its parameters that returns a `Cell` (pauk.cell). The cell holds its layout as a KLayout cell, its ports (pin, layer and box) and its SPICE subcircuit. Every device comes from the kit's SG13_dev PCells through `pcell.device`, and the primitive adds only wiring, taps, wells, nBuLay and implants around it. Parameters are in um. A count may be a Python or numpy integer, and a size any Python or numpy number. A numpy float is read as the shortest decimal that gives it back, so numpy.float32(0.13) is taken as 0.13 um. A bool, a numpy.bool_, a float count (1.0 too), a string or None is refused by name. Each primitive checks its parameters before it draws anything. A value outside its limit raises `ParameterError` with the message `<parameter> = <value> is outside its limit (<limit>)`. `python3 -m pauk.build` draws every cell before it writes any file, so a refusal leaves build/ as it was.
 
 Every cell is drawn into a fresh layout of its own, and `Cell.label` puts pin shapes (datatype 2) and labels (datatype 25) on the ports of the top cell only. A subcell therefore never carries a label that LVS could mistake for a port. Our subcircuits never use `m=`. An array is written as one device line per unit, so the schematic counts the same devices as the layout.
 
