@@ -323,6 +323,28 @@ def test_covered_inner_ring_is_enough(tmp_path, inner, outer):
     assert "(hole not wholly over nBuLay, its diffusions sit in a better ring)" in "\n".join(isolation.lines(report))
 
 
+# NWELL ACROSS AN NMOS DIFFUSION
+DIFFUSION = "(-0.500, -0.250, 0.500, 0.250)"
+
+
+@pytest.mark.xfail(strict=True, reason="the check judges Activ minus NWell, so each half of a crossed diffusion passes")
+@pytest.mark.parametrize("bar", [(0.2, -0.4, 0.3, 0.4), (-0.31, -0.8, 0.31, 0.8)], ids=["floating", "wall_to_wall"])
+def test_nwell_bar_across_nmos_diffusion_fails(tmp_path, bar):
+    layout, top = new_layout()
+    isolated(top, 0, 0, 1.0)
+    rect(top, "NWell", *bar)
+    path = write(layout, tmp_path / "bar.gds")
+    report = isolation.check(path)
+
+    assert len(report.isolated) == 1
+    assert report.isolated[0].box == pytest.approx((-0.5, -0.25, 0.5, 0.25))
+    assert not report.passed
+    crossing = "(" + ", ".join(f"{value:.3f}" for value in (bar[0], -0.25, bar[2], 0.25)) + ")"
+    assert (f"{path}: NMOS diffusion {DIFFUSION} um lies partly under NWell (within {crossing} um), FAIL"
+            in isolation.lines(report))
+    assert isolation.main([str(path)]) == 1
+
+
 # DEVICES THAT ARE NOT ISOLATED
 def test_nmos_outside_nbulay_passes(tmp_path):
     layout, top = new_layout()
