@@ -327,7 +327,6 @@ def test_covered_inner_ring_is_enough(tmp_path, inner, outer):
 DIFFUSION = "(-0.500, -0.250, 0.500, 0.250)"
 
 
-@pytest.mark.xfail(strict=True, reason="the check judges Activ minus NWell, so each half of a crossed diffusion passes")
 @pytest.mark.parametrize("bar", [(0.2, -0.4, 0.3, 0.4), (-0.31, -0.8, 0.31, 0.8)], ids=["floating", "wall_to_wall"])
 def test_nwell_bar_across_nmos_diffusion_fails(tmp_path, bar):
     layout, top = new_layout()
@@ -343,6 +342,49 @@ def test_nwell_bar_across_nmos_diffusion_fails(tmp_path, bar):
     assert (f"{path}: NMOS diffusion {DIFFUSION} um lies partly under NWell (within {crossing} um), FAIL"
             in isolation.lines(report))
     assert isolation.main([str(path)]) == 1
+
+
+@pytest.mark.parametrize("left, crossing", [(0.499, (0.499, -0.25, 0.5, 0.25)), (0.5, None), (0.501, None)],
+                         ids=["one_step_over", "touching", "one_step_clear"])
+def test_nwell_bar_at_diffusion_edge(tmp_path, left, crossing):
+    layout, top = new_layout()
+    isolated(top, 0, 0, 1.0)
+    rect(top, "NWell", left, -0.4, 0.6, 0.4)
+    report = isolation.check(write(layout, tmp_path / "edge.gds"))
+
+    assert len(report.isolated) == 1
+    assert report.isolated[0].box == pytest.approx((-0.5, -0.25, 0.5, 0.25))
+    assert report.isolated[0].crossing == (None if crossing is None else pytest.approx(crossing))
+    assert report.passed is (crossing is None)
+    assert isolation.lines(report)[-1].endswith(", FAIL" if crossing else ", PASS")
+
+
+def test_nwell_bar_across_pmos_diffusion_passes(tmp_path):
+    layout, top = new_layout()
+    isolated(top, 0, 0, 1.0, buried=4.0)
+    nmos(top, 3.0, -0.25)
+    rect(top, "pSD", 2.8, -0.45, 4.2, 0.45)
+    rect(top, "NWell", 2.5, -0.75, 4.5, 0.75)
+    rect(top, "NWell", 3.2, -1.5, 3.3, 1.5)
+    report = isolation.check(write(layout, tmp_path / "pmos_bar.gds"))
+
+    assert len(report.isolated) == 1
+    assert report.crossed_devices == []
+    assert report.passed
+
+
+@pytest.mark.parametrize("reach, passed", [(0.0, True), (0.001, False)])
+def test_ring_tie_out_of_nwell(tmp_path, reach, passed):
+    layout, top = new_layout()
+    isolated(top, 0, 0, 1.0)
+    rect(top, "Activ", 0.8 - reach, -0.5, 1.6, 0.5)
+    report = isolation.check(write(layout, tmp_path / "tie.gds"))
+
+    assert len(report.isolated) == (1 if passed else 2)
+    assert report.passed is passed
+    if not passed:
+        assert report.crossed_devices[0].box == pytest.approx((0.799, -0.5, 1.6, 0.5))
+        assert report.open_devices == report.crossed_devices
 
 
 # DEVICES THAT ARE NOT ISOLATED

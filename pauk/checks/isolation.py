@@ -50,9 +50,10 @@ class Ring:
 
 @dataclass
 class Device:
-    box: tuple               # um, one NMOS diffusion: Activ under neither pSD nor NWell
+    box: tuple               # um, one NMOS diffusion as drawn: Activ not under pSD and not wholly in NWell
     gates: int
     over: bool               # touches nBuLay
+    crossing: tuple = None   # um, box around the part of it under NWell
     rings: list = field(default_factory=list)   # indices into FileReport.rings, the holes it sits in
     best: int = None         # covered before uncovered, then widest
     passed: bool = False
@@ -72,6 +73,10 @@ class FileReport:
     @property
     def open_devices(self):
         return [device for device in self.isolated if not device.rings]
+
+    @property
+    def crossed_devices(self):
+        return [device for device in self.isolated if device.crossing is not None]
 
 
 # READING
@@ -169,8 +174,9 @@ def check_layout(layout, top, path=""):
     nwell = region(layout, top, "NWell")
     buried = region(layout, top, "nBuLay")
 
-    # p+ taps sit in the same p-well as the NMOS, so a hole is checked whole, not only under the diffusions
-    diffusions = (activ - select - nwell).merged()
+    # p+ taps sit in the same p-well as the NMOS, so a hole is checked whole, not only under the diffusions.
+    # A diffusion is judged whole, so NWell across it cannot leave two halves that each sit in a ring hole.
+    diffusions = (activ - select).merged().not_inside(nwell)
     gates = (poly & diffusions).merged()
     number = {polygon: index for index, polygon in enumerate(diffusions.each())}
     over = {number[polygon] for polygon in diffusions.interacting(buried).each()}
@@ -194,8 +200,9 @@ def check_layout(layout, top, path=""):
     for diffusion, index in number.items():
         if index not in over and index not in held:
             continue
+        crossing = db.Region(diffusion) & nwell
         device = Device(microns(diffusion.bbox(), dbu), gates.interacting(db.Region(diffusion)).count(), index in over,
-                        held.get(index, []))
+                        None if crossing.is_empty() else microns(crossing.bbox(), dbu), held.get(index, []))
         for ring in device.rings:
             rings[ring].devices.append(len(devices))
             rings[ring].gates += device.gates
@@ -208,7 +215,7 @@ def check_layout(layout, top, path=""):
         if not device.rings:
             continue
         device.best = max(device.rings, key=lambda index: (rings[index].covered, rings[index].width_dbu))
-        device.passed = rings[device.best].passed
+        device.passed = rings[device.best].passed and device.crossing is None
         rings[device.best].needed = True
 
     deciding = None
@@ -270,6 +277,9 @@ def lines(report):
     for device in report.open_devices:
         text.append(f"{name}: NMOS diffusion {box_text(device.box, digits)} um is over nBuLay but inside no closed "
                     f"NWell-nBuLay ring, FAIL")
+    for device in report.crossed_devices:
+        text.append(f"{name}: NMOS diffusion {box_text(device.box, digits)} um lies partly under NWell "
+                    f"(within {box_text(device.crossing, digits)} um), FAIL")
 
     if not report.isolated:
         text.append(f"{name}: no isolated gate ({plural(report.gates, 'NMOS gate')} outside nBuLay), PASS")
@@ -279,6 +289,8 @@ def lines(report):
                f"{plural(report.gates, 'NMOS gate')}")
     if report.open_devices:
         summary += f", {len(report.open_devices)} inside no closed ring"
+    if report.crossed_devices:
+        summary += f", {len(report.crossed_devices)} partly under NWell"
     uncovered = [device for device in report.isolated
                  if device.best is not None and not report.rings[device.best].covered]
     if uncovered:
@@ -294,7 +306,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m pauk.checks.isolation",
                                      description=f"NWell-nBuLay ring of at least {RING_MINIMUM} um (nmosi.d), "
                                                  "its hole wholly over nBuLay, around every NMOS diffusion "
-                                                 "over nBuLay")
+                                                 "over nBuLay, and no NWell over part of such a diffusion")
     parser.add_argument("files", nargs="*", metavar="FILE.gds")
     arguments = parser.parse_args(argv)
     if not arguments.files:

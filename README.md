@@ -14,7 +14,7 @@ This release has the primitives mos, switch_pair, isolated_nmos, cap_array, guar
 | make gds | draws every cell into build/gds and writes its netlist into build/spice |
 | make grid | rewrites signoff/grid.toml, the sign-off cell list of the primitive grid, from designs/grid.toml |
 | make images | draws the pictures of doc/primitives.md from build/gds |
-| make check-isolation | proves that every NMOS diffusion over nBuLay lies inside a closed NWell-and-nBuLay ring at least 0.62 um wide, and that every ring hole holding an NMOS lies wholly over nBuLay |
+| make check-isolation | proves that every NMOS diffusion over nBuLay lies inside a closed NWell-and-nBuLay ring at least 0.62 um wide, that every ring hole holding an NMOS lies wholly over nBuLay, and that no NWell covers part of such a diffusion |
 | make signoff | draws the cells, runs `signoff run signoff/switch_driver.toml` and prints signoff/pending |
 | make lock | copies the locked specification from the shared folder while developing |
 

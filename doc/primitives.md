@@ -63,7 +63,7 @@ The picture shows switch_pair grid point 1 (pmos, w = 1.0, l = 0.5, fingers = 2)
 
 ## isolated_nmos
 
-`isolated_nmos(layout, w, l, fingers, ring_width)` draws an NMOS `mos` with its tap and puts it in a p-well isolated by nBuLay. An NWell ring of width `ring_width` is placed 0.60 um from the Activ of the device (nmosi.c asks 0.39), and nBuLay covers the whole ring, so it encloses the device Activ by at least the 1.24 um of nmosi.b. The ring is tied to pin VDD through an Activ and Metal1 ring with one row of Cont, set 0.24 um inside the NWell on each side (NW.e). The same `isolate` step serves isolated_switch_pair. LVS sees the subcircuit of the inner cell and one more pin, VDD, which carries no device of its own. `make check-isolation` checks the ring and the nBuLay floor under its hole on every drawn cell.
+`isolated_nmos(layout, w, l, fingers, ring_width)` draws an NMOS `mos` with its tap and puts it in a p-well isolated by nBuLay. An NWell ring of width `ring_width` is placed 0.60 um from the Activ of the device (nmosi.c asks 0.39), and nBuLay covers the whole ring, so it encloses the device Activ by at least the 1.24 um of nmosi.b. The ring is tied to pin VDD through an Activ and Metal1 ring with one row of Cont, set 0.24 um inside the NWell on each side (NW.e). The same `isolate` step serves isolated_switch_pair. LVS sees the subcircuit of the inner cell and one more pin, VDD, which carries no device of its own. `make check-isolation` checks the ring and the nBuLay floor under its hole on every drawn cell. It judges each NMOS diffusion (Activ not under pSD) as drawn, so a diffusion that NWell covers in part, such as a bar across it, fails and is named with its box.
 
 | Parameter | Limit | Source | Grid (points 0 to 2) |
 |---|---|---|---|
