@@ -1,4 +1,5 @@
 import argparse
+import numbers
 import pathlib
 import sys
 import tomllib
@@ -45,7 +46,7 @@ def load(path=GRID):
 
 def point(grid, primitive, index):
     points = grid.get(primitive, [])
-    if not 0 <= index < len(points):
+    if isinstance(index, bool) or not isinstance(index, numbers.Integral) or not 0 <= index < len(points):
         raise ValueError(f"grid has no point {index} of {primitive}")
     return points[index]
 

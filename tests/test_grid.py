@@ -130,3 +130,9 @@ def test_ring_refuses_a_body_of_another_kind():
     with pytest.raises(ParameterError, match="body"):
         ringed(layout, cap_array(layout, 10.0, 1, 1), "substrate")
     ringed(layout, mos(layout, "pmos", 1.0, 0.5, 2), "nwell")
+
+
+@pytest.mark.parametrize("index", [True, 1.0, "1"])
+def test_neighbour_index_that_is_no_whole_number(index):
+    with pytest.raises(ValueError, match="no point"):
+        grid.point(grid.load(), "mos", index)
