@@ -48,7 +48,8 @@ def new_layout():
 
 
 def to_string(value):
-    # PCells take lengths as strings in metres with a suffix, such as '2u'
+    # PCells take lengths as strings in metres with a suffix, such as '2u', and counts as bare whole
+    # numbers, so a length must reach here as a float: an int 20 would be read as 20 m
     if isinstance(value, str):
         return value
     if isinstance(value, bool) or not isinstance(value, numbers.Real):

@@ -10,6 +10,7 @@ from pauk.cell import ParameterError
 from pauk.primitives.cap_array import cap_array
 from pauk.primitives.isolated_nmos import isolated_nmos
 from pauk.primitives.mos import mos
+from pauk.primitives.resistor import resistor
 from pauk.primitives.switch_pair import switch_pair
 
 
@@ -122,3 +123,23 @@ def test_missing_kit(tmp_path, monkeypatch):
     monkeypatch.delenv("PDK_ROOT")
     with pytest.raises(pcell.KitError, match="PDK_ROOT"):
         pcell.kit_root()
+
+
+@pytest.mark.parametrize("make", [
+    lambda layout: mos(layout, "pmos", 4, 2, 4),
+    lambda layout: resistor(layout, 1, 4, 1),
+    lambda layout: cap_array(layout, 10, 1, 1),
+])
+def test_whole_number_lengths_reach_the_pcell_in_um(make, monkeypatch):
+    # A length written as 20 in the sizing file reaches the primitive as an int, which the PCell would read
+    # in metres and draw until memory runs out, so the strings are caught before the PCell runs.
+    seen = []
+
+    def refuse(layout, name, **parameters):
+        seen.append({key: pcell.to_string(value) for key, value in parameters.items()})
+        raise pcell.KitError("stopped before the PCell")
+
+    monkeypatch.setattr(pcell, "device", refuse)
+    with pytest.raises(pcell.KitError, match="stopped"):
+        make(pcell.new_layout())
+    assert seen and all(seen[0][key].endswith("n") for key in ("w", "l"))

@@ -33,7 +33,7 @@ def cap_array(layout, unit=10.0, rows=1, columns=1, name=None):
     """cap_cmim units with every top plate on TopMetal1 pin T and every bottom plate on Metal5 pin B."""
     check(unit, rows, columns)
     cell = Cell(layout, name or f"cap_array_u{number_name(unit)}_r{rows}_c{columns}", ["T", "B"])
-    device = pcell.device(layout, "cmim", model="cap_cmim", w=unit, l=unit)
+    device = pcell.device(layout, "cmim", model="cap_cmim", w=float(unit), l=float(unit))
     pitch = snap(unit + SPACE)
     cell.cell.insert(db.DCellInstArray(device.cell_index(), db.DTrans(0, 0), db.DVector(pitch, 0), db.DVector(0, pitch),
                                        columns, rows))

@@ -75,7 +75,7 @@ def mos(layout, kind="nmos", w=1.0, l=0.13, fingers=1, tap=True, name=None):
     if existing is not None:
         return existing
     cell = Cell(layout, name or cell_name(kind, w, l, fingers, tap), ["D", "G", "S", "B"])
-    device = pcell.device(layout, kind, model=MODELS[kind], w=w, l=l, ng=fingers)
+    device = pcell.device(layout, kind, model=MODELS[kind], w=float(w), l=float(l), ng=fingers)
     cell.cell.insert(db.DCellInstArray(device.cell_index(), db.DTrans()))
 
     activ = strips(device, "Activ")

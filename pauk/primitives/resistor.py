@@ -31,7 +31,7 @@ def resistor(layout, w=0.5, l=0.5, segments=1, name=None):
     """rppd in straight segments of length l joined in series on Metal1, from PLUS to MINUS, with a p+ substrate tap on B."""
     check(w, l, segments)
     cell = Cell(layout, name or f"resistor_w{number_name(w)}_l{number_name(l)}_s{segments}", ["PLUS", "MINUS", "B"])
-    device = pcell.device(layout, "rppd", w=w, l=l)
+    device = pcell.device(layout, "rppd", w=float(w), l=float(l))
     heads = strips(device, "Metal1")
     implant = strips(device, "pSD")
     blocked = db.Region(device.begin_shapes_rec(layout.layer(*EXTBLOCK))).bbox().to_dtype(layout.dbu)
