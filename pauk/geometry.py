@@ -46,7 +46,9 @@ def cut_positions(start, stop, size, space):
     if count < 1:
         return []
     used = count * size + (count - 1) * space
-    first = start + (stop - start - used) / 2
+    # snapped once, because a first cut on a half grid step rounds either way along the row and leaves
+    # one space 5 nm short, which TopVia1, drawn at TV1.b, cannot take
+    first = snap(start + (stop - start - used) / 2)
     return [snap(first + i * (size + space)) for i in range(count)]
 
 

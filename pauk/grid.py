@@ -11,6 +11,7 @@ from pauk.primitives.guard_ring import guard_ring, ringed
 from pauk.primitives.isolated_nmos import isolated_nmos
 from pauk.primitives.matched_pair import matched_pair
 from pauk.primitives.mos import mos
+from pauk.primitives.mos_capacitor import mos_capacitor
 from pauk.primitives.resistor import resistor
 from pauk.primitives.switch_pair import isolated_switch_pair, switch_pair
 
@@ -28,6 +29,7 @@ PRIMITIVES = {
     "resistor": resistor,
     "matched_pair": matched_pair,
     "current_mirror": current_mirror,
+    "mos_capacitor": mos_capacitor,
 }
 
 

@@ -21,6 +21,7 @@ MAIN = {
     "resistor": {"w": 0.5, "l": 0.5, "segments": 1},
     "matched_pair": {"w": 0.15, "l": 0.13, "fingers": 1, "dummies": 0},
     "current_mirror": {"w": 0.15, "l": 0.13, "fingers": 1, "ratio": 1, "dummies": 0},
+    "mos_capacitor": {"w": 0.15, "l": 0.13, "fingers": 1, "rows": 1, "columns": 1},
 }
 
 
@@ -130,3 +131,10 @@ def test_ring_refuses_a_body_of_another_kind():
     with pytest.raises(ParameterError, match="body"):
         ringed(layout, cap_array(layout, 10.0, 1, 1), "substrate")
     ringed(layout, mos(layout, "pmos", 1.0, 0.5, 2), "nwell")
+
+
+def test_capacitor_grid_holds_the_optimisers_unit_alone_and_stacked():
+    points = grid.load()["mos_capacitor"]
+    unit = [point["mim"] for point in points if (point["w"], point["l"], point["fingers"]) == (70.0, 3.0, 7)
+            and point["rows"] == point["columns"] == 1]
+    assert sorted(unit) == [False, True]

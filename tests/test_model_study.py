@@ -72,7 +72,8 @@ def test_unknown_deck_parameter_fails():
 def test_corner_capacitance_in_the_deck():
     entry = bench.point(10, 20, 20, 0, 0, "ss_cold", 1.08)
     core = bench.sizes_for(10, 20)["pump_core"]
-    typical = 4 * (core["flying_unit"] ** 2 * 1.5e-3 + 4 * core["flying_unit"] * 40e-6)
-    assert entry["c_pf"] == pytest.approx(typical - 4 * 0.1 * core["flying_unit"] ** 2 * 1.5e-3, rel=1e-6)
+    unit = core["flying"]["unit"]
+    typical = 4 * (unit ** 2 * 1.5e-3 + 4 * unit * 40e-6)
+    assert entry["c_pf"] == pytest.approx(typical - 4 * 0.1 * unit ** 2 * 1.5e-3, rel=1e-6)
     assert f"c_flying={entry['c_pf']:.6g}p" in entry["deck"]
     assert entry["mim"] == "bcs" and entry["corner_vdd"] == 1.08

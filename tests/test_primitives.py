@@ -6,6 +6,7 @@ import pytest
 
 from pauk import design, pcell
 from pauk.build import build
+from pauk.capacitor import capacitor
 from pauk.cell import ParameterError
 from pauk.primitives.cap_array import cap_array
 from pauk.primitives.isolated_nmos import isolated_nmos
@@ -98,8 +99,8 @@ def test_no_multiplier_on_own_subcircuits(tmp_path):
 
 
 def test_flying_capacitance_matches_sizing():
-    sizes = design.load()["pump_core"]
-    cell = cap_array(layout(), sizes["flying_unit"], sizes["flying_rows"], sizes["flying_columns"])
+    cell = capacitor(layout(), design.load()["pump_core"]["flying"], "pump_core.flying")
+    assert cell.name == "cap_array_u40p8_r2_c2"
     assert cell.capacitance == pytest.approx(10.0, rel=0.01)
 
 
@@ -110,7 +111,7 @@ def test_missing_sizing_file(tmp_path):
 
 def test_garbled_sizing_file(tmp_path):
     path = tmp_path / "sizes.toml"
-    path.write_text("[pump_core\nflying_unit = ")
+    path.write_text("[pump_core\nflying = { kind = ")
     with pytest.raises(tomllib.TOMLDecodeError):
         design.load(path)
 

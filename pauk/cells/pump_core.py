@@ -1,8 +1,8 @@
 import klayout.db as db
 
+from pauk.capacitor import capacitor
 from pauk.cell import Cell
 from pauk.geometry import cuts, rect, snap, via_stack
-from pauk.primitives.cap_array import cap_array
 from pauk.primitives.mos import tap_strip
 from pauk.primitives.switch_pair import isolated_switch_pair, switch_pair
 
@@ -76,7 +76,7 @@ def pump_core(layout, sizes):
         risers["N2"].append(x)
 
     # FLYING CAPACITORS
-    flying = cap_array(layout, core["flying_unit"], core["flying_rows"], core["flying_columns"])
+    flying = capacitor(layout, core["flying"], "pump_core.flying")
     f_box = flying.bbox()
     caps_bottom = snap(bus_n2 + LANDING / 2 + 2.0)
     c1_at = db.DTrans(snap(-f_box.left), snap(caps_bottom - f_box.bottom))

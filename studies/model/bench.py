@@ -9,7 +9,7 @@ REPOSITORY = HERE.parents[1]
 if str(REPOSITORY) not in sys.path:
     sys.path.insert(0, str(REPOSITORY))
 
-from pauk import design, pcell, spice  # noqa: E402
+from pauk import capacitor, design, pcell, spice  # noqa: E402
 from pauk.cells.pump_core import pump_core  # noqa: E402
 from pauk.primitives.cap_array import AREA_DENSITY, PERIMETER_DENSITY  # noqa: E402
 from pauk.primitives.mos import MAXIMUM_FINGERS  # noqa: E402
@@ -51,9 +51,7 @@ def sizes_for(c_pf, w_um):
     # 2 um fingers, widened where the kit's finger count runs out
     p_fingers = min(MAXIMUM_FINGERS, max(1, round(w_um / 2)))
     n_fingers = min(MAXIMUM_FINGERS, max(1, round(w_um / 4)))
-    core["flying_unit"] = unit
-    core["flying_rows"] = 2
-    core["flying_columns"] = 2
+    core["flying"] = {"kind": "mim", "unit": unit, "rows": 2, "columns": 2}
     core["transfer_pmos"] = {"w": legal_width(w_um, p_fingers), "l": LENGTH, "fingers": p_fingers}
     core["transfer_nmos"] = {"w": legal_width(w_um / 2, n_fingers), "l": LENGTH, "fingers": n_fingers}
     return sizes
@@ -86,9 +84,12 @@ def deck(condition, vdd, iout_ua, values):
 
 def flying_capacitance(core, condition):
     # cornerCAP.lib scales the area term only, so the perimeter term stays at its typical value
-    unit = core["flying_unit"]
+    kind, flying = capacitor.read(core["flying"], "pump_core.flying")
+    if kind != "mim":
+        raise ValueError(f"pump_core.flying: the sweeps take kind mim, not {kind}")
+    unit = flying["unit"]
     area = unit * unit * AREA_DENSITY * spice.mim_scale(condition.cap)
-    return core["flying_rows"] * core["flying_columns"] * (area + 4 * unit * PERIMETER_DENSITY)
+    return flying["rows"] * flying["columns"] * (area + 4 * unit * PERIMETER_DENSITY)
 
 
 # POINTS
@@ -113,7 +114,7 @@ def point(c_pf, w_um, iout_ua, alpha, beta, corner, vdd, f_mhz=20, settle_period
         "name": name, "deck": text, "netlist": netlist(sizes), "steps": steps,
         "corner": corner, "process": condition.process, "temp": condition.temp, "vdd": vdd,
         "corner_vdd": condition.vdd, "mim": condition.cap,
-        "c_pf": c_actual, "flying_unit": core["flying_unit"],
+        "c_pf": c_actual, "flying_unit": core["flying"]["unit"],
         "w_um": core["transfer_pmos"]["w"], "wn_um": core["transfer_nmos"]["w"],
         "iout_ua": iout_ua, "alpha": alpha, "beta": beta, "f_mhz": f_mhz, "creservoir_pf": RESERVOIR_PF,
         "vneg_start": vneg_start,
