@@ -188,15 +188,17 @@ def test_table_limit_named_with_its_place():
                   "reservoir.capacitor")
 
 
+# a single unit beside the switches is where C2's landing once met a riser
+@pytest.mark.parametrize("columns", [1, 2])
 @pytest.mark.parametrize("kind", ["mos", "mos_mim"])
-def test_cells_take_each_kind(kind):
+def test_cells_take_each_kind(kind, columns):
     sizes = copy.deepcopy(design.load())
-    sizes["pump_core"]["flying"] = {"kind": kind, **UNIT, "rows": 1, "columns": 2}
+    sizes["pump_core"]["flying"] = {"kind": kind, **UNIT, "rows": 1, "columns": columns}
     sizes["reservoir"]["capacitor"] = {"kind": kind, **UNIT, "rows": 2, "columns": 2}
     suffix = "_mim" if kind == "mos_mim" else ""
     core = pump_core(layout(), sizes).netlist()
-    assert f"XC1 N1 A mos_capacitor_w70_l3_f7_r1_c2{suffix}\n" in core
-    assert f"XC2 N2 B mos_capacitor_w70_l3_f7_r1_c2{suffix}\n" in core
+    assert f"XC1 N1 A mos_capacitor_w70_l3_f7_r1_c{columns}{suffix}\n" in core
+    assert f"XC2 N2 B mos_capacitor_w70_l3_f7_r1_c{columns}{suffix}\n" in core
     tank = reservoir(layout(), sizes)
     assert f"XC VNEG VSS mos_capacitor_w70_l3_f7_r2_c2{suffix}\n" in tank.netlist()
     assert tank.capacitance > 4 * 210.0 * 12e-3

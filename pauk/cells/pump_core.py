@@ -82,7 +82,9 @@ def pump_core(layout, sizes):
     c1_at = db.DTrans(snap(-f_box.left), snap(caps_bottom - f_box.bottom))
     c1 = cell.place(flying, c1_at, "C1", {"T": "N1", "B": "A"})
     # small arrays beside wide switches move C2 out, so that its landing clears every riser
-    c2_left = max((c1_at * f_box).right + 4.0 - f_box.left, max(risers["N1"] + risers["N2"]) + LANDING / 2 + 1.0)
+    plate_left = flying.port("T").box.left
+    c2_left = max((c1_at * f_box).right + 4.0 - f_box.left,
+                  max(risers["N1"] + risers["N2"]) + LANDING / 2 + 1.0 - plate_left)
     c2_at = db.DTrans(snap(c2_left), snap(caps_bottom - f_box.bottom))
     c2 = cell.place(flying, c2_at, "C2", {"T": "N2", "B": "B"})
     cell.add_port("A", "Metal5", c1["B"][0].box)

@@ -30,6 +30,7 @@ NWELL_ENCLOSURE = 0.31    # NW.c
 TAP_ENCLOSURE = 0.24      # NW.e
 SPINE_SPACE = 0.50        # row wires of the other net to a spine
 T_SPINE = 1.64            # TM1.a
+T_PAD = (4.00, 2.00)      # TopMetal1 at the lower left, where a 2 um strip from below lands 1 um to 3 um in
 B_SPINE = 1.00
 PLATE_SPACE = 1.00        # T spine's Metal5 to the B plate, above Mn.f
 ABUTMENT_MARGIN = 0.90    # half of NW.b1, so that wells on other nets may abut
@@ -241,7 +242,10 @@ def mos_capacitor(layout, w=70.0, l=3.0, fingers=7, rows=1, columns=1, mim=False
         cell.mim_area = count_x * count_y * tile_w * tile_l
         cell.capacitance += count_x * count_y * mim_capacitance(tile_w, tile_l)
     else:
-        cell.add_port("T", "TopMetal1", t_spine)
+        # a strip landing beside the narrow spine would leave a TopMetal1 neck under TM1.a
+        pad = rect(cell, "TopMetal1", t_spine.left, layout_plan.bottom, t_spine.left + T_PAD[0],
+                   layout_plan.bottom + T_PAD[1])
+        cell.add_port("T", "TopMetal1", pad)
         cell.add_port("B", "Metal5", b_spine)
 
     cell.boundary = cell.bbox().enlarged(ABUTMENT_MARGIN, ABUTMENT_MARGIN)
