@@ -56,6 +56,8 @@ studies: gds
 	$(PYTHON) studies/recycling_time/run.py --report
 	$(PYTHON) studies/buffer_comparison/run.py --workers 2
 	$(PYTHON) studies/buffer_comparison/run.py --report
+	$(PYTHON) studies/mos_capacitor/run.py --workers 2
+	$(PYTHON) studies/mos_capacitor/run.py --report
 
 signoff: gds
 	signoff run $(CONFIG); status=$$?; \
