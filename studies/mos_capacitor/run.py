@@ -207,7 +207,7 @@ def write(folder, rows, curve):
         writer.writerow(names)
         for corner in CORNERS:
             row = rows[corner]
-            writer.writerow([corner, row["process"], f"{row['temp']:g}", *(f"{row[name]:.6g}" for name in FIGURES),
+            writer.writerow([corner, row["process"], f"{row['temp']:g}", *(f"{row[name]:.7g}" for name in FIGURES),
                              f"{row['c_unit_charge_1p08']:.6g}" if "c_unit_charge_1p08" in row else ""])
     with (folder / "cv.csv").open("w", newline="") as file:
         writer = csv.writer(file, lineterminator="\n")

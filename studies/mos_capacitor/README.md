@@ -48,7 +48,7 @@ The C-V curve of the unit at every corner (cv.csv, 30 mV steps) is drawn in cv.p
 
 ## Hand figure
 
-The measured capacitance is 70 % of Cox at tt (12.24 against 17.52 fF/um2), and 68 to 72 % at the other corners. The 10 mV step gives 12.24 fF/um2 as well, so the AC method's figure stands on a second simulation. The difference from Cox has three parts.
+The measured capacitance is 70 % of Cox at tt (12.24 against 17.53 fF/um2), and 68 to 72 % at the other corners. The 10 mV step gives 12.24 fF/um2 as well, so the AC method's figure stands on a second simulation. The difference from Cox has three parts.
 
 - Poly depletion. The p+ gate depletes on its oxide side, since the gate holds the negative charge. Integrating the tt C-V curve from 0 V to -1.08 V gives a gate charge of 9.38 fC/um2, which depletes 0.46 nm of the card's gate doping (npo = 1.27e26 m^-3). That is 225 fF/um2 in series with Cox, or 16.3 fF/um2, about 7 % below Cox.
 - Inversion layer. The hole layer's own charge centroid lies below the oxide (the card sets qmc = 1), and its charge rises with the surface potential at a finite rate. Both act as a capacitance in series. What is left to explain, 16.3 against 12.2 fF/um2, is a series term of about 49 fF/um2, which is 2.1 nm of silicon. This is the largest part, about 25 % of Cox.
