@@ -97,7 +97,10 @@ def test_missing_corner_fails(tmp_path):
 
 def test_garbled_row_fails(tmp_path):
     path = tmp_path / "results.csv"
-    path.write_text((STUDY / "results.csv").read_text().replace("12.2419", "twelve"))
+    header, first, *rest = (STUDY / "results.csv").read_text().splitlines()
+    fields = first.split(",")
+    fields[header.split(",").index("c_unit_1p08")] = "twelve"
+    path.write_text("\n".join([header, ",".join(fields), *rest]) + "\n")
     with pytest.raises(ReportError, match="twelve"):
         study.read(path)
 

@@ -19,7 +19,7 @@ Capacitance in fF/um2 of drawn gate area, Cox in fF/um2, gate current in nA/um2 
 <!-- table: begin -->
 | Corner | T (C) | unit, -1.08 V | unit, -1.32 V | 10 x 10, -1.08 V | 10 x 10, -1.32 V | area term, -1.08 V | edge term, -1.08 V (fF/um) | Cox (hand) | gate current, -1.32 V (nA/um2) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 27 | 12.24 | 12.21 | 12.22 | 12.19 | 12.22 | 0.079 | 17.52 | 0.1138 |
+| tt | 27 | 12.24 | 12.21 | 12.22 | 12.19 | 12.22 | 0.079 | 17.53 | 0.1138 |
 | ss_cold | -40 | 12.06 | 12.03 | 12.04 | 12.01 | 12.04 | 0.072 | 16.85 | 0.02732 |
 | ss_hot | 125 | 11.71 | 11.74 | 11.70 | 11.73 | 11.69 | 0.068 | 16.85 | 0.05439 |
 | ff_cold | -40 | 12.73 | 12.64 | 12.71 | 12.61 | 12.70 | 0.093 | 18.26 | 0.2101 |
@@ -39,7 +39,7 @@ Capacitance in fF/um2 of drawn gate area, Cox in fF/um2, gate current in nA/um2 
 | 25 | 64.1 | 2578.9 |
 | 36 | 92.3 | 3713.7 |
 
-At tt, 27 C the unit gives 12.24 fF/um2 of gate at -1.08 V and 12.21 at -1.32 V, 70 % of the hand Cox of 17.52 fF/um2. The charge of a 10 mV step gives 12.24 fF/um2 at -1.08 V.
+At tt, 27 C the unit gives 12.24 fF/um2 of gate at -1.08 V and 12.21 at -1.32 V, 70 % of the hand Cox of 17.53 fF/um2. The charge of a 10 mV step gives 12.24 fF/um2 at -1.08 V.
 Over the nine corners the unit gives 11.71 (ss_hot) to 12.73 fF/um2 (ff_cold) at -1.08 V and 11.74 (ss_hot) to 12.64 fF/um2 (ff_cold) at -1.32 V.
 The gate current at -1.32 V is largest at ff_hot, 0.491 nA/um2, and 103.2 nA a unit at ff_hot.
 <!-- table: end -->
@@ -64,7 +64,7 @@ At tt, 27 C and -1.08 V the current is 0.051 nA/um2, ten times less than at ff_h
 
 ## Runs
 
-Both runs were made from the code of commit 6964f48 plus this study's files, on cores 4 and 5 of an 8-core machine shared with other runs:
+Both runs were made from the code of commit 8ca64a5, on cores 4 and 5 of an 8-core machine shared with other runs:
 
     .venv/bin/python studies/mos_capacitor/run.py --workers 2    # 415 ngspice runs in 22 s, results.csv and cv.csv
     .venv/bin/python studies/mos_capacitor/run.py --report       # the tables above and cv.png
