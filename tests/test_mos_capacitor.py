@@ -8,6 +8,7 @@ import pytest
 from pauk import design, geometry, layers, pcell
 from pauk.capacitor import capacitor, read
 from pauk.cell import ParameterError
+from pauk.cells.charge_pump_conventional import charge_pump_conventional
 from pauk.cells.pump_core import pump_core
 from pauk.cells.reservoir import reservoir
 from pauk.primitives import mos_capacitor as module
@@ -202,3 +203,14 @@ def test_cells_take_each_kind(kind, columns):
     tank = reservoir(layout(), sizes)
     assert f"XC VNEG VSS mos_capacitor_w70_l3_f7_r2_c2{suffix}\n" in tank.netlist()
     assert tank.capacitance > 4 * 210.0 * 12e-3
+
+
+# the schematic composition draws pump_core and the reservoir into one layout
+@pytest.mark.parametrize("kind", ["mim", "mos", "mos_mim"])
+def test_same_table_for_flying_and_reservoir(kind):
+    table = {"kind": "mim", "unit": 40.8} if kind == "mim" else {"kind": kind, **UNIT}
+    sizes = copy.deepcopy(design.load())
+    sizes["pump_core"]["flying"] = {**table, "rows": 1, "columns": 1}
+    sizes["reservoir"]["capacitor"] = {**table, "rows": 1, "columns": 1}
+    netlist = charge_pump_conventional(layout(), sizes).netlist()
+    assert netlist.count(".subckt cap_array_u40p8_r1_c1 " if kind == "mim" else ".subckt mos_capacitor_") == 1

@@ -1,7 +1,7 @@
 import klayout.db as db
 
 from pauk import pcell
-from pauk.cell import Cell, number_name, require_count, require_size
+from pauk.cell import Cell, drawn, number_name, require_count, require_size
 from pauk.geometry import rect, snap
 
 # LAYOUT RULES, SECTION 6.11 (MIM) AND 5.22 (TopMetal1)
@@ -31,7 +31,11 @@ def check(unit, rows, columns):
 def cap_array(layout, unit=10.0, rows=1, columns=1, name=None):
     """cap_cmim units with every top plate on TopMetal1 pin T and every bottom plate on Metal5 pin B."""
     check(unit, rows, columns)
-    cell = Cell(layout, name or f"cap_array_u{number_name(unit)}_r{rows}_c{columns}", ["T", "B"])
+    name = name or f"cap_array_u{number_name(unit)}_r{rows}_c{columns}"
+    existing = drawn(layout, name)
+    if existing is not None:
+        return existing
+    cell = Cell(layout, name, ["T", "B"])
     device = pcell.device(layout, "cmim", model="cap_cmim", w=unit, l=unit)
     pitch = snap(unit + SPACE)
     cell.cell.insert(db.DCellInstArray(device.cell_index(), db.DTrans(0, 0), db.DVector(pitch, 0), db.DVector(0, pitch),
