@@ -13,6 +13,7 @@ CELLS = [
     "resistor_w1_l4_s2",
     "matched_pair_pmos_w4_l0p5_f4_abba_d1",
     "current_mirror_pmos_w2_l0p5_f2_r2_d1",
+    "mos_capacitor_w1_l0p5_f1_r3_c2",
     "pump_core",
 ]
 

@@ -21,6 +21,8 @@ At commit 99327af the same two steps were timed again in a clean clone with an e
 
 The grid adds 48 cells to the seven of commit 66c6428, and sign-off of all 55 took 19.7 to 25.8 s on 2 cores in two runs, against 13.7 s for seven.
 
+mos_capacitor adds eight grid cells. DRC and LVS of all 67 cells (`signoff run signoff/switch_driver.toml --only drc,lvs`) took 21.3 s at commit a48e945 and 22.0 s at commit 18705af on 2 cores, against 20.1 s for the 59 cells of commit 3afcd46 on the same cores. Its tests (tests/test_mos_capacitor.py and tests/test_mos_capacitor_study.py) take about 3 s, with two ngspice runs.
+
 ## Driver bench
 
 The driver bench exists for its pump phases, and runs on charge_pump_conventional outside the sign-off run until switch_driver is built, so CI does not run it yet. One run at ss_cold, 1.08 V was timed on one core (taskset to one core of an 8-core machine with nothing else running), from the code of commit 39a275c. The phase times are ngspice's own analysis times.

@@ -225,15 +225,57 @@ The boundary and the shared B are those of matched_pair.
 
 The picture shows grid point 1 (pmos, w = 2.0, l = 0.5, fingers = 2, ratio = 2, dummies = 1).
 
+## mos_capacitor
+
+`mos_capacitor(layout, w, l, fingers, rows, columns, mim=False)` places rows × columns units, each one `pmos` PCell (model sg13_lv_pmos) with `ng = fingers`, and uses them as a capacitor with the gate on T and the source, drain and n-well on B. The units of a row stand 0.21 um apart (Act.b). Below each row lies an n+ tap strip, 0.03 um clear of the PCell's pSD (pSD.d1), and every source and drain strip runs down to it on Metal1. Above each row the gates are carried up to a GatPoly bar with Cont, as in mos. Both the tap strip and the gate bar run the length of the row on Metal1 to Metal4, with a row of cuts on each level, and the rows repeat at the finger width plus 1.425 um for fingers of 0.30 um and wider. One NWell covers every unit and tap. The gate bars end on a T spine at the left edge (Metal2 to TopMetal1, 1.64 um wide for TM1.a), and the tap strips on a B spine at the right edge (Metal2 to Metal5, 1.00 um wide). Metal5 and TopMetal1 wider than 30 um need slits unless a MIM lies under them (Slt.c), so the bare cell has spines and no plates. Its T port is a TopMetal1 pad of 4.0 by 2.0 um at the lower left, where a 2 um strip from below may land, as pump_core's landings do 1 to 3 um in from the left edge. A strip landing beside the bare spine would leave a neck under TM1.a.
+
+With `mim=True` a Metal5 plate on B covers the cell from 1.00 um right of the T spine (Mn.f asks 0.60) to the right edge, and a TopMetal1 plate on T covers the whole cell. The MIM then takes as much of the footprint as the rules allow: `cmim` PCells (model cap_cmim) fill the Metal5 plate less 0.60 um on each side (MIM.c), split into the fewest equal tiles of at most 75 um a side (MIM.g) at 0.60 um spacing (MIM.b). `mim=True` is refused when a tile would be under 1.64 um in x or y, as a cap_array unit would.
+
+LVS sees rows × columns lines `XMk B T B B sg13_lv_pmos w= l= ng=` and, with the MIM, one `XCk T B cap_cmim w= l=` line a tile. The cell's `gate_area` is rows × columns × w × l in um2. Its `capacitance` (pF) is the gate area at 12.24 fF/um2, which the unit w = 70, l = 3, fingers = 7 gives at a gate 1.08 V below its well at tt and 27 C (studies/mos_capacitor), plus the MIM at cap_array's typical densities. It is an estimate at bias: C is 11.7 to 12.7 fF/um2 over the locked corners at 1.08 and 1.32 V, and falls to about 2.5 fF/um2 near 0 V.
+
+| Parameter | Limit | Source | Grid (points 0 to 4) |
+|---|---|---|---|
+| w | as mos, kind pmos | mos | 0.15, 4.0, 70.0, 70.0, 1.0 |
+| l | at least 0.13 um and at most 3.0 um, a multiple of 5 nm | kit minimum, and design review finding S9 (about 220 Ohm of channel in a unit 3 um long) | 0.13, 1.0, 3.0, 3.0, 0.5 |
+| fingers | as mos | mos | 1, 2, 7, 7, 1 |
+| w / fingers | as mos, 0.15 to 10 um | mos | |
+| rows | a whole number, 1 to 16 | 256 units, seven times the largest reservoir the optimiser takes | 1, 2, 1, 1, 3 |
+| columns | a whole number, 1 to 16 | as rows | 1, 3, 1, 1, 2 |
+| rows × columns × fingers | at most 4000 | the transistors that signoff's Magic extracts in 2 to 3 minutes | 1, 12, 7, 7, 6 |
+| mim | True or False, and True only with MIM tiles of at least 1.64 um in x and y | as cap_array | false, true, false, true, false |
+
+| Pin | Layer | Is |
+|---|---|---|
+| T | TopMetal1 | every gate, the pad at the lower left (bare) or the top plate (mim) |
+| B | Metal5 | every source, drain, tap and the n-well, the B spine (bare) or the bottom plate (mim) |
+
+The boundary is the bounding box enlarged by 0.90 um, which is half of NW.b1, so the wells of two copies on other nets may abut. The cell shares no pin, and its body is "nwell".
+
+The optimiser's area objective is built from the footprints below, measured on the cells as drawn at commit 18705af. In an array the MOS unit adds 24.17 by 11.425 um (276.1 um2) and the MIM unit 42.8 by 42.8 um (1831.8 um2), and the spines are drawn once.
+
+| Cell | Footprint (um) | Area (um2) | C (pF) | C per footprint (fF/um2) |
+|---|---|---|---|---|
+| mos_capacitor_w70_l3_f7_r1_c1 | 27.60 × 11.365 | 313.7 | 2.570 | 8.19 |
+| mos_capacitor_w70_l3_f7_r1_c1_mim | 27.60 × 11.365 | 313.7 | 2.935 (one MIM of 23.76 × 10.165 um gives 0.365) | 9.36 |
+| cap_array_u40p8_r1_c1 | 42.00 × 42.00 | 1764.0 | 2.503 | 1.42 |
+
+![mos_capacitor](images/mos_capacitor_w1_l0p5_f1_r3_c2.png)
+
+The picture shows grid point 4 (w = 1.0, l = 0.5, fingers = 1, rows = 3, columns = 2, bare), with the T spine and its pad at the left and the B spine at the right.
+
+### Capacitor tables of the sizing file
+
+pump_core's flying capacitors and the reservoir each take one table of designs/switch_driver.toml with a kind, `[pump_core] flying` and `[reservoir] capacitor`. `pauk.capacitor.capacitor` reads such a table and draws the cell. Kind "mim" takes unit, rows and columns and draws a cap_array. Kind "mos" takes w, l, fingers, rows and columns and draws a bare mos_capacitor, and "mos_mim" the same under its MIM. An unknown kind, a missing key or a key that the kind does not take is refused by name (for example `pump_core.flying.unit is not a key of kind mos`), and a limit of the primitive is named with the table's place (`reservoir.capacitor: l = 3.5 is outside its limit (at most 3 um)`). Either cell has T on TopMetal1 and B on Metal5. A flying capacitor puts T on N1 or N2 and B on A or B, and the reservoir puts T on VNEG and B on VSS.
+
 ## Grid and abutment cells
 
-The parameter grid is designs/grid.toml. It has one array of points for each primitive, chosen for the extremes, with the kit's minimum among them, and an `[abutment]` table. `python3 -m pauk.grid` (or `make grid`) writes the cell names of the grid into signoff/grid.toml, which signoff/switch_driver.toml includes. `python3 -m pauk.grid --check` fails when that list is out of date. `make gds` draws the block cells (pump_core, clock_buffer and reservoir) and every grid cell into build/gds, 57 layouts in all, and writes their netlists and that of the schematic composition charge_pump_conventional into build/spice.
+The parameter grid is designs/grid.toml. It has one array of points for each primitive, chosen for the extremes, with the kit's minimum among them, and an `[abutment]` table. `python3 -m pauk.grid` (or `make grid`) writes the cell names of the grid into signoff/grid.toml, which signoff/switch_driver.toml includes. `python3 -m pauk.grid --check` fails when that list is out of date. `make gds` draws the block cells (pump_core, clock_buffer, clock_buffer_recycling, reservoir and level_shifter) and every grid cell into build/gds, 67 layouts in all, and writes their netlists and that of the schematic composition charge_pump_conventional into build/spice.
 
-The grid gives 54 cells:
+The grid gives 62 cells:
 
-- 30 primitive points, as listed in the tables above.
-- 18 self-abutments. `abut` places point 0 of each of the nine primitives beside its own copy in x (`abut_x_<cell>`) and above it in y (`abut_y_<cell>`).
-- 3 neighbour pairs, each placed in x boundary to boundary: switch_pair point 2 with cap_array point 1, isolated_nmos point 1 with guard_ring point 2, and current_mirror point 2 with matched_pair point 2.
+- 35 primitive points, as listed in the tables above.
+- 20 self-abutments. `abut` places point 0 of each of the ten primitives beside its own copy in x (`abut_x_<cell>`) and above it in y (`abut_y_<cell>`).
+- 4 neighbour pairs, each placed in x boundary to boundary: switch_pair point 2 with cap_array point 1, isolated_nmos point 1 with guard_ring point 2, current_mirror point 2 with matched_pair point 2, and mos_capacitor point 3 with cap_array point 1.
 - 3 ringed cells, each with a device on the ring's net: mos point 2 in a substrate ring, mos point 1 (PMOS) in an n-well ring, and resistor point 1 in a substrate ring.
 
 `abut` places the second cell with its boundary against the first, bottoms aligned in x and left edges aligned in y. A guard ring beside its own copy is the exception and is stepped so that the copies share a side. The pins of the abutted cell follow `cell.shared` as described at the top. For example, abut_x_mos_nmos_w0p15_l0p13_f1 has pins LEFT_D, LEFT_G, LEFT_S, SUB, RIGHT_D, RIGHT_G and RIGHT_S.
@@ -243,6 +285,7 @@ The grid gives 54 cells:
 | abut_switch_pair_pmos_w20_l0p13_f10_with_cap_array_u10_r2_c3 | switch_pair 2, cap_array 1 |
 | abut_isolated_nmos_w1_l0p5_f2_r1_with_guard_ring_substrate_w5_h3_r0p5 | isolated_nmos 1, guard_ring 2 |
 | abut_current_mirror_nmos_w4_l2_f4_r4_d2_with_matched_pair_nmos_w6_l2_f6_ab_d2 | current_mirror 2, matched_pair 2 |
+| abut_mos_capacitor_w70_l3_f7_r1_c1_mim_with_cap_array_u10_r2_c3 | mos_capacitor 3, cap_array 1 |
 | ringed_substrate_mos_nmos_w1_l0p5_f2 | mos 2 |
 | ringed_nwell_mos_pmos_w0p15_l0p13_f1 | mos 1 |
 | ringed_substrate_resistor_w1_l4_s2 | resistor 1 |
@@ -271,3 +314,22 @@ The run ended with `SIGNOFF PARTIAL switch_driver (not signed off): 2 passed; op
 - guard_ring_substrate_w5_h3_r0p5
 
 These are the bare guard-ring cells, the four grid points and the two self-abutments of point 0. Their subcircuits hold no device, and signoff's analog LVS refuses such a schematic. The failures are covered by the `tool:` row `switch_driver:lvs:*guard_ring*` in signoff/pending, so they are open rather than failed. The three ringed_* cells stand in for them, because they put a MOS or resistor body on the ring's net, and all three passed LVS. The neighbour pair with guard_ring point 2 also passed, because it holds the NMOS of isolated_nmos point 1. DRC and extraction passed on the bare rings as well.
+
+### mos_capacitor and the capacitor kinds
+
+The grid with mos_capacitor was signed off for DRC and LVS at commit 18705af, from a build/gds freshly drawn by `make gds` (67 layouts), with `taskset -c 4,5 signoff run signoff/switch_driver.toml --only drc,lvs`. DRC passed on 67 of 67 cells and LVS on 61 of 67, and the six LVS failures are the bare guard rings above. All eight new cells passed both checks: the five grid points, the two self-abutments of point 0 and the stacked unit beside cap_array point 1. Extraction was not run for them.
+
+The run took 22.0 s on 2 cores of a shared 8-core machine, against 20.1 s for the 59 cells before the primitive. A scratch configuration of six capacitor cells and three abutments alone took 11 s of DRC and 6 s of LVS.
+
+pump_core and reservoir were signed off for DRC and LVS with each kind at commit 418976b, at one unit and at a large array. Each variant is a copy of designs/switch_driver.toml with the two tables replaced, drawn by `python3 -m pauk.build build/kinds/<variant> --sizes build/kinds/<variant>/sizes.toml`, and a scratch configuration that includes signoff/switch_driver.limits.toml and lists pump_core and reservoir from that folder, run as `taskset -c 4,5 signoff run build/kinds/kinds_<variant>.toml --only drc,lvs`. Neither the sizing files nor the configurations are kept.
+
+| Variant | pump_core flying | reservoir capacitor | DRC | LVS |
+|---|---|---|---|---|
+| mim_small | mim, unit 40.8, 1 × 1 | mim, unit 40.8, 1 × 1 | 2 of 2 | 2 of 2 |
+| mim_large | mim, unit 40.8, 3 × 4 | mim, unit 40.8, 6 × 6 | 2 of 2 | 2 of 2 |
+| mos_small | mos, w 70, l 3, fingers 7, 1 × 1 | mos, the same unit, 1 × 1 | 2 of 2 | 2 of 2 |
+| mos_large | mos, the same unit, 3 × 4 | mos, the same unit, 6 × 6 | 2 of 2 | 2 of 2 |
+| mos_mim_small | mos_mim, the same unit, 1 × 1 | mos_mim, the same unit, 1 × 1 | 2 of 2 | 2 of 2 |
+| mos_mim_large | mos_mim, the same unit, 3 × 4 | mos_mim, the same unit, 6 × 6 | 2 of 2 | 2 of 2 |
+
+With the design's own tables (both mim) pump_core and reservoir are drawn as before: their layouts have the same cells, instances and shapes as at commit 3afcd46, and their netlists are the same to the byte.
