@@ -1,6 +1,5 @@
 import argparse
 import csv
-import math
 import os
 import pathlib
 import re
