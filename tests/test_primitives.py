@@ -6,10 +6,12 @@ import pytest
 
 from pauk import design, pcell
 from pauk.build import build
+from pauk.capacitor import capacitor
 from pauk.cell import ParameterError
 from pauk.primitives.cap_array import cap_array
 from pauk.primitives.isolated_nmos import isolated_nmos
 from pauk.primitives.mos import mos
+from pauk.primitives.mos_capacitor import mos_capacitor
 from pauk.primitives.resistor import resistor
 from pauk.primitives.switch_pair import switch_pair
 
@@ -99,8 +101,8 @@ def test_no_multiplier_on_own_subcircuits(tmp_path):
 
 
 def test_flying_capacitance_matches_sizing():
-    sizes = design.load()["pump_core"]
-    cell = cap_array(layout(), sizes["flying_unit"], sizes["flying_rows"], sizes["flying_columns"])
+    cell = capacitor(layout(), design.load()["pump_core"]["flying"], "pump_core.flying")
+    assert cell.name == "cap_array_u40p8_r2_c2"
     assert cell.capacitance == pytest.approx(10.0, rel=0.01)
 
 
@@ -111,7 +113,7 @@ def test_missing_sizing_file(tmp_path):
 
 def test_garbled_sizing_file(tmp_path):
     path = tmp_path / "sizes.toml"
-    path.write_text("[pump_core\nflying_unit = ")
+    path.write_text("[pump_core\nflying = { kind = ")
     with pytest.raises(tomllib.TOMLDecodeError):
         design.load(path)
 
@@ -129,6 +131,7 @@ def test_missing_kit(tmp_path, monkeypatch):
     lambda layout: mos(layout, "pmos", 4, 2, 4),
     lambda layout: resistor(layout, 1, 4, 1),
     lambda layout: cap_array(layout, 10, 1, 1),
+    lambda layout: mos_capacitor(layout, 70, 3, 7),
 ])
 def test_whole_number_lengths_reach_the_pcell_in_um(make, monkeypatch):
     # A length written as 20 in the sizing file reaches the primitive as an int, which the PCell would read
