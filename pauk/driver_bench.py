@@ -264,17 +264,18 @@ def preset_stop(duration, period):
     return max(1, math.ceil(duration / period - 1e-9)) * period
 
 
-def restart_stop(period):
-    return period / 4 + max(1, round(RESTART / period)) * period
+def restart_stop(period, restart=RESTART):
+    return period / 4 + max(1, round(restart / period)) * period
 
 
-def settled_stop(period):
-    return period / 4 + SETTLE + WINDOW_PERIODS * period
+def settled_stop(period, settle=SETTLE):
+    return period / 4 + settle + WINDOW_PERIODS * period
 
 
-def step_limit(period, preset_duration=0.0):
-    spans = [piece_end(STARTUP_PIECES, period) / COARSE_STEP, restart_stop(period) / COARSE_STEP,
-             STOP / STOP_STEP, settled_stop(period) / FINE_STEP, preset_stop(preset_duration, period) / COARSE_STEP]
+def step_limit(period, preset_duration=0.0, settle=SETTLE, restart=RESTART):
+    spans = [piece_end(STARTUP_PIECES, period) / COARSE_STEP, restart_stop(period, restart) / COARSE_STEP,
+             STOP / STOP_STEP, settled_stop(period, settle) / FINE_STEP,
+             preset_stop(preset_duration, period) / COARSE_STEP]
     return STEP_MARGIN * round(max(spans))
 
 
@@ -340,13 +341,13 @@ def stop_lines(probes, devices):
     ]
 
 
-def restart_lines(probes, devices, a, b, vdd, period):
+def restart_lines(probes, devices, a, b, vdd, period, restart):
     return [
         "* RESTART",
         *set_lines(probes, "stop"),
         f"alterparam clock_first={period / 4:g}",
         "reset",
-        f"tran {COARSE_STEP:g} {restart_stop(period):.12g} 0 {COARSE_STEP:g}",
+        f"tran {COARSE_STEP:g} {restart_stop(period, restart):.12g} 0 {COARSE_STEP:g}",
         "rusage time",
         *skew_lines("skew_restart", a, b, vdd, 0, FIRST_EDGE_FRACTION, both=False),
         *stress_lines(devices, "restart"),
@@ -367,8 +368,8 @@ def preset_lines(probes, period, duration):
     ]
 
 
-def settled_lines(probes, devices, a, b, vdd, period, source):
-    stop = settled_stop(period)
+def settled_lines(probes, devices, a, b, vdd, period, source, settle):
+    stop = settled_stop(period, settle)
     start = stop - WINDOW_PERIODS * period
     return [
         "* SETTLED WINDOW",
@@ -389,15 +390,17 @@ def settled_lines(probes, devices, a, b, vdd, period, source):
     ]
 
 
-def deck(cell, pins, devices, core, vdd, iload, header, netlist, period=PERIOD, phases=FULL, preset=None):
-    """The bench deck for the given phases; preset is (VNEG, settling time) of a settled window run alone."""
+def deck(cell, pins, devices, core, vdd, iload, header, netlist, period=PERIOD, phases=FULL, preset=None,
+         settle=SETTLE, restart=RESTART):
+    """The bench deck for the given phases; preset is (VNEG, settling time) of a settled window run alone.
+    settle and restart shorten the settled phase's settling and the restart of a short form."""
     if phases not in (FULL, STARTUP, SETTLED):
         raise BenchError(f"phases {phases} are not a form of the bench")
     if (preset is None) == ("preset" in phases):
         raise BenchError("a preset VNEG and settling time go with the preset phase, and only with it")
     probes = {"vneg": "vneg", "n1": core["n1"], "n2": core["n2"]}
     a, b = core["a"], core["b"]
-    steps = step_limit(period, preset[1] if preset else 0.0)
+    steps = step_limit(period, preset[1] if preset else 0.0, settle, restart)
     ic = " ".join(f"v({node})={{{name}0}}" for name, node in probes.items())
     # a preset run starts with A low, so N1 sits at VNEG and N2 at ground
     start = {"vneg": preset[0], "n1": preset[0], "n2": 0.0} if preset else dict.fromkeys(probes, 0.0)
@@ -408,11 +411,12 @@ def deck(cell, pins, devices, core, vdd, iload, header, netlist, period=PERIOD, 
     if "stop" in phases:
         control += stop_lines(probes, devices)
     if "restart" in phases:
-        control += restart_lines(probes, devices, a, b, vdd, period)
+        control += restart_lines(probes, devices, a, b, vdd, period, restart)
     if "preset" in phases:
         control += preset_lines(probes, period, preset[1])
     if "settled" in phases:
-        control += settled_lines(probes, devices, a, b, vdd, period, "preset" if "preset" in phases else "startup")
+        control += settled_lines(probes, devices, a, b, vdd, period, "preset" if "preset" in phases else "startup",
+                                 settle)
     parameters = " ".join(f"{name}0={value:g}" for name, value in start.items())
     first = FIRST_EDGE if "startup" in phases else period / 4
     return "\n".join([
@@ -565,7 +569,8 @@ def run_deck(folder, deck_name, pieces=False):
     return result.stdout
 
 
-def run(cell, folder, header, netlist, vdd, iload, period=None, phases=FULL, preset=None):
+def run(cell, folder, header, netlist, vdd, iload, period=None, phases=FULL, preset=None, settle=SETTLE,
+        restart=RESTART):
     # Fingers are simulated as extracted. Merging parallel fingers into one device with ng, widths and
     # junction areas summed is not exact for the kit's PSP devices: eight 5 um fingers merged showed 20 %
     # less gate and 26 % less drain capacitance, and 10 % less supply current in this bench.
@@ -591,7 +596,7 @@ def run(cell, folder, header, netlist, vdd, iload, period=None, phases=FULL, pre
         raise BenchError(f"{header}: header not found")
     period = design.period() if period is None else period
     (folder / "driver.sp").write_text(deck(cell, pins, devices, cores[0], vdd, iload, header, cells.name, period,
-                                           phases, preset))
+                                           phases, preset, settle, restart))
     log = run_deck(folder, "driver.sp", pieces="startup" in phases)
     values = values_of(log)
     results, places = figures(values, devices, phases)

@@ -1,0 +1,271 @@
+import argparse
+import csv
+import json
+import math
+import pathlib
+import subprocess
+import sys
+import time
+
+HERE = pathlib.Path(__file__).resolve().parent
+REPOSITORY = HERE.parents[1]
+if str(REPOSITORY) not in sys.path:
+    sys.path.insert(0, str(REPOSITORY))
+
+from pauk import batch, design, driver_bench, optimiser  # noqa: E402
+from pauk.batch import ReportError  # noqa: E402
+
+SEED = 15
+BUDGET = 300
+POPULATION = 30
+RUNS = REPOSITORY / "build" / "optimiser"
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot", "sf_cold", "sf_hot", "fs_cold", "fs_hot")
+SUPPLIES = (1.08, 1.32)
+# the hypervolume's reference point: the area row and the supply row
+REFERENCE = (60000.0, 120.0)
+# pick rule: least worst supply among the finalists that meet every constraint at 18 conditions and whose
+# area estimate leaves a fifth of the area row to the laid-out floorplan; else the least area of those
+PICK_AREA = 48000.0
+CONDITION_COLUMNS = ["run", "generation", "number", "condition", *optimiser.FIGURES, "seconds", "error"]
+FINALIST_COLUMNS = ["finalist", "run", "generation", "number", "corner", "vdd", *optimiser.FIGURES, "seconds",
+                    "error"]
+
+
+def commit():
+    found = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=REPOSITORY, capture_output=True, text=True)
+    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=REPOSITORY,
+                             capture_output=True, text=True)
+    return (found.stdout.strip() or "unknown") + (" with changes" if changed.stdout.strip() else "")
+
+
+# THE RUN
+def condition_rows(records):
+    for record in records:
+        for name, outcome in record.outcomes.items():
+            row = {"run": record.run, "generation": record.generation, "number": record.number, "condition": name,
+                   "seconds": f"{outcome.get('seconds', 0.0):.1f}", "error": outcome.get("error", "")}
+            for figure in optimiser.FIGURES:
+                value = outcome.get("results", {}).get(figure)
+                row[figure] = "" if value is None else f"{value:.6g}"
+            yield row
+
+
+def write_conditions(path, records):
+    with pathlib.Path(path).open("w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=CONDITION_COLUMNS, lineterminator="\n")
+        writer.writeheader()
+        writer.writerows(condition_rows(records))
+
+
+def run(name, workers, budget, population, seed):
+    seeded = name == "seeded"
+    root = RUNS / name
+    root.mkdir(parents=True, exist_ok=True)
+    evaluation = optimiser.Evaluation(name, root, workers, screening=seeded)
+    revision = commit()
+    start = time.monotonic()
+    initial = optimiser.seed_population(evaluation, population, seed) if seeded else None
+    seeding = time.monotonic() - start
+
+    def after(generation):
+        optimiser.write_records(HERE / f"{name}_candidates.csv", evaluation.records)
+        write_conditions(HERE / f"{name}_conditions.csv", evaluation.records)
+        feasible = sum(record.feasible for record in evaluation.records)
+        print(f"{name} generation {generation}: {evaluation.simulated} simulated, {feasible} feasible, "
+              f"{time.monotonic() - start:.0f} s", flush=True)
+
+    records = optimiser.optimise(evaluation, seed, budget, population, initial, after=after)
+    wall = time.monotonic() - start
+    simulated = [record for record in records if record.status in ("simulated", "failed")]
+    summary = {"run": name, "seed": seed, "budget": budget, "population": population, "workers": workers,
+               "commit": revision, "wall_s": round(wall, 1), "seeding_s": round(seeding, 1),
+               "simulated": len(simulated), "screened": sum(record.status == "screened" for record in records),
+               "not_drawable": sum(record.status == "not drawable" for record in records),
+               "candidate_s": round(sum(record.seconds for record in simulated) / max(1, len(simulated)), 1),
+               "first_feasible": optimiser.first_feasible(records),
+               "hypervolume": optimiser.hypervolume(records, REFERENCE)}
+    (HERE / f"{name}_summary.json").write_text(json.dumps(summary, indent=2) + "\n")
+    print(json.dumps(summary, indent=2))
+    return 0
+
+
+# READING THE RUNS BACK
+def read_records(path):
+    """The candidates of a run's CSV as records, in the order they were evaluated; a garbled row fails."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise ReportError(f"{path}: file not found")
+    records = []
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        missing = [column for column in optimiser.COLUMNS if column not in (reader.fieldnames or [])]
+        if missing:
+            raise ReportError(f"{path}: missing columns {', '.join(missing)}")
+        for line, row in enumerate(reader, start=2):
+            try:
+                candidate = optimiser.parse_candidate(row)
+                record = optimiser.Record(row["run"], int(row["generation"]), int(row["number"]), row["status"],
+                                          candidate, float(row["area_um2"]), reason=row["reason"],
+                                          seconds=float(row["seconds"]))
+                if record.status == "simulated":
+                    record.worst = {figure: float(row[figure]) for figure in optimiser.FIGURES}
+                    record.places = {figure: row[f"{figure}_at"] for figure in optimiser.FIGURES}
+                    record.supply_ua = record.worst["supply_ua"]
+                    record.violation = optimiser.violations(record.worst, optimiser.constraint_bounds())
+                    if (row["feasible"] == "yes") != record.feasible:
+                        raise ValueError(f"feasible reads {row['feasible']!r} against its figures")
+                elif record.status not in ("failed", "screened", "not drawable"):
+                    raise ValueError(f"status {record.status!r}")
+            except (KeyError, ValueError, TypeError, optimiser.OptimiserError) as error:
+                raise ReportError(f"{path}: line {line}: {error}") from None
+            records.append(record)
+    return records
+
+
+# FINALISTS
+def full_run(netlist, corner, vdd, period):
+    folder = batch.worker_folder()
+    folder.mkdir(parents=True, exist_ok=True)
+    start = time.monotonic()
+    try:
+        header = driver_bench.write_header(folder / "header.spice", corner, vdd, optimiser.ILOAD)
+        results, _ = driver_bench.run(optimiser.CELL, folder / "run", header, netlist, vdd, optimiser.ILOAD, period)
+    except (driver_bench.BenchError, OSError, ValueError) as error:
+        return {"error": str(error).splitlines()[0], "seconds": time.monotonic() - start}
+    return {"results": results, "error": "", "seconds": time.monotonic() - start}
+
+
+def finalists(workers):
+    records = read_records(HERE / "seeded_candidates.csv") + read_records(HERE / "unseeded_candidates.csv")
+    chosen = optimiser.finalists(records)
+    if not chosen:
+        raise ReportError("no feasible candidate in either run, so there is no finalist")
+    folder = RUNS / "finalists"
+    folder.mkdir(parents=True, exist_ok=True)
+    points, owners = [], []
+    for index, record in enumerate(chosen):
+        candidate_sizes = optimiser.sizes(record.candidate)
+        _, _, netlist = optimiser.drawn(candidate_sizes)
+        path = folder / f"finalist_{index}.spice"
+        path.write_text(netlist)
+        period = 1 / design.frequency(candidate_sizes)
+        for vdd in SUPPLIES:
+            for corner in CORNERS:
+                points.append((str(path.resolve()), corner, vdd, period))
+                owners.append((index, record, corner, vdd))
+    outcomes = batch.run_points(full_run, points, folder / "workers", workers)
+    with (HERE / "finalists.csv").open("w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=FINALIST_COLUMNS, lineterminator="\n")
+        writer.writeheader()
+        for (index, record, corner, vdd), outcome in zip(owners, outcomes):
+            row = {"finalist": index, "run": record.run, "generation": record.generation, "number": record.number,
+                   "corner": corner, "vdd": f"{vdd:g}", "seconds": f"{outcome['seconds']:.1f}",
+                   "error": outcome["error"]}
+            for figure in optimiser.FIGURES:
+                value = outcome.get("results", {}).get(figure)
+                row[figure] = "" if value is None else f"{value:.6g}"
+            writer.writerow(row)
+    print(f"{len(chosen)} finalists at {len(CORNERS) * len(SUPPLIES)} conditions, commit {commit()}")
+    return 0
+
+
+# REPORT
+def read_finalists(path):
+    """Each finalist's figures at every corner and supply; a garbled or missing condition fails."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise ReportError(f"{path}: file not found")
+    found = {}
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        missing = [column for column in FINALIST_COLUMNS if column not in (reader.fieldnames or [])]
+        if missing:
+            raise ReportError(f"{path}: missing columns {', '.join(missing)}")
+        for line, row in enumerate(reader, start=2):
+            try:
+                index = int(row["finalist"])
+                where = (row["corner"], float(row["vdd"]))
+                entry = found.setdefault(index, {"source": (row["run"], int(row["generation"]), int(row["number"])),
+                                                 "conditions": {}})
+                if where in entry["conditions"]:
+                    raise ValueError(f"{where[0]} at {where[1]:g} V given twice")
+                if row["error"]:
+                    entry["conditions"][where] = {"error": row["error"]}
+                else:
+                    entry["conditions"][where] = {figure: float(row[figure]) for figure in optimiser.FIGURES}
+            except (KeyError, ValueError) as error:
+                raise ReportError(f"{path}: line {line}: {error}") from None
+    for index, entry in found.items():
+        absent = [f"{corner} at {vdd:g} V" for vdd in SUPPLIES for corner in CORNERS
+                  if (corner, vdd) not in entry["conditions"]]
+        if absent:
+            raise ReportError(f"{path}: finalist {index} has no figures for {', '.join(absent)}")
+    return found
+
+
+def qualification(entry, bounds):
+    """The worst of each figure over the 18 conditions with where it lies, and the constraints it breaks;
+    a failed run breaks every constraint."""
+    failed = [f"{corner} at {vdd:g} V: {values['error']}" for (corner, vdd), values in entry["conditions"].items()
+              if "error" in values]
+    if failed:
+        return {}, {}, failed
+    worst, places = {}, {}
+    for (corner, vdd), values in entry["conditions"].items():
+        for figure in optimiser.FIGURES:
+            if figure not in worst or values[figure] > worst[figure]:
+                worst[figure], places[figure] = values[figure], f"{corner} at {vdd:g} V"
+    broken = [f"{figure} {worst[figure]:.4g} at {places[figure]}, bound {bounds[figure]:.4g}"
+              for figure in optimiser.FIGURES if worst[figure] > bounds[figure]]
+    return worst, places, broken
+
+
+def choose(entries, areas, bounds, limit=PICK_AREA):
+    """The pick rule of README.md: the index of the pick, or None when no finalist qualifies."""
+    qualified = []
+    for index, entry in entries.items():
+        worst, _, broken = qualification(entry, bounds)
+        if not broken:
+            qualified.append((index, areas[index], worst["supply_ua"]))
+    if not qualified:
+        return None
+    small = [item for item in qualified if item[1] <= limit]
+    if small:
+        return min(small, key=lambda item: (item[2], item[1]))[0]
+    return min(qualified, key=lambda item: (item[1], item[2]))[0]
+
+
+def convergence(records, reference=REFERENCE):
+    """Hypervolume after each simulated candidate, in the order they ran."""
+    series, seen = [], []
+    for record in records:
+        if record.status not in ("simulated", "failed"):
+            continue
+        seen.append(record)
+        series.append(optimiser.hypervolume(seen, reference))
+    return series
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 studies/optimiser/run.py")
+    parser.add_argument("--run", choices=("seeded", "unseeded"))
+    parser.add_argument("--finalists", action="store_true")
+    parser.add_argument("--workers", type=int, default=2)
+    parser.add_argument("--budget", type=int, default=BUDGET)
+    parser.add_argument("--population", type=int, default=POPULATION)
+    parser.add_argument("--seed", type=int, default=SEED)
+    arguments = parser.parse_args(argv)
+    try:
+        if arguments.run:
+            return run(arguments.run, arguments.workers, arguments.budget, arguments.population, arguments.seed)
+        if arguments.finalists:
+            return finalists(arguments.workers)
+    except (ReportError, optimiser.OptimiserError, OSError) as error:
+        print(f"optimiser: {error}", file=sys.stderr)
+        return 1
+    parser.error("nothing to do: give --run or --finalists")
+    return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,93 @@
+# Optimiser
+
+charge_pump (clock_buffer_recycling, pump_core and the reservoir) is sized by pymoo's NSGA-II against two objectives, the area of charge_pump and the worst supply current over the conditions below. Each candidate is drawn by PAUK at its sizes and simulated with a short form of the driver bench on the schematic charge_pump. The fitted pump model (doc/model.md) seeds the first population and screens the candidates that it shows far outside a row. The code is pauk/optimiser.py, and studies/optimiser/run.py runs it.
+
+## Variables
+
+The optimiser codes every variable on 0 to 1 and rounds it to its grid, so that NSGA-II's crossover and mutation treat the whole box alike. A capacitor's units are those of one kind, so that its area is a count of units.
+
+| Variable | Box | Grid | Sets |
+|---|---|---|---|
+| frequency | 5 to 40 MHz | 0.5 MHz | [clock] frequency, read by every bench |
+| flying_kind | mim, mos, mos_mim | | C1 and C2 |
+| flying_rows, flying_columns | 1 to 3, 1 to 4 | 1 | units of each flying capacitor |
+| reservoir_kind | mim, mos, mos_mim | | the reservoir |
+| reservoir_rows, reservoir_columns | 1 to 6, 1 to 6 | 1 | units of the reservoir |
+| pmos_finger, pmos_fingers | 0.5 to 5 um, 1 to 10 | 0.05 um, 1 | MP1 and MP2, L 0.13 um |
+| nmos_finger, nmos_fingers | 0.5 to 5 um, 1 to 10 | 0.05 um, 1 | MN1 and MN2, L 0.13 um |
+| last_scale | 0.25 to 1.5 | 0.05 | last stages and soft-start pass gates, of 40/120 um (5 and 10 um fingers) |
+| chain_scale | 0.25 to 2 | 0.05 | the stage before them, the NAND and the NOR, of 3/8, 8/12 and 4/8 um |
+| s3_scale | 0.25 to 3 | 0.05 | S3, of 10/30 um |
+| delay_length | 2 to 40 um | 0.5 um | the rppd of the recycling delay, 0.5 um wide |
+
+A MIM unit is one cap_cmim of 40.8 um (2.50 pF typical). A MOS unit is one lv PMOS capacitor of w = 70 um, l = 3 um and 7 fingers (210 um2 of gate), and a mos_mim unit is the same with a cap_cmim stacked over it (section MOS capacitors below). The widths that the scales multiply are those of the first sizing, held in pauk/optimiser.py, so that a scale does not depend on what designs/switch_driver.toml holds.
+
+## Objectives and constraints
+
+The area is that of the three cells drawn by PAUK at the candidate's sizes (their bounding boxes), plus an allowance of 15 % for the VSS ring around them and the wiring between them, since charge_pump is not laid out yet. The next issue compares it with the laid-out cell.
+
+| Constraint | Bound | From |
+|---|---|---|
+| vneg_v | at most -0.935 V | vneg row, -0.85 V, with a 10 % margin |
+| supply_ua | at most 108 uA | supply row, 120 uA, with a 10 % margin |
+| ripple_mv | at most 18 mV | ripple row, 20 mV, with a 10 % margin |
+| startup_us | at most 9 us | startup row, 10 us, with a 10 % margin |
+| stress_v | at most 1.63 V | stress row, 1.65 V, less 20 mV |
+| junction_v | at most 0.48 V | the project's junction_v row, 0.5 V, less 20 mV |
+| skew_settled_ps | at most 25 ps | studies/pump_bench, skew bound |
+| skew_first_ps | at most 30 ps | studies/pump_bench, skew bound |
+
+The bounds are read from the locked limits and the project's configuration with the margins of "PAUK switch driver architecture", section Studies. Each constraint is the worst figure over the conditions, normalised by its bound. A candidate whose drawing fails or any of whose runs fails (an ngspice error, time-step trouble, a missing measure, a pump that has not settled) is infeasible with every constraint broken, and never passes.
+
+## Conditions
+
+The conditions are the worst of each figure in the latest 18-condition table, that of the conventional pump in studies/pump_bench, as finding S6 of the design review asks. They are chosen again after each check of the finalists (section Finalists).
+
+| Condition | Form | Worst there |
+|---|---|---|
+| ss_cold, 1.08 V | settled window | VNEG |
+| ss_hot, 1.08 V | settled window | VNEG with recycling (finding R8) |
+| ff_cold, 1.32 V | settled window | ripple |
+| tt, 1.32 V | settled window | settled stress |
+| ff_hot, 1.32 V | settled window | supply current |
+| sf_cold, 1.32 V | start-up, stop and restart | junction_v (0.493 V extracted) |
+| ss_cold, 1.32 V | start-up, stop and restart | junction_v (0.481 V) |
+| ff_cold, 1.32 V | start-up, stop and restart | start-up stress |
+
+The short bench is the driver bench (pauk/driver_bench.py) run in one of two forms, each one ngspice process with `.options klu` on the schematic charge_pump:
+
+- The settled window starts from the model's VNEG at that condition (N1 at VNEG, N2 at ground), settles at the 1 ns step for eight of the pump's output time constants C_reservoir / (2 C f), at least 1 us, and then runs the bench's own settled phase: 1 us and 20 periods at the 100 ps step. It gives vneg_v, supply_ua, ripple_mv, the settled skew, and the stress and junction figures of the settled phase.
+- The start-up runs the bench's start-up from 0 V (pieces of 1 us until VNEG moves by less than 1 % from one piece to the next, at most 12), its 10 us clock stop and its 3 us restart. It gives startup_us, the first-edge skew, and the stress and junction figures of all three phases.
+
+## Model seeding and screening
+
+The seeded run draws 300 points of a Latin hypercube over the box (seed 15), evaluates the model at its settled conditions that have fitted constants (ss_cold and ss_hot at 1.08 V, ff_cold and ff_hot at 1.32 V), and lets NSGA-II's own survival choose the first 30: the model's worst VNEG and the hand ripple Iout / (2 f C_reservoir) at the low MIM corner are its constraints, and area and the model's worst supply its objectives. A point outside the model's stated domain at any of those conditions is not chosen.
+
+Each candidate of the seeded run is screened before it is simulated. It is screened out when, at a condition inside the model's domain, the model's VNEG lies above -0.935 V by more than the screening margin (above -0.935 x (1 - m)), or the model's supply floor lies above 108 uA by more than the margin. The supply floor is the model's supply with the buffer's own switching left out, a lower bound for any buffer, because the model was fitted with one fixed buffer while the optimiser sizes it. A screened candidate takes the model's figures as its constraints and counts as infeasible, and it is not counted in the budget of simulated candidates. The margin m is 0.15, wider than the model's worst error inside its domain on the joint-variation points (studies/model/README.md).
+
+The unseeded run starts from pymoo's Latin hypercube with the same seed and screens nothing. Both runs have the same budget.
+
+## Run
+
+| Setting | Value |
+|---|---|
+| seed | 15 |
+| population | 30 |
+| budget | 300 simulated candidates; the generation that reaches it is finished |
+| generations | 100 at most, should screening leave too few candidates to simulate |
+| workers | 2, one ngspice thread and one run folder each, on 2 cores |
+
+    python3 studies/optimiser/run.py --run seeded --workers 2
+    python3 studies/optimiser/run.py --run unseeded --workers 2
+
+## Pick rule
+
+This rule was written before the runs.
+
+1. The finalists are the nondominated feasible candidates of both runs, in area and worst supply. If there are more than five, five are taken spread along the front by area, its two ends among them.
+2. Each finalist is run with the full driver bench on the schematic charge_pump at all 18 conditions (nine corners at 1.08 and 1.32 V), in the bench's full form with its settled window after the start-up.
+3. A finalist qualifies when its worst figures over the 18 conditions meet every constraint above.
+4. Of the qualifying finalists, the pick is the one with the least worst supply among those with an area estimate of at most 48,000 um2, which leaves a fifth of the area row to the laid-out floorplan beyond the allowance. If none is that small, the pick is the qualifying finalist with the least area.
+5. If no finalist qualifies, nothing is picked, the sizing stays, and the report says which constraint each finalist broke and where.
+
+The pick is written into designs/switch_driver.toml, with its budget table recomputed.
