@@ -44,6 +44,8 @@ studies: gds
 	$(PYTHON) studies/model/feasible_map.py --workers 2
 	$(PYTHON) studies/model/benchmark.py
 	$(PYTHON) studies/model/across.py
+	$(PYTHON) studies/model/joint.py --workers 2
+	$(PYTHON) studies/model/joint.py --recheck --workers 2
 	$(PYTHON) studies/softstart_detector/run.py --workers 2
 	$(PYTHON) studies/softstart_detector/bounds.py --workers 2
 	$(PYTHON) studies/pump_bench/run.py

@@ -151,6 +151,9 @@ def parse(path, line, values):
                 raise SweepError(f"{path}: line {line}: column {column}: "
                                  f"must be {'> 0' if name == 'supply' else 'non-zero'}, got {values[column]!r}")
             setattr(point, name, value * factor)
+        if model.overloaded(point.c, point.iout, point.f, point.vdd):
+            raise SweepError(f"{path}: line {line}: outside the model's domain, overloaded, "
+                             + model.overload_text(point.c, point.iout, point.f, point.vdd))
         return point
 
     # a failed run keeps whatever inputs it has, and its results are never read
@@ -240,7 +243,7 @@ def table(rows, constants):
             entries.append(entry)
             continue
 
-        if point.modelled:
+        if point.modelled and not model.overloaded(point.c, point.iout, point.f, point.vdd):
             arguments = (point.c, point.w, point.iout, point.f, point.vdd, point.alpha, point.beta,
                          constants[point.condition])
             entry["vneg_model_v"] = float(model.vneg(*arguments))

@@ -256,3 +256,22 @@ def test_condition_must_name_its_corner_and_supply(tmp_path, condition, corner, 
 def test_condition_name():
     assert fit.condition_name("tt", 1.2) == "tt_1v20"
     assert fit.condition_name("ss_cold", 1.08) == "ss_cold_1v08"
+
+
+# OVERLOADED ROWS
+def test_overloaded_good_row_fails(tmp_path):
+    # 80 uA at 2 pF and 5 MHz takes 4 V per half period against 1.08 V
+    rows = synthetic_rows()[:3]
+    rows[2].update(c_pf=2.0, iout_ua=80.0, f_mhz=5.0)
+    with pytest.raises(fit.SweepError, match=r"line 4: outside the model's domain, overloaded, Iout/\(2 C f\) = 4 V"):
+        fit.read_sweeps(write_sweeps(tmp_path / "sweeps.csv", rows))
+
+
+def test_overloaded_failed_row_is_listed_without_a_model(tmp_path):
+    rows = synthetic_rows()[:4]
+    rows[3].update(c_pf=2.0, iout_ua=80.0, f_mhz=5.0, status="drift 9 mV", vneg_v="", supply_ua="")
+    points = fit.read_sweeps(write_sweeps(tmp_path / "sweeps.csv", rows))
+    entries = fit.table(points, {"ss_cold_1v08": KNOWN["ss_cold_1v08"][1]})
+    assert entries[3]["passed"] is None and entries[3]["status"] == "drift 9 mV"
+    assert entries[3]["vneg_model_v"] is None and entries[3]["supply_model_ua"] is None
+    assert all(entry["passed"] for entry in entries[:3])

@@ -1,4 +1,6 @@
+import csv
 import math
+import pathlib
 
 import numpy as np
 import pytest
@@ -155,3 +157,126 @@ def test_constants_file_missing_key(tmp_path):
 def test_constants_file_missing(tmp_path):
     with pytest.raises(ValueError, match="file not found"):
         model.Constants.load(tmp_path / "absent.json")
+
+
+# DOMAIN
+INSIDE = {"c": 10e-12, "w": 20e-6, "iout": 20e-6, "f": 20e6, "vdd": 1.08, "alpha": 0.1, "beta": 0.1}
+BOUNDS = [
+    ("c", 1.80133e-12, 21.995e-12), ("w", 2e-6, 200e-6), ("iout", 5e-6, 80e-6), ("f", 5e6, 40e6),
+    ("vdd", 1.08, 1.32), ("alpha", 0.0, 0.2), ("beta", 0.0, 0.4),
+]
+NEAR = 1e-3   # well past the 1e-5 tolerance of the written ranges
+
+
+def edge(value, outward):
+    if value == 0:
+        return -NEAR if outward else NEAR
+    return value * (1 - NEAR) if outward else value * (1 + NEAR)
+
+
+def test_domain_inside_is_empty():
+    assert model.domain(**INSIDE) == []
+    for condition in model.CONDITIONS:
+        assert model.domain(**dict(INSIDE, vdd=model.CONDITIONS[condition][0]), condition=condition) == []
+
+
+@pytest.mark.parametrize("name, low, high", BOUNDS)
+def test_domain_each_bound_both_sides(name, low, high):
+    assert model.domain(**dict(INSIDE, **{name: edge(low, False)})) == []
+    assert model.domain(**dict(INSIDE, **{name: high * (1 - NEAR)})) == []
+    below = model.domain(**dict(INSIDE, **{name: edge(low, True)}))
+    above = model.domain(**dict(INSIDE, **{name: high * (1 + NEAR)}))
+    assert len(below) == 1 and below[0].startswith(f"{name} = ") and "is below the fitted" in below[0]
+    assert len(above) == 1 and above[0].startswith(f"{name} = ") and "is above the fitted" in above[0]
+
+
+def test_domain_bound_itself_is_inside():
+    for name, low, high in BOUNDS:
+        assert model.domain(**dict(INSIDE, **{name: low})) == [], name
+        assert model.domain(**dict(INSIDE, **{name: high})) == [], name
+
+
+def test_domain_holds_c_and_vdd_to_the_condition():
+    point_of = dict(INSIDE, c=2.0e-12, vdd=1.32)
+    assert model.domain(**point_of, condition="ff_cold_1v32") == []
+    reasons = model.domain(**point_of, condition="ff_hot_1v32")
+    assert reasons == ["c = 2e-12 F is below the fitted 2.19904e-12 F of ff_hot_1v32"]
+    reasons = model.domain(**point_of, condition="ss_cold_1v08")
+    assert reasons == ["vdd = 1.32 V is above the fitted 1.08 V of ss_cold_1v08"]
+
+
+def test_domain_unknown_condition_raises():
+    with pytest.raises(ValueError, match="no fitted range for condition 'tt_1v08'"):
+        model.domain(**INSIDE, condition="tt_1v08")
+
+
+@pytest.mark.parametrize("name", ["c", "iout", "alpha"])
+def test_domain_flags_nan_without_raising(name):
+    assert model.domain(**dict(INSIDE, **{name: math.nan})) == [f"{name} is NaN"]
+
+
+@pytest.mark.parametrize("value", ["2e-5", None, [20e-6], True])
+def test_domain_flags_a_garbled_input(value):
+    assert model.domain(**dict(INSIDE, iout=value)) == [f"iout is not a number: {value!r}"]
+
+
+# OVERLOAD
+# At C = 2 pF and f = 5 MHz the load of 21.6 uA takes C VDD at 1.08 V in each half period.
+OVERLOAD = dict(INSIDE, c=2e-12, f=5e6, iout=21.6e-6, alpha=0.0, beta=0.0)
+
+
+@pytest.mark.parametrize("function, figure", [(model.vneg, "vneg"), (model.supply, "supply")])
+def test_overload_bound_both_sides(function, figure):
+    under = dict(OVERLOAD, iout=21.6e-6 * (1 - NEAR))
+    over = dict(OVERLOAD, iout=21.6e-6 * (1 + NEAR))
+    assert model.domain(**under) == []
+    assert np.isfinite(function(**under, constants=IDEAL))
+    assert model.overloaded(over["c"], over["iout"], over["f"], over["vdd"])
+
+    reasons = model.domain(**over)
+    assert len(reasons) == 1 and reasons[0].startswith("overloaded, Iout/(2 C f) = 1.081 V exceeds VDD")
+    with pytest.raises(model.DomainError) as raised:
+        function(**over, constants=IDEAL)
+    assert str(raised.value) == (f"{figure}: overloaded, Iout/(2 C f) = 1.081 V exceeds VDD (c = 2e-12 F, "
+                                 "iout = 2.16216e-05 A, f = 5e+06 Hz, vdd = 1.08 V)")
+    assert isinstance(raised.value, ValueError)
+
+
+def test_ideal_vneg_reaches_zero_at_the_overload_bound():
+    # with no RC loss and no parasitics the load loss Iout / (2 C f) takes the whole gain VDD
+    assert model.vneg(**OVERLOAD, constants=IDEAL) == pytest.approx(0.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("function", [model.vneg, model.supply])
+def test_overload_of_one_array_element(function):
+    capacitances = np.array([10e-12, 2e-12 * (1 - NEAR), 10e-12, 1.9e-12])
+    with pytest.raises(model.DomainError, match=r": overloaded at element \(1,\) \(2 of 4\), .*c = 1.998e-12 F"):
+        function(**dict(OVERLOAD, c=capacitances), constants=IDEAL)
+
+
+def test_overload_in_a_grid():
+    capacitances = np.array([2e-12, 10e-12])[:, None]
+    frequencies = np.array([40e6, 5e6])[None, :]
+    with pytest.raises(model.DomainError, match=r"vneg: overloaded at element \(0, 1\) \(1 of 4\)"):
+        model.vneg(capacitances, 20e-6, 30e-6, frequencies, 1.08, 0.0, 0.0, IDEAL)
+
+
+def test_overload_grid_mask():
+    mask = model.overloaded(np.array([1e-12, 2e-12, 10e-12]), 30e-6, 5e6, np.array([1.08, 1.32, 1.08]))
+    assert mask.tolist() == [True, True, False]
+
+
+def test_ranges_are_those_of_the_sweeps():
+    rows = list(csv.DictReader((pathlib.Path(__file__).parents[1] / "studies" / "model" / "sweeps.csv").open()))
+    assert len(rows) == 216 and all(row["status"] == "ok" for row in rows)
+    columns = {"w": ("w_um", 1e-6), "iout": ("iout_ua", 1e-6), "f": ("f_mhz", 1e6), "alpha": ("alpha", 1.0),
+               "beta": ("beta", 1.0)}
+    for name, (column, factor) in columns.items():
+        values = [float(row[column]) * factor for row in rows]
+        assert model.RANGES[name] == pytest.approx((min(values), max(values)), rel=1e-12), name
+    assert set(model.CONDITIONS) == {row["condition"] for row in rows}
+    for condition, (vdd, c_range) in model.CONDITIONS.items():
+        own = [row for row in rows if row["condition"] == condition]
+        assert {float(row["vdd"]) for row in own} == {vdd}
+        values = [float(row["c_pf"]) * 1e-12 for row in own]
+        assert c_range == pytest.approx((min(values), max(values)), rel=1e-12), condition

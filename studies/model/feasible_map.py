@@ -22,8 +22,10 @@ IOUT = 20e-6
 FREQUENCY = 20e6
 
 # MAP
+# The map reaches past the fitted ranges, which it draws as a dashed box (drawn C of the C sweep).
 C_RANGE = (1e-12, 40e-12)
 W_RANGE = (1e-6, 1000e-6)
+DRAWN_C_FITTED = (2e-12, 20e-12)
 STEPS = 161
 
 # BOUNDARY POINTS SIMULATED
@@ -36,18 +38,25 @@ def mim_scale(condition):
 
 
 def evaluate(fitted, c, w):
-    # c is the drawn C per phase, which each condition's MIM corner scales
-    vneg = model.vneg(c * mim_scale(VNEG_CONDITION), w, IOUT, FREQUENCY, VNEG_CONDITION[2], 0.0, 0.0,
-                      fitted[VNEG_CONDITION[0]])
-    supply = model.supply(c * mim_scale(SUPPLY_CONDITION), w, IOUT, FREQUENCY, SUPPLY_CONDITION[2], 0.0, 0.0,
-                          fitted[SUPPLY_CONDITION[0]])
-    return vneg, supply
+    # c is the drawn C per phase, which each condition's MIM corner scales. The model refuses an
+    # overloaded point, so the grid is evaluated only where the load leaves charge, and NaN elsewhere.
+    results = []
+    for condition, function in ((VNEG_CONDITION, model.vneg), (SUPPLY_CONDITION, model.supply)):
+        name, _, vdd = condition
+        scaled, widths = np.broadcast_arrays(np.asarray(c, dtype=float) * mim_scale(condition), w)
+        served = ~model.overloaded(scaled, IOUT, FREQUENCY, vdd)
+        values = np.full(scaled.shape, np.nan)
+        values[served] = function(scaled[served], widths[served], IOUT, FREQUENCY, vdd, 0.0, 0.0, fitted[name])
+        results.append(values if values.ndim else float(values))
+    return tuple(results)
 
 
 def crossing(function, low, high, target):
     """Bisection on a log scale for function(x) = target; None when the range holds no crossing."""
     below = function(low) - target
     above = function(high) - target
+    if not (np.isfinite(below) and np.isfinite(above)):
+        raise ValueError(f"no model value at the ends of {low:g} to {high:g}")
     if below * above > 0:
         return None
     for _ in range(60):
@@ -78,6 +87,7 @@ def boundary(fitted):
 def plot(path, c, w, vneg, supply, checked):
     import matplotlib
     matplotlib.use("Agg")
+    import matplotlib.patches
     import matplotlib.pyplot as plt
 
     figure, axes = plt.subplots(figsize=(7, 5))
@@ -87,6 +97,11 @@ def plot(path, c, w, vneg, supply, checked):
     axes.clabel(lines, fmt="%.2f V")
     lines = axes.contour(c * 1e12, w * 1e6, supply * 1e6, levels=[60, 90, SUPPLY_LIMIT * 1e6, 150], colors="tab:red")
     axes.clabel(lines, fmt="%.0f uA")
+    axes.add_patch(matplotlib.patches.Rectangle(
+        (DRAWN_C_FITTED[0] * 1e12, model.RANGES["w"][0] * 1e6), (DRAWN_C_FITTED[1] - DRAWN_C_FITTED[0]) * 1e12,
+        (model.RANGES["w"][1] - model.RANGES["w"][0]) * 1e6, fill=False, linestyle="--", color="0.4",
+        label="fitted ranges of C and W"))
+    axes.legend(loc="upper left", fontsize=8)
     for row in checked:
         axes.plot(row["c_set_pf"], row["w_um"], "ko")
         axes.annotate(f"{row['figure']} sim {row['simulated']:.3g}", (row["c_set_pf"], row["w_um"]),

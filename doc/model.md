@@ -59,7 +59,37 @@ Every function takes and returns SI units (F, m, A, Hz, V). The sweep CSV and th
 
 R' and C' lump MP and MN at the fixed ratio of W to W/2, so a sweep that changes wn_um against w_um is not described by them. Alpha and beta are the explicit capacitors of the sweep benches, from N1 or N2 and from A or B to ground, as a ratio to C.
 
-Any input out of its range (C, W, f or VDD not above 0, Iout, alpha or beta below 0, NaN or infinity) raises ValueError naming the input. The functions take numpy arrays, so a grid of C against W is one call.
+Any input that has no physical meaning (C, W, f or VDD not above 0, Iout, alpha or beta below 0, NaN or infinity) raises ValueError naming the input. The functions take numpy arrays, so a grid of C against W is one call.
+
+## Domain
+
+The constants are only known where the sweeps put them, so the model states its domain. A point is inside when every input lies in its fitted range and the pump is not overloaded.
+
+| Input | Fitted range | Set by |
+|---|---|---|
+| C as simulated | 1.80133 to 18.0026 pF at low MIM (ss_cold, ff_cold) | C sweep, 2 to 20 pF drawn |
+| | 2.00018 to 19.9988 pF at typical MIM (tt) | |
+| | 2.19904 to 21.995 pF at high MIM (ss_hot, ff_hot) | |
+| W | 2 to 200 um | W sweep |
+| Iout | 5 to 80 uA | Iout sweeps |
+| f | 5 to 40 MHz | f sweep |
+| alpha | 0 to 0.2 | alpha sweep |
+| beta | 0 to 0.4 | beta sweep |
+| VDD | 1.08, 1.20 and 1.32 V, each condition at its own supply | the six conditions |
+
+Each range is the least and greatest value of its column over the 216 rows of studies/model/sweeps.csv, the data behind fit.json, and tests/test_model.py reads them back from that file. The CSV keeps six significant digits, so a bound is met within 1e-5 of its value. Across the six conditions C spans 1.80133 to 21.995 pF and VDD 1.08 to 1.32 V.
+
+### Overload
+
+The gain and the load loss share the denominator C_T, and the numerator of |VNEG| is C VDD - RC loss - Iout / (2f). C VDD is the charge that a flying capacitor hands over in one half period, and Iout / (2f) is the charge that the load takes in the same time. When Iout / (2 C f) exceeds VDD the numerator is negative even with no RC loss, so the model gives a positive VNEG that no constant of the fit can correct, and the pump no longer pumps. `vneg()` and `supply()` therefore raise `DomainError`, a ValueError subclass, for such a point. The message names the figure, the value of Iout / (2 C f) and the inputs c, iout, f and vdd, and for an array it names the first overloaded element and the count. One overloaded element refuses the whole call, so a grid that can reach the bound must mask it first with `overloaded(c, iout, f, vdd)`, as the feasible map does.
+
+The bound is the loosest that the load term allows. With RC loss or a top-plate parasitic the model's VNEG reaches 0 V at a lower load, and the sweeps only reach Iout / (2 C f) = 0.278 V (the C sweep's 1.80 pF at low MIM, 20 uA, 20 MHz). A point between that and VDD is inside the domain, and the joint-variation study (studies/model/README.md) shows what the model is worth there.
+
+### Domain check
+
+`domain(c, w, iout, f, vdd, alpha, beta, condition=None)` returns the reasons why one point is outside, and an empty list inside. It never raises for a point: NaN, a value that is not one real number, each range and the overload each give a reason that starts with the input's name (or "overloaded"). With a condition name such as ss_cold_1v08, C and VDD are held to that condition's own range, and without one to the span of the six conditions. A condition with no fitted constants raises ValueError. The optimiser calls it with each of its conditions and screens a candidate only when every list is empty.
+
+`vneg()` and `supply()` refuse only the overload. Outside the fitted ranges they still answer, because the feasible map reaches past the ranges and the fit's own tests use other values, so a caller that needs the ranges asks `domain()`. `pauk.fit` stops on a good sweep row that is overloaded, naming its line, and lists a failed one without model values.
 
 ## Fit
 
@@ -101,6 +131,8 @@ The tests compare the model with hand calculations at VDD 1.08 V, Iout 20 uA, C 
 | as above, α = 0.05 instead | I_VDD = 20 + 20.571 = 40.571 uA |
 | as above, C_buf = 2 pF instead | I_VDD = 20 + 43.2 = 63.2 uA |
 | as above, C_buf = 0, I_leak = 1.5 uA, at 20 and 40 MHz | I_VDD = 21.5 uA at both |
+| k' = k'' = 0, α = β = 0, C' = 0, C 2 pF, f 5 MHz, Iout 21.6 uA | Iout / (2 C f) = 1.08 V, VNEG = 0 V, the overload bound |
+| as above, Iout 0.1 % higher | DomainError, Iout / (2 C f) = 1.081 V |
 
 The first case is tight enough to catch a wrong factor on the load term (Iout / (4 C f) gives -1.055 V, Iout / (C f) gives -0.98 V). The load loss agrees with the 0.056 V of the VNEG budget in "PAUK switch driver architecture", section Budgets, which is the same term for 9 pF at the low MIM corner. The fit recovers known constants to 1e-3 from sweeps made by the model itself.
 
