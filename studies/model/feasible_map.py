@@ -22,7 +22,7 @@ IOUT = 20e-6
 FREQUENCY = 20e6
 
 # MAP
-# The map reaches past the fitted ranges, which it draws as a dashed box (drawn C of the C sweep).
+# The map reaches past the fitted ranges, which it draws as a dotted box (drawn C of the C sweep).
 C_RANGE = (1e-12, 40e-12)
 W_RANGE = (1e-6, 1000e-6)
 DRAWN_C_FITTED = (2e-12, 20e-12)
@@ -99,7 +99,7 @@ def plot(path, c, w, vneg, supply, checked):
     axes.clabel(lines, fmt="%.0f uA")
     axes.add_patch(matplotlib.patches.Rectangle(
         (DRAWN_C_FITTED[0] * 1e12, model.RANGES["w"][0] * 1e6), (DRAWN_C_FITTED[1] - DRAWN_C_FITTED[0]) * 1e12,
-        (model.RANGES["w"][1] - model.RANGES["w"][0]) * 1e6, fill=False, linestyle="--", color="0.4",
+        (model.RANGES["w"][1] - model.RANGES["w"][0]) * 1e6, fill=False, linestyle=":", linewidth=1.5, color="black",
         label="fitted ranges of C and W"))
     axes.legend(loc="upper left", fontsize=8)
     for row in checked:
