@@ -122,6 +122,9 @@ C_RANGE = (min(low for _, (low, _) in CONDITIONS.values()), max(high for _, (_, 
 VDD_RANGE = (min(vdd for vdd, _ in CONDITIONS.values()), max(vdd for vdd, _ in CONDITIONS.values()))
 # The sweep CSV keeps six significant digits, so a bound is met within this fraction of itself.
 RANGE_TOLERANCE = 1e-5
+# The largest load loss Iout / (2 C f) of the sweeps. Past it the joint-variation points missed by up to
+# 104 % as the pump neared collapse, long before the overload bound (studies/model/README.md).
+LOAD_LOSS_MAXIMUM = 0.277573
 UNITS = {"c": "F", "w": "m", "iout": "A", "f": "Hz", "vdd": "V", "alpha": "", "beta": ""}
 
 
@@ -206,8 +209,11 @@ def domain(c, w, iout, f, vdd, alpha, beta, condition=None):
 
     if {"c", "iout", "f", "vdd"} <= found.keys():
         load = (found["c"], found["iout"], found["f"], found["vdd"])
+        loss = float(load_loss(*load[:3]))
         if overloaded(*load):
             reasons.append("overloaded, " + overload_text(*load))
+        elif loss > LOAD_LOSS_MAXIMUM * (1 + RANGE_TOLERANCE):
+            reasons.append(f"Iout/(2 C f) = {loss:.4g} V is above the fitted {LOAD_LOSS_MAXIMUM:.4g} V")
     return reasons
 
 

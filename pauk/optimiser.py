@@ -350,7 +350,7 @@ def predict(candidate, parts, fitted, conditions=CONDITIONS):
         if condition.form != "settled" or condition.name not in fitted:
             continue
         inputs = model_inputs(candidate, condition, parts)
-        reasons = model.domain(*inputs)
+        reasons = model.domain(*inputs, condition=condition.name)
         if reasons:
             found[condition.name] = {"domain": reasons}
             continue

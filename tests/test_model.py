@@ -160,7 +160,8 @@ def test_constants_file_missing(tmp_path):
 
 
 # DOMAIN
-INSIDE = {"c": 10e-12, "w": 20e-6, "iout": 20e-6, "f": 20e6, "vdd": 1.08, "alpha": 0.1, "beta": 0.1}
+# 10 uA keeps Iout / (2 C f) inside its own bound at the lowest C of the ranges
+INSIDE = {"c": 10e-12, "w": 20e-6, "iout": 10e-6, "f": 20e6, "vdd": 1.08, "alpha": 0.1, "beta": 0.1}
 BOUNDS = [
     ("c", 1.80133e-12, 21.995e-12), ("w", 2e-6, 200e-6), ("iout", 5e-6, 80e-6), ("f", 5e6, 40e6),
     ("vdd", 1.08, 1.32), ("alpha", 0.0, 0.2), ("beta", 0.0, 0.4),
@@ -196,6 +197,16 @@ def test_domain_bound_itself_is_inside():
         assert model.domain(**dict(INSIDE, **{name: high})) == [], name
 
 
+@pytest.mark.parametrize("factor, inside", [(1 - NEAR, True), (1 + NEAR, False)])
+def test_domain_load_loss_both_sides(factor, inside):
+    # 40 uA at 20 MHz from C = Iout / (2 f loss), moved either side of the fitted largest loss
+    c = 40e-6 / (2 * 20e6 * model.LOAD_LOSS_MAXIMUM * factor)
+    reasons = model.domain(**dict(INSIDE, c=c, iout=40e-6))
+    assert (reasons == []) is inside
+    if not inside:
+        assert reasons == [f"Iout/(2 C f) = {model.LOAD_LOSS_MAXIMUM * factor:.4g} V is above the fitted 0.2776 V"]
+
+
 def test_domain_holds_c_and_vdd_to_the_condition():
     point_of = dict(INSIDE, c=2.0e-12, vdd=1.32)
     assert model.domain(**point_of, condition="ff_cold_1v32") == []
@@ -229,7 +240,8 @@ OVERLOAD = dict(INSIDE, c=2e-12, f=5e6, iout=21.6e-6, alpha=0.0, beta=0.0)
 def test_overload_bound_both_sides(function, figure):
     under = dict(OVERLOAD, iout=21.6e-6 * (1 - NEAR))
     over = dict(OVERLOAD, iout=21.6e-6 * (1 + NEAR))
-    assert model.domain(**under) == []
+    # just under the overload the load loss is already past the fitted one, which the model evaluates
+    assert model.domain(**under) == ["Iout/(2 C f) = 1.079 V is above the fitted 0.2776 V"]
     assert np.isfinite(function(**under, constants=IDEAL))
     assert model.overloaded(over["c"], over["iout"], over["f"], over["vdd"])
 

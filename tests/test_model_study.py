@@ -125,13 +125,14 @@ def test_joint_failed_run_is_never_a_pass():
 
 @pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0)])
 def test_joint_worst_within_the_load_limit(order):
-    # point 3 carries 0.5 V of load loss, past a limit of 0.3 V, so point 2 is the worst within it
+    # point 3 carries 0.5 V of load loss, past the domain's fitted loss and a limit of 0.3 V, so point 2
+    # is the worst both inside the domain and within the limit
     entries = [joint.compare(stand_in(1, vneg=-1.02), STAND_IN),
                joint.compare(stand_in(2, vneg=-1.08), STAND_IN),
                joint.compare(stand_in(3, vneg=-0.3, c_pf=4.0, iout_ua=80.0), STAND_IN)]
     entries = [entries[i] for i in order]
     found = joint.summary(entries, load_limit=0.3)
-    assert found["worst"]["domain"]["vneg"]["point"] == 3
+    assert found["worst"]["domain"]["vneg"]["point"] == 2
     assert found["worst"]["load"]["vneg"]["point"] == 2
     assert found["conditions"]["load"]["ss_cold_1v08"]["vneg"]["point"] == 2
     assert "load" not in joint.summary(entries)["worst"]
@@ -153,17 +154,23 @@ def test_joint_report_lists_misses_and_failures():
 
 
 def test_joint_overloaded_point_is_kept_apart():
-    # 80 uA at 20 MHz takes 1.053 V from 1.9 pF, under 1.08 V, and 1.081 V from 1.85 pF, over it
+    # 80 uA at 20 MHz takes 1.053 V from 1.9 pF, under 1.08 V but past the fitted load loss, and 1.081 V
+    # from 1.85 pF, over VDD
     entries = [joint.compare(stand_in(1, vneg=-1.02), STAND_IN),
                joint.compare(stand_in(2, vneg=-0.06, c_pf=1.9, iout_ua=80.0), STAND_IN),
                joint.compare(stand_in(3, vneg=0.2, c_pf=1.85, iout_ua=80.0), STAND_IN)]
     found = joint.summary(entries)
-    assert [entry["in_domain"] for entry in entries] == [True, True, False]
+    assert [entry["in_domain"] for entry in entries] == [True, False, False]
+    assert entries[1]["outside"] == "Iout/(2 C f) = 1.053 V is above the fitted 0.2776 V"
     assert entries[2]["outside"].startswith("overloaded, Iout/(2 C f) = 1.081 V exceeds VDD")
     assert entries[2]["vneg_model_v"] == pytest.approx(-(1.08 - 80e-6 / (2 * 1.85e-12 * 20e6)))
-    assert [entry["point"] for entry in found["outside"]] == [3]
+    assert [entry["point"] for entry in found["outside"]] == [2, 3]
     assert [entry["point"] for entry in found["misses"]] == [2, 3]
-    assert found["worst"]["domain"]["vneg"]["point"] == 2
+    assert found["worst"]["domain"]["vneg"]["point"] == 1
+
+
+def test_domain_load_loss_is_the_sweeps_own():
+    assert model.LOAD_LOSS_MAXIMUM == pytest.approx(joint.fitted_load(), rel=1e-5)
 
 
 @pytest.mark.parametrize("column, value", [("vneg_v", None), ("supply_ua", "41.2"), ("vneg_v", math.nan),

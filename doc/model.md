@@ -63,7 +63,7 @@ Any input that has no physical meaning (C, W, f or VDD not above 0, Iout, alpha 
 
 ## Domain
 
-The constants are only known where the sweeps put them, so the model states its domain. A point is inside when every input lies in its fitted range and the pump is not overloaded.
+The constants are only known where the sweeps put them, so the model states its domain. A point is inside when every input lies in its fitted range, its load loss Iout / (2 C f) lies within the fitted 0.278 V, and the pump is not overloaded.
 
 | Input | Fitted range | Set by |
 |---|---|---|
@@ -83,11 +83,11 @@ Each range is the least and greatest value of its column over the 216 rows of st
 
 The gain and the load loss share the denominator C_T, and the numerator of |VNEG| is C VDD - RC loss - Iout / (2f). C VDD is the charge that a flying capacitor hands over in one half period, and Iout / (2f) is the charge that the load takes in the same time. When Iout / (2 C f) exceeds VDD the numerator is negative even with no RC loss, so the model gives a positive VNEG that no constant of the fit can correct, and the pump no longer pumps. At the two overloaded points of the joint-variation study ngspice settles VNEG at +1.76 V and +1.80 V, and the model's equations are 91 % off. `vneg()` and `supply()` therefore raise `DomainError`, a ValueError subclass, for such a point. The message names the figure, the value of Iout / (2 C f) and the inputs c, iout, f and vdd, and for an array it names the first overloaded element and the count. One overloaded element refuses the whole call, so a grid that can reach the bound must mask it first with `overloaded(c, iout, f, vdd)`, as the feasible map does.
 
-The bound is the loosest that the load term allows. With RC loss or a top-plate parasitic the model's VNEG reaches 0 V at a lower load, and the sweeps only reach Iout / (2 C f) = 0.278 V (the C sweep's 1.80 pF at low MIM, 20 uA, 20 MHz). A point between that and VDD is inside the domain. The joint-variation study (studies/model/README.md, section Joint variation) finds the model up to 104 % off on VNEG and 21 % on supply there, and the simulated pump collapsing to a positive VNEG at 1.035 V of load loss at 1.08 V, against 8.2 % and 10.8 % at most up to 0.278 V. The study proposes a bound on Iout / (2 C f) at the fitted 0.278 V, which `domain()` does not hold yet.
+The overload bound is the loosest that the load term allows. With RC loss or a top-plate parasitic the model's VNEG reaches 0 V at a lower load, and the sweeps only reach Iout / (2 C f) = 0.278 V (the C sweep's 1.80 pF at low MIM, 20 uA, 20 MHz, LOAD_LOSS_MAXIMUM in pauk/model.py). Between that and VDD the joint-variation study (studies/model/README.md, section Joint variation) finds the model up to 104 % off on VNEG and 21 % on supply, and the simulated pump collapsing to a positive VNEG at 1.035 V of load loss at 1.08 V, against 8.2 % and 10.8 % at most up to 0.278 V. `domain()` therefore flags a load loss above the fitted 0.278 V, while `vneg()` and `supply()` refuse only the overload.
 
 ### Domain check
 
-`domain(c, w, iout, f, vdd, alpha, beta, condition=None)` returns the reasons why one point is outside, and an empty list inside. It never raises for a point: NaN, a value that is not one real number, each range and the overload each give a reason that starts with the input's name (or "overloaded"). With a condition name such as ss_cold_1v08, C and VDD are held to that condition's own range, and without one to the span of the six conditions. A condition with no fitted constants raises ValueError. The optimiser calls it with each of its conditions and screens a candidate only when every list is empty.
+`domain(c, w, iout, f, vdd, alpha, beta, condition=None)` returns the reasons why one point is outside, and an empty list inside. It never raises for a point: NaN, a value that is not one real number, each range, the load loss and the overload each give a reason that starts with the input's name (or "Iout/(2 C f)" or "overloaded"). With a condition name such as ss_cold_1v08, C and VDD are held to that condition's own range, and without one to the span of the six conditions. A condition with no fitted constants raises ValueError. The optimiser calls it with each of its conditions and screens a candidate only when every list is empty.
 
 `vneg()` and `supply()` refuse only the overload. Outside the fitted ranges they still answer, because the feasible map reaches past the ranges and the fit's own tests use other values, so a caller that needs the ranges asks `domain()`. `pauk.fit` stops on a good sweep row that is overloaded, naming its line, and lists a failed one without model values.
 
