@@ -124,6 +124,15 @@ def parse_candidate(texts):
     return candidate
 
 
+def box_end(end, kind):
+    """The candidate at the low ("smallest") or high ("largest") end of every number of the box, with both
+    capacitors of the one kind."""
+    if end not in ("smallest", "largest"):
+        raise OptimiserError(f"box end {end!r} is not smallest or largest")
+    candidate = decode(np.zeros(len(BOX)) if end == "smallest" else np.ones(len(BOX)))
+    return {**candidate, "flying_kind": capacitor(kind, 1, 1)["kind"], "reservoir_kind": kind}
+
+
 def key(candidate):
     return tuple(candidate[name] for name in NAMES)
 

@@ -13,6 +13,7 @@ if str(REPOSITORY) not in sys.path:
     sys.path.insert(0, str(REPOSITORY))
 
 from pauk import batch, design, driver_bench, optimiser  # noqa: E402
+from pauk.build import build  # noqa: E402
 from pauk.batch import ReportError  # noqa: E402
 
 SEED = 15
@@ -246,10 +247,30 @@ def convergence(records, reference=REFERENCE):
     return series
 
 
+# BOX
+def box(folder):
+    """The block cells at both ends of the box in each capacitor kind, each end in its own folder with its
+    sizing file, for signoff/box.toml."""
+    text = design.DEFAULT.read_text()
+    base = design.load()
+    for end in ("smallest", "largest"):
+        for kind in optimiser.KINDS:
+            candidate_sizes = optimiser.sizes(optimiser.box_end(end, kind), base)
+            target = pathlib.Path(folder) / f"{end}_{kind}"
+            target.mkdir(parents=True, exist_ok=True)
+            (target / "switch_driver.toml").write_text(
+                optimiser.rewrite_sizes(text, optimiser.changes_of(base, candidate_sizes)))
+            build(target, candidate_sizes, {})
+            areas, _, _ = optimiser.drawn(candidate_sizes)
+            print(f"{end}_{kind}: " + ", ".join(f"{name} {value:.0f} um2" for name, value in areas.items()))
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 studies/optimiser/run.py")
     parser.add_argument("--run", choices=("seeded", "unseeded"))
     parser.add_argument("--finalists", action="store_true")
+    parser.add_argument("--box", type=pathlib.Path, help="draw both ends of the box into this folder")
     parser.add_argument("--workers", type=int, default=2)
     parser.add_argument("--budget", type=int, default=BUDGET)
     parser.add_argument("--population", type=int, default=POPULATION)
@@ -260,6 +281,8 @@ def main(argv=None):
             return run(arguments.run, arguments.workers, arguments.budget, arguments.population, arguments.seed)
         if arguments.finalists:
             return finalists(arguments.workers)
+        if arguments.box:
+            return box(arguments.box)
     except (ReportError, optimiser.OptimiserError, OSError) as error:
         print(f"optimiser: {error}", file=sys.stderr)
         return 1
