@@ -247,6 +247,135 @@ def convergence(records, reference=REFERENCE):
     return series
 
 
+# PICK
+def finalist_records(entries):
+    """The candidate record of each finalist, found by its run, generation and number."""
+    records = {}
+    for name in ("seeded", "unseeded"):
+        for record in read_records(HERE / f"{name}_candidates.csv"):
+            records[(record.run, record.generation, record.number)] = record
+    missing = [index for index, entry in entries.items() if entry["source"] not in records]
+    if missing:
+        raise ReportError(f"finalist {missing[0]} names no candidate of the runs")
+    return {index: records[entry["source"]] for index, entry in entries.items()}
+
+
+def pick():
+    entries = read_finalists(HERE / "finalists.csv")
+    records = finalist_records(entries)
+    bounds = optimiser.constraint_bounds()
+    chosen = choose(entries, {index: record.area_um2 for index, record in records.items()}, bounds)
+    if chosen is None:
+        for index, entry in sorted(entries.items()):
+            print(f"finalist {index}: " + "; ".join(qualification(entry, bounds)[2]))
+        raise ReportError("no finalist meets every constraint at 18 conditions, so nothing is picked")
+    base = design.load()
+    new = optimiser.sizes(records[chosen].candidate, base)
+    design.DEFAULT.write_text(optimiser.rewrite_sizes(design.DEFAULT.read_text(), optimiser.changes_of(base, new)))
+    print(f"picked finalist {chosen} ({records[chosen].run}, generation {records[chosen].generation}, "
+          f"number {records[chosen].number}), written to {design.DEFAULT.relative_to(REPOSITORY)}")
+    return 0
+
+
+# PLOTS AND TABLES
+def plots(runs, chosen, picked):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(1, 2, figsize=(11, 4.5), sharex=True, sharey=True)
+    for axis, (name, records) in zip(axes, runs.items()):
+        infeasible = [record for record in records if record.status == "simulated" and not record.feasible]
+        feasible = [record for record in records if record.feasible]
+        front = optimiser.front(records)
+        axis.scatter([r.area_um2 for r in infeasible], [r.supply_ua for r in infeasible], s=10, c="0.7",
+                     label="simulated, infeasible")
+        axis.scatter([r.area_um2 for r in feasible], [r.supply_ua for r in feasible], s=14, c="tab:blue",
+                     label="feasible")
+        axis.plot([r.area_um2 for r in front], [r.supply_ua for r in front], "-o", c="tab:red", ms=4,
+                  label="front")
+        for record in chosen:
+            if record.run == name:
+                axis.scatter([record.area_um2], [record.supply_ua], s=80, facecolors="none", edgecolors="k")
+        if picked is not None and picked.run == name:
+            axis.scatter([picked.area_um2], [picked.supply_ua], s=160, marker="*", c="gold", edgecolors="k",
+                         label="pick")
+        axis.set_title(f"{name} run")
+        axis.set_xlabel("charge_pump area estimate (um2)")
+        axis.set_xlim(0, 80000)
+        axis.set_ylim(40, 160)
+        axis.axvline(REFERENCE[0], c="0.5", lw=0.8, ls="--")
+        axis.axhline(REFERENCE[1], c="0.5", lw=0.8, ls="--")
+        axis.grid(alpha=0.3)
+    axes[0].set_ylabel("worst supply current (uA)")
+    axes[0].legend(loc="upper right", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(HERE / "pareto.png", dpi=110)
+    plt.close(figure)
+
+    figure, axis = plt.subplots(figsize=(7, 4))
+    for name, records in runs.items():
+        series = convergence(records)
+        axis.plot(range(1, len(series) + 1), [value / 1e6 for value in series], label=name)
+    axis.set_xlabel("simulated candidates")
+    axis.set_ylabel("hypervolume (um2 x uA / 1e6)")
+    axis.grid(alpha=0.3)
+    axis.legend()
+    figure.tight_layout()
+    figure.savefig(HERE / "convergence.png", dpi=110)
+    plt.close(figure)
+
+
+def run_table(summaries, runs):
+    lines = ["| Run | Commit | Simulated | Screened | Failed | Not drawable | Feasible | First feasible | "
+             "Hypervolume (um2 x uA) | Wall time on 2 cores | Per candidate |",
+             "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for name, summary in summaries.items():
+        records = runs[name]
+        failed = sum(record.status == "failed" for record in records)
+        feasible = sum(record.feasible for record in records)
+        first = summary["first_feasible"] if summary["first_feasible"] is not None else "none"
+        lines.append(f"| {name} | {summary['commit']} | {summary['simulated']} | {summary['screened']} | {failed} | "
+                     f"{summary['not_drawable']} | {feasible} | {first} | {summary['hypervolume']:.4g} | "
+                     f"{summary['wall_s'] / 3600:.2f} h | {summary['candidate_s']:.0f} s of ngspice |")
+    return "\n".join(lines)
+
+
+def finalist_table(entries, records, bounds, picked):
+    names = ["vneg_v", "supply_ua", "ripple_mv", "startup_us", "stress_v", "junction_v", "skew_settled_ps",
+             "skew_first_ps"]
+    lines = ["| Finalist | From | Area (um2) | " + " | ".join(names) + " | Meets every constraint |",
+             "|---|---|---|" + "---|" * len(names) + "---|"]
+    for index, entry in sorted(entries.items()):
+        worst, places, broken = qualification(entry, bounds)
+        record = records[index]
+        cells = [f"{worst[name]:.4g} ({places[name]})" if worst else "failed" for name in names]
+        mark = " (pick)" if index == picked else ""
+        lines.append(f"| {index}{mark} | {record.run} {record.generation}/{record.number} | {record.area_um2:.0f} | "
+                     + " | ".join(cells) + f" | {'yes' if not broken else 'no: ' + '; '.join(broken)} |")
+    return "\n".join(lines)
+
+
+def report():
+    runs = {name: read_records(HERE / f"{name}_candidates.csv") for name in ("seeded", "unseeded")}
+    summaries = {}
+    for name in runs:
+        path = HERE / f"{name}_summary.json"
+        if not path.is_file():
+            raise ReportError(f"{path}: file not found")
+        summaries[name] = json.loads(path.read_text())
+    bounds = optimiser.constraint_bounds()
+    entries = read_finalists(HERE / "finalists.csv")
+    records = finalist_records(entries)
+    picked = choose(entries, {index: record.area_um2 for index, record in records.items()}, bounds)
+    plots(runs, list(records.values()), records.get(picked))
+    batch.replace_table(HERE / "README.md", run_table(summaries, runs), "<!-- runs: begin -->", "<!-- runs: end -->")
+    batch.replace_table(HERE / "README.md", finalist_table(entries, records, bounds, picked),
+                        "<!-- finalists: begin -->", "<!-- finalists: end -->")
+    print(f"pareto.png, convergence.png and the README's tables written; pick: finalist {picked}")
+    return 0
+
+
 # BOX
 def box(folder):
     """The block cells at both ends of the box in each capacitor kind, each end in its own folder with its
@@ -271,6 +400,8 @@ def main(argv=None):
     parser.add_argument("--run", choices=("seeded", "unseeded"))
     parser.add_argument("--finalists", action="store_true")
     parser.add_argument("--box", type=pathlib.Path, help="draw both ends of the box into this folder")
+    parser.add_argument("--pick", action="store_true", help="write the pick into designs/switch_driver.toml")
+    parser.add_argument("--report", action="store_true", help="plots and the README's tables")
     parser.add_argument("--workers", type=int, default=2)
     parser.add_argument("--budget", type=int, default=BUDGET)
     parser.add_argument("--population", type=int, default=POPULATION)
@@ -283,6 +414,10 @@ def main(argv=None):
             return finalists(arguments.workers)
         if arguments.box:
             return box(arguments.box)
+        if arguments.pick:
+            return pick()
+        if arguments.report:
+            return report()
     except (ReportError, optimiser.OptimiserError, OSError) as error:
         print(f"optimiser: {error}", file=sys.stderr)
         return 1
