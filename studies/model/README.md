@@ -89,24 +89,11 @@ The model's VNEG boundary is pessimistic by up to 2.4 % and its supply boundary 
 
 The sweeps vary one input at a time about the starting point, so the fit has never seen two inputs away from it together. studies/model/joint.py draws a Latin hypercube (scipy.stats.qmc.LatinHypercube, seed 1) of 40 points over C, W, Iout, alpha, beta and f jointly, inside the fitted ranges. C (drawn, 2 to 20 pF), W (2 to 200 um), Iout (5 to 80 uA) and f (5 to 40 MHz) are drawn on a log scale, alpha (0 to 0.2) and beta (0 to 0.4) on a linear one, and each value is rounded (0.01 pF, 0.1 um, 0.1 uA, 0.001, 0.1 MHz). Every point runs at all six conditions on the bench of the sweeps (240 runs), and is compared with the model at that condition's constants in fit.json and at the C that the corner simulates. The constants were not refitted, so the 240 runs are new to the fit. Every point has both alpha and beta above 0, so none lies on a sweep line.
 
-A point is in the domain when `pauk.model.domain` returns no reason at its condition (doc/model.md, section Domain). Every point lies inside the fitted ranges, and the only points outside the domain are the two overloaded ones. They were simulated and are listed, but they are kept out of the worst errors below. A run that fails (ngspice, a missing measure or a drift over 1 %) gets no errors and never passes. joint.csv holds every run with its inputs, Iout/(2 C f) (load_v), the simulated and modelled VNEG and supply, both errors, the domain flag and its reasons, the pass flag at 10 % and the run's status.
+A point is in the domain when `pauk.model.domain` returns no reason at its condition (doc/model.md, section Domain). Every point lies inside the fitted ranges of the inputs. The domain also ends at the sweeps' largest load loss Iout/(2 C f), 0.278 V, and at the overload, so 72 of the 240 runs lie outside it: 2 overloaded and 70 past the fitted load loss. They were simulated and are listed, but they are kept out of the worst errors below. A run that fails (ngspice, a missing measure or a drift over 1 %) gets no errors and never passes. joint.csv holds every run with its inputs, Iout/(2 C f) (load_v), the simulated and modelled VNEG and supply, both errors, the domain flag and its reasons, the pass flag at 10 % and the run's status.
 
-The run took 947 s on 2 workers (1,893 s of ngspice in all). A first run of the same code before it was committed gave the same joint.csv except for the run times. The command exits with status 1, because 15 runs failed. Of the 240 runs, 238 are in the domain, 15 failed on drift, and 19 of the 225 that were compared miss 10 %.
+The first run, before the domain held the load loss, took 947 s on 2 workers (1,893 s of ngspice). `python3 studies/model/joint.py --workers 2` at commit 2f5a375, with the load-loss bound, took 934 s (1,866 s of ngspice) and gave the same simulated and modelled figures in every run, so only the domain flags and the run times changed. The command exits with status 1, because 15 runs failed. Of the 240 runs, 168 are in the domain, 15 failed on drift (all outside the domain), and 19 of the 225 that were compared miss 10 %, one of them in the domain.
 
 | Condition | Worst VNEG error in the domain (%) | Point | Worst supply error in the domain (%) | Point |
-|---|---|---|---|---|
-| tt, 1.20 V | -103.60 | 26 | +19.31 | 39 |
-| ss_cold, 1.08 V | +6.44 | 2 | +10.30 | 34 |
-| ss_hot, 1.08 V | -103.24 | 26 | +17.61 | 39 |
-| ss_cold, 1.32 V | -102.92 | 26 | +19.52 | 39 |
-| ff_hot, 1.32 V | +9.34 | 39 | +17.56 | 39 |
-| ff_cold, 1.32 V | +14.72 | 39 | +20.76 | 39 |
-
-The worst errors inside the domain are -103.6 % on VNEG (point 26 at tt, 1.20 V, +1.503 V simulated against -0.054 V modelled) and +20.8 % on supply (point 39 at ff_cold, 1.32 V, 54.19 uA simulated against 65.44 uA modelled). These are taken over the compared runs only, and the 15 failed runs, all in the domain, have no error and are listed below. By the rule of "PAUK switch driver architecture", section Studies, the optimiser's screening margin must be wider than these, which leaves no screening on VNEG.
-
-Every miss inside the domain but one, and every failed run, has a load loss Iout/(2 C f) of 0.405 V or more, against at most 0.278 V in the sweeps (doc/model.md, section Overload). Near the overload bound the simulated pump can collapse before it. At ss_hot, 1.08 V, point 26 carries 1.035 V and ngspice settles VNEG at +1.21 V, while the model gives -0.039 V, and at ff_hot, 1.32 V, point 1 carries 1.029 V and still gives -0.235 V. Between 0.3 and 0.75 V of load loss the model is mostly pessimistic, with VNEG errors from -4.5 to +15.0 % and supply errors from +0.2 to +20.8 %, and the 15 failed runs, all at 0.586 V or more, did not settle within 1 % in 60 periods. Taken over the 168 compared runs in the domain whose load loss is within the fitted 0.278 V, the worst errors are much smaller.
-
-| Condition | Worst VNEG error (%) | Point | Worst supply error (%) | Point |
 |---|---|---|---|---|
 | tt, 1.20 V | -5.29 | 17 | -8.66 | 17 |
 | ss_cold, 1.08 V | +3.31 | 11 | +6.11 | 14 |
@@ -115,31 +102,35 @@ Every miss inside the domain but one, and every failed run, has a load loss Iout
 | ff_hot, 1.32 V | -8.23 | 17 | -10.83 | 17 |
 | ff_cold, 1.32 V | -5.93 | 17 | -8.75 | 17 |
 
-Within that load loss the only miss is point 17 at ff_hot, 1.32 V (11.6 pF, 104.5 um, 29.5 uA, alpha 0.006, beta 0.393, 33.5 MHz). The model gives -1.195 V and 551.9 uA against -1.104 V and 618.9 uA simulated. Of the modelled supply, 403 uA is the bottom-plate term 2 β C VDD f. We take the missing 67 uA to be crossover current of the buffer, which drives 4.6 pF of beta and the switch gates at 33.5 MHz and is fitted only about the starting point, but no run has separated it. It is the same kind of point as the fault reported at ff_hot with C 14 pF, W 120 um and beta 0.2 (13.6 % on supply), which we did not simulate. A screening margin for the optimiser inside that load loss must therefore be wider than 8.2 % on VNEG and 10.8 % on supply, so the 10 % margin of the constraints does not cover the model's supply. The domain in pauk/model.py does not bound the load loss, because it holds the fitted ranges of the inputs and the overload as planned, so this narrower domain is a proposal and not a check.
+The worst errors inside the domain are -8.23 % on VNEG and -10.83 % on supply, both at point 17 at ff_hot, 1.32 V. These are taken over the compared runs only. By the rule of "PAUK switch driver architecture", section Studies, the optimiser's screening margin must be wider than these, and it is 15 % (studies/optimiser/README.md).
+
+Every miss but one, and every failed run, has a load loss Iout/(2 C f) of 0.405 V or more, against at most 0.278 V in the sweeps (doc/model.md, section Overload). Near the overload bound the simulated pump can collapse before it. At ss_hot, 1.08 V, point 26 carries 1.035 V and ngspice settles VNEG at +1.21 V, while the model gives -0.039 V, and at ff_hot, 1.32 V, point 1 carries 1.029 V and still gives -0.235 V. Between 0.3 and 0.75 V of load loss the model is mostly pessimistic, with VNEG errors from -4.5 to +15.0 % and supply errors from +0.2 to +20.8 %, and the 15 failed runs, all at 0.586 V or more, did not settle within 1 % in 60 periods. Taken with the overload as the only bound, the worst errors were -103.6 % on VNEG (point 26 at tt, 1.20 V, +1.503 V simulated against -0.054 V modelled) and +20.8 % on supply (point 39 at ff_cold, 1.32 V), which would have left no screening on VNEG. This is why the domain ends at the fitted load loss.
+
+The only miss inside the domain is point 17 at ff_hot, 1.32 V (11.6 pF, 104.5 um, 29.5 uA, alpha 0.006, beta 0.393, 33.5 MHz). The model gives -1.195 V and 551.9 uA against -1.104 V and 618.9 uA simulated. Of the modelled supply, 403 uA is the bottom-plate term 2 β C VDD f. We take the missing 67 uA to be crossover current of the buffer, which drives 4.6 pF of beta and the switch gates at 33.5 MHz and is fitted only about the starting point, but no run has separated it. It is the same kind of point as the fault reported at ff_hot with C 14 pF, W 120 um and beta 0.2 (13.6 % on supply), which we did not simulate. A screening margin inside the domain must therefore be wider than 8.2 % on VNEG and 10.8 % on supply, so the 10 % margin of the constraints does not cover the model's supply.
 
 Every run that misses 10 %:
 
 | Point | Condition | C (pF) | W (um) | Iout (uA) | alpha | beta | f (MHz) | Iout/(2 C f) (V) | VNEG error (%) | Supply error (%) | In domain |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | 1 | ss_cold_1v08 | 1.85 | 12.7 | 42.4 | 0.115 | 0.127 | 9.1 | 1.256 | -91.31 | +20.71 | no |
-| 1 | ff_hot_1v32 | 2.26 | 12.7 | 42.4 | 0.115 | 0.127 | 9.1 | 1.029 | -7.12 | +10.32 | yes |
+| 1 | ff_hot_1v32 | 2.26 | 12.7 | 42.4 | 0.115 | 0.127 | 9.1 | 1.029 | -7.12 | +10.32 | no |
 | 17 | ff_hot_1v32 | 11.6 | 105 | 29.5 | 0.006 | 0.393 | 33.5 | 0.038 | -8.23 | -10.83 | yes |
-| 21 | ff_hot_1v32 | 2.39 | 2 | 66.2 | 0.183 | 0.096 | 23.3 | 0.595 | -2.25 | +10.23 | yes |
-| 26 | tt_1v20 | 2.67 | 6 | 78.4 | 0.126 | 0.229 | 12.9 | 1.138 | -103.60 | +8.61 | yes |
+| 21 | ff_hot_1v32 | 2.39 | 2 | 66.2 | 0.183 | 0.096 | 23.3 | 0.595 | -2.25 | +10.23 | no |
+| 26 | tt_1v20 | 2.67 | 6 | 78.4 | 0.126 | 0.229 | 12.9 | 1.138 | -103.60 | +8.61 | no |
 | 26 | ss_cold_1v08 | 2.4 | 6 | 78.4 | 0.126 | 0.229 | 12.9 | 1.264 | -91.02 | +19.71 | no |
-| 26 | ss_hot_1v08 | 2.94 | 6 | 78.4 | 0.126 | 0.229 | 12.9 | 1.035 | -103.24 | +8.54 | yes |
-| 26 | ss_cold_1v32 | 2.4 | 6 | 78.4 | 0.126 | 0.229 | 12.9 | 1.264 | -102.92 | +7.91 | yes |
-| 34 | tt_1v20 | 2.5 | 54.9 | 15.6 | 0.098 | 0.132 | 7 | 0.446 | +6.67 | +11.16 | yes |
-| 34 | ss_cold_1v08 | 2.25 | 54.9 | 15.6 | 0.098 | 0.132 | 7 | 0.495 | +5.72 | +10.30 | yes |
-| 34 | ss_hot_1v08 | 2.75 | 54.9 | 15.6 | 0.098 | 0.132 | 7 | 0.405 | +6.17 | +10.16 | yes |
-| 34 | ss_cold_1v32 | 2.25 | 54.9 | 15.6 | 0.098 | 0.132 | 7 | 0.495 | +6.96 | +11.19 | yes |
-| 34 | ff_hot_1v32 | 2.75 | 54.9 | 15.6 | 0.098 | 0.132 | 7 | 0.405 | +3.52 | +10.39 | yes |
-| 34 | ff_cold_1v32 | 2.25 | 54.9 | 15.6 | 0.098 | 0.132 | 7 | 0.495 | +6.44 | +12.09 | yes |
-| 39 | tt_1v20 | 2.37 | 139 | 26 | 0.017 | 0.145 | 10.4 | 0.527 | +14.39 | +19.31 | yes |
-| 39 | ss_hot_1v08 | 2.61 | 139 | 26 | 0.017 | 0.145 | 10.4 | 0.480 | +13.08 | +17.61 | yes |
-| 39 | ss_cold_1v32 | 2.13 | 139 | 26 | 0.017 | 0.145 | 10.4 | 0.586 | +15.00 | +19.52 | yes |
-| 39 | ff_hot_1v32 | 2.61 | 139 | 26 | 0.017 | 0.145 | 10.4 | 0.480 | +9.34 | +17.56 | yes |
-| 39 | ff_cold_1v32 | 2.13 | 139 | 26 | 0.017 | 0.145 | 10.4 | 0.586 | +14.72 | +20.76 | yes |
+| 26 | ss_hot_1v08 | 2.94 | 6 | 78.4 | 0.126 | 0.229 | 12.9 | 1.035 | -103.24 | +8.54 | no |
+| 26 | ss_cold_1v32 | 2.4 | 6 | 78.4 | 0.126 | 0.229 | 12.9 | 1.264 | -102.92 | +7.91 | no |
+| 34 | tt_1v20 | 2.5 | 54.9 | 15.6 | 0.098 | 0.132 | 7 | 0.446 | +6.67 | +11.16 | no |
+| 34 | ss_cold_1v08 | 2.25 | 54.9 | 15.6 | 0.098 | 0.132 | 7 | 0.495 | +5.72 | +10.30 | no |
+| 34 | ss_hot_1v08 | 2.75 | 54.9 | 15.6 | 0.098 | 0.132 | 7 | 0.405 | +6.17 | +10.16 | no |
+| 34 | ss_cold_1v32 | 2.25 | 54.9 | 15.6 | 0.098 | 0.132 | 7 | 0.495 | +6.96 | +11.19 | no |
+| 34 | ff_hot_1v32 | 2.75 | 54.9 | 15.6 | 0.098 | 0.132 | 7 | 0.405 | +3.52 | +10.39 | no |
+| 34 | ff_cold_1v32 | 2.25 | 54.9 | 15.6 | 0.098 | 0.132 | 7 | 0.495 | +6.44 | +12.09 | no |
+| 39 | tt_1v20 | 2.37 | 139 | 26 | 0.017 | 0.145 | 10.4 | 0.527 | +14.39 | +19.31 | no |
+| 39 | ss_hot_1v08 | 2.61 | 139 | 26 | 0.017 | 0.145 | 10.4 | 0.480 | +13.08 | +17.61 | no |
+| 39 | ss_cold_1v32 | 2.13 | 139 | 26 | 0.017 | 0.145 | 10.4 | 0.586 | +15.00 | +19.52 | no |
+| 39 | ff_hot_1v32 | 2.61 | 139 | 26 | 0.017 | 0.145 | 10.4 | 0.480 | +9.34 | +17.56 | no |
+| 39 | ff_cold_1v32 | 2.13 | 139 | 26 | 0.017 | 0.145 | 10.4 | 0.586 | +14.72 | +20.76 | no |
 
 Points 1 and 26 at ss_cold, 1.08 V are overloaded (1.256 V and 1.264 V against 1.08 V) and are outside the domain. ngspice gives +1.757 V and +1.798 V there, and the model's equations, without the refusal, are 91 % off.
 
@@ -147,21 +138,21 @@ Every run that failed:
 
 | Point | Condition | C (pF) | W (um) | Iout (uA) | alpha | beta | f (MHz) | Iout/(2 C f) (V) | In domain | Status |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 1 | tt_1v20 | 2.06 | 12.7 | 42.4 | 0.115 | 0.127 | 9.1 | 1.131 | yes | drift 87.38 mV over 12.44 mV (1 % of \|vneg_v\|) |
-| 1 | ss_hot_1v08 | 2.26 | 12.7 | 42.4 | 0.115 | 0.127 | 9.1 | 1.029 | yes | drift 15.60 mV over 10.73 mV (1 % of \|vneg_v\|) |
-| 1 | ss_cold_1v32 | 1.85 | 12.7 | 42.4 | 0.115 | 0.127 | 9.1 | 1.256 | yes | drift 34.78 mV over 16.00 mV (1 % of \|vneg_v\|) |
-| 1 | ff_cold_1v32 | 1.85 | 12.7 | 42.4 | 0.115 | 0.127 | 9.1 | 1.256 | yes | drift 113.26 mV over 11.95 mV (1 % of \|vneg_v\|) |
-| 19 | ss_cold_1v08 | 2.27 | 24.5 | 45.1 | 0.025 | 0.287 | 15.1 | 0.658 | yes | drift 36.74 mV over 0.46 mV (1 % of \|vneg_v\|) |
-| 21 | tt_1v20 | 2.17 | 2 | 66.2 | 0.183 | 0.096 | 23.3 | 0.655 | yes | drift 31.01 mV over 0.91 mV (1 % of \|vneg_v\|) |
-| 21 | ss_cold_1v08 | 1.95 | 2 | 66.2 | 0.183 | 0.096 | 23.3 | 0.727 | yes | drift 128.89 mV over 11.93 mV (1 % of \|vneg_v\|) |
-| 21 | ss_hot_1v08 | 2.39 | 2 | 66.2 | 0.183 | 0.096 | 23.3 | 0.595 | yes | drift 56.85 mV over 3.38 mV (1 % of \|vneg_v\|) |
-| 21 | ss_cold_1v32 | 1.95 | 2 | 66.2 | 0.183 | 0.096 | 23.3 | 0.727 | yes | drift 57.14 mV over 0.42 mV (1 % of \|vneg_v\|) |
-| 21 | ff_cold_1v32 | 1.95 | 2 | 66.2 | 0.183 | 0.096 | 23.3 | 0.727 | yes | drift 5.15 mV over 3.99 mV (1 % of \|vneg_v\|) |
-| 26 | ff_hot_1v32 | 2.94 | 6 | 78.4 | 0.126 | 0.229 | 12.9 | 1.035 | yes | drift 7.88 mV over 0.32 mV (1 % of \|vneg_v\|) |
-| 26 | ff_cold_1v32 | 2.4 | 6 | 78.4 | 0.126 | 0.229 | 12.9 | 1.264 | yes | drift 62.25 mV over 15.89 mV (1 % of \|vneg_v\|) |
-| 27 | ss_cold_1v08 | 7.09 | 10.7 | 48.5 | 0.131 | 0.336 | 5.6 | 0.610 | yes | drift 30.19 mV over 3.86 mV (1 % of \|vneg_v\|) |
-| 33 | ss_cold_1v08 | 5.27 | 29 | 60.5 | 0.138 | 0.106 | 9.6 | 0.598 | yes | drift 27.91 mV over 0.75 mV (1 % of \|vneg_v\|) |
-| 39 | ss_cold_1v08 | 2.13 | 139 | 26 | 0.017 | 0.145 | 10.4 | 0.586 | yes | drift 6.82 mV over 3.29 mV (1 % of \|vneg_v\|) |
+| 1 | tt_1v20 | 2.06 | 12.7 | 42.4 | 0.115 | 0.127 | 9.1 | 1.131 | no | drift 87.38 mV over 12.44 mV (1 % of \|vneg_v\|) |
+| 1 | ss_hot_1v08 | 2.26 | 12.7 | 42.4 | 0.115 | 0.127 | 9.1 | 1.029 | no | drift 15.60 mV over 10.73 mV (1 % of \|vneg_v\|) |
+| 1 | ss_cold_1v32 | 1.85 | 12.7 | 42.4 | 0.115 | 0.127 | 9.1 | 1.256 | no | drift 34.78 mV over 16.00 mV (1 % of \|vneg_v\|) |
+| 1 | ff_cold_1v32 | 1.85 | 12.7 | 42.4 | 0.115 | 0.127 | 9.1 | 1.256 | no | drift 113.26 mV over 11.95 mV (1 % of \|vneg_v\|) |
+| 19 | ss_cold_1v08 | 2.27 | 24.5 | 45.1 | 0.025 | 0.287 | 15.1 | 0.658 | no | drift 36.74 mV over 0.46 mV (1 % of \|vneg_v\|) |
+| 21 | tt_1v20 | 2.17 | 2 | 66.2 | 0.183 | 0.096 | 23.3 | 0.655 | no | drift 31.01 mV over 0.91 mV (1 % of \|vneg_v\|) |
+| 21 | ss_cold_1v08 | 1.95 | 2 | 66.2 | 0.183 | 0.096 | 23.3 | 0.727 | no | drift 128.89 mV over 11.93 mV (1 % of \|vneg_v\|) |
+| 21 | ss_hot_1v08 | 2.39 | 2 | 66.2 | 0.183 | 0.096 | 23.3 | 0.595 | no | drift 56.85 mV over 3.38 mV (1 % of \|vneg_v\|) |
+| 21 | ss_cold_1v32 | 1.95 | 2 | 66.2 | 0.183 | 0.096 | 23.3 | 0.727 | no | drift 57.14 mV over 0.42 mV (1 % of \|vneg_v\|) |
+| 21 | ff_cold_1v32 | 1.95 | 2 | 66.2 | 0.183 | 0.096 | 23.3 | 0.727 | no | drift 5.15 mV over 3.99 mV (1 % of \|vneg_v\|) |
+| 26 | ff_hot_1v32 | 2.94 | 6 | 78.4 | 0.126 | 0.229 | 12.9 | 1.035 | no | drift 7.88 mV over 0.32 mV (1 % of \|vneg_v\|) |
+| 26 | ff_cold_1v32 | 2.4 | 6 | 78.4 | 0.126 | 0.229 | 12.9 | 1.264 | no | drift 62.25 mV over 15.89 mV (1 % of \|vneg_v\|) |
+| 27 | ss_cold_1v08 | 7.09 | 10.7 | 48.5 | 0.131 | 0.336 | 5.6 | 0.610 | no | drift 30.19 mV over 3.86 mV (1 % of \|vneg_v\|) |
+| 33 | ss_cold_1v08 | 5.27 | 29 | 60.5 | 0.138 | 0.106 | 9.6 | 0.598 | no | drift 27.91 mV over 0.75 mV (1 % of \|vneg_v\|) |
+| 39 | ss_cold_1v08 | 2.13 | 139 | 26 | 0.017 | 0.145 | 10.4 | 0.586 | no | drift 6.82 mV over 3.29 mV (1 % of \|vneg_v\|) |
 
 ### Checks of the joint figures
 
@@ -183,7 +174,7 @@ They agree within 0.7 %, so the errors above are the model's and not the bench's
 - Runner against `signoff sim` of the same deck at ss_cold on the schematic pump_core: -1.0182 V and 41.228 uA from signoff sim against the runner's -1.01809 V and 41.2235 uA in sweeps.csv. tests/test_model_study.py repeats this in every `make test`, within 2 mV and 2 %.
 - The corner's C against the kit's cornerCAP.lib, and an unknown, missing or garbled MIM corner: tests/test_spice.py and tests/test_model_study.py.
 - Worst-point pick with unequal errors in both orders, a sweep file with a garbled line, a missing column, a failed row, a failed measure and a condition that does not name its corner and supply: tests/test_fit.py and tests/test_spice.py.
-- The model's domain, each fitted range and the overload bound from both sides, with arrays, NaN and garbled inputs, and the ranges read back from sweeps.csv: tests/test_model.py. An overloaded sweep row: tests/test_fit.py.
+- The model's domain, each fitted range, the fitted load loss and the overload bound from both sides, with arrays, NaN and garbled inputs, and the ranges read back from sweeps.csv: tests/test_model.py. An overloaded sweep row: tests/test_fit.py.
 - The joint study's bookkeeping on stand-in data: the worst pick in both orders, a failed run that never passes, an overloaded point kept apart, and a garbled result or table row that fails: tests/test_model_study.py.
 - The modelled figures of point 17 at ff_hot, 1.32 V against a hand calculation, and the simulated figures of the worst joint points against a second simulation (section Joint variation).
 
