@@ -236,3 +236,12 @@ def test_map_masks_overloaded_points():
     vneg, supply = feasible_map.evaluate(fitted, np.array([0.3e-12, 10e-12]), 20e-6)
     assert np.isnan(vneg[0]) and np.isnan(supply[0])
     assert vneg[1] == feasible_map.evaluate(fitted, 10e-12, 20e-6)[0] < -0.9
+
+
+def test_joint_fails_only_on_a_failed_run_inside_the_domain():
+    # a failed run past the fitted load loss is a listed result, one inside the domain fails the study
+    outside = joint.compare(stand_in(1, status="drift 9 mV", c_pf=2.0, iout_ua=80.0), STAND_IN)
+    inside = joint.compare(stand_in(2, status="drift 9 mV"), STAND_IN)
+    assert not outside["in_domain"] and inside["in_domain"]
+    assert joint.failed_inside([outside]) == []
+    assert [entry["point"] for entry in joint.failed_inside([outside, inside])] == [2]

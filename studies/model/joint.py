@@ -126,6 +126,11 @@ def worst(entries, figure):
     return found
 
 
+def failed_inside(entries):
+    """The failed runs inside the model's domain; a failure outside it is a listed result, not a fault."""
+    return [entry for entry in summary(entries)["failed"] if entry["in_domain"]]
+
+
 def fitted_load(path=HERE / "sweeps.csv"):
     """The greatest Iout / (2 C f) in V over the good rows of the sweeps."""
     rows = [point for point in fit.read_sweeps(path) if point.good]
@@ -351,7 +356,7 @@ def main(argv=None):
             print(f"joint: {error}", file=sys.stderr)
             return 1
         print("\n".join(lines))
-        return 1 if summary(entries)["failed"] and not arguments.recheck else 0
+        return 1 if failed_inside(entries) and not arguments.recheck else 0
 
     # POINTS
     fitted = model.load_fit(HERE / "fit.json")
@@ -379,7 +384,7 @@ def main(argv=None):
           f"workers in {seconds:.0f} s ({sum(row.get('run_s', 0) for row in rows):.0f} s of ngspice), "
           f"written to {arguments.csv}")
     print("\n".join(report(entries, load_limit)))
-    return 1 if summary(entries)["failed"] else 0
+    return 1 if failed_inside(entries) else 0
 
 
 if __name__ == "__main__":

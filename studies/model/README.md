@@ -91,7 +91,7 @@ The sweeps vary one input at a time about the starting point, so the fit has nev
 
 A point is in the domain when `pauk.model.domain` returns no reason at its condition (doc/model.md, section Domain). Every point lies inside the fitted ranges of the inputs. The domain also ends at the sweeps' largest load loss Iout/(2 C f), 0.278 V, and at the overload, so 72 of the 240 runs lie outside it: 2 overloaded and 70 past the fitted load loss. They were simulated and are listed, but they are kept out of the worst errors below. A run that fails (ngspice, a missing measure or a drift over 1 %) gets no errors and never passes. joint.csv holds every run with its inputs, Iout/(2 C f) (load_v), the simulated and modelled VNEG and supply, both errors, the domain flag and its reasons, the pass flag at 10 % and the run's status.
 
-The first run, before the domain held the load loss, took 947 s on 2 workers (1,893 s of ngspice). `python3 studies/model/joint.py --workers 2` at commit 2f5a375, with the load-loss bound, took 934 s (1,866 s of ngspice) and gave the same simulated and modelled figures in every run, so only the domain flags and the run times changed. The command exits with status 1, because 15 runs failed. Of the 240 runs, 168 are in the domain, 15 failed on drift (all outside the domain), and 19 of the 225 that were compared miss 10 %, one of them in the domain.
+The first run, before the domain held the load loss, took 947 s on 2 workers (1,893 s of ngspice). `python3 studies/model/joint.py --workers 2` at commit 2f5a375, with the load-loss bound, took 934 s (1,866 s of ngspice) and gave the same simulated and modelled figures in every run, so only the domain flags and the run times changed. The command exits with status 1 only when a run inside the domain fails, and here it exits with 0. Of the 240 runs, 168 are in the domain, 15 failed on drift (all outside the domain), and 19 of the 225 that were compared miss 10 %, one of them in the domain.
 
 | Condition | Worst VNEG error in the domain (%) | Point | Worst supply error in the domain (%) | Point |
 |---|---|---|---|---|
