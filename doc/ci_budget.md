@@ -37,6 +37,18 @@ The driver bench exists for its pump phases, and runs on charge_pump_conventiona
 
 The schematic netlist holds 50 MOS devices. The extracted one holds 170 fingers, which the bench simulates as extracted, and 866 wiring capacitors, which make each time point about five times as costly. The extracted column was timed again from the code of commit 5bb7bb6 (`python3 studies/pump_bench/extracted.py --netlists build/extracted --budget`), after the bench stopped merging parallel fingers, which was not exact for the PSP devices; with merging it took 229 s. The number of time points hardly depends on the maximum step, because the clock edges set it: doubling both steps saved 12 to 14 % in the convergence run. The bench is therefore six times over its budget on the extracted netlist, and 18 runs would take about 40 minutes on 2 cores for the spec rows alone. This is listed as pauk:miss:driver_bench_time. The ways left are a shorter start-up phase (the pump settles in 0.5 us, so 4 us of clock would pass the same drift check but fail a legal pump that settles after 3 us), fewer settled periods, and fewer devices in the detector.
 
+At commit cd831a8 the bench runs with `.options klu` and ends its start-up once VNEG has settled, in pieces of about 1 us (three pieces at ss_cold, 1.08 V). The same run, timed the same way, gave the same figures within 1 mV.
+
+| Phase | Simulated | Schematic | Extracted |
+|---|---|---|---|
+| start-up | 4 us, three pieces | 10.3 s | 20.8 s |
+| stop | 10 us, no clock | 1.0 s | 0.7 s |
+| restart | 3 us | 9.9 s | 18.3 s |
+| settled window | 2 us, 40 periods | 16.2 s | 40.9 s |
+| whole run | | 39 s (wall) | 81 s of analysis |
+
+The extracted run is still over its 45 s, so pauk:miss:driver_bench_time stays, with these figures. Wire resistance and the level shifter are not in it yet.
+
 The tests of the bench (tests/test_driver_bench.py) run it on a stand-in pump of eight devices, seven runs in 45 s on 2 workers.
 
 ## Buffers bench

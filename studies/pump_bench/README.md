@@ -1,17 +1,21 @@
 # Driver bench, pump phases
 
-benches/driver.py is the driver bench as a command bench. It runs on any cell that holds one pump_core, here charge_pump_conventional (clock_buffer, pump_core and the 16-unit MIM reservoir, 40 pF), and will run on switch_driver once that exists. One ngspice process runs four phases, each restarted from the node voltages that the phase before it left (alterparam and reset, with .ic on VNEG, N1 and N2).
+benches/driver.py is the driver bench as a command bench. It runs on any cell that holds one pump_core, here charge_pump_conventional (clock_buffer, pump_core and the 16-unit MIM reservoir, 40 pF) and charge_pump (the same with clock_buffer_recycling), and will run on switch_driver once that exists. One ngspice process runs four phases with `.options klu`, each restarted from the node voltages that the phase before it left (alterparam and reset, with .ic on VNEG, N1 and N2). The clock period is that of the design frequency, [clock] frequency of designs/switch_driver.toml.
 
 | Phase | Run | Step | Prints |
 |---|---|---|---|
-| start-up | VNEG from 0 V, first CLK edge 1 us after VDD, 240 clock periods | 1 ns | startup_us, first-edge skew |
+| start-up | VNEG from 0 V, first CLK edge 1 us after VDD, in pieces of about 1 us until settled, 12 at most | 1 ns | startup_us, first-edge skew |
 | stop | CLK held low for 10 us from the settled state | 50 ns | the highest VNEG, which must stay under +10 mV |
-| restart | CLK returns, 60 periods | 1 ns | first-edge skew after the stop |
+| restart | CLK returns for 3 us | 1 ns | first-edge skew after the stop |
 | settled | from the start-up's end, 1 us of settling and 20 periods | 100 ps | vneg_v, supply_ua, ripple_mv, settled skew |
+
+The start-up pauses at the end of each piece (a whole number of periods near 1 us, ending in the middle of a low half period) and resumes until the mean VNEG of the last piece moves by less than 1 % against the piece before. The figures in the tables below came from the earlier form with 240 periods of start-up and the default solver; on the schematic charge_pump_conventional at tt and ss_cold, 1.08 V, the pieces and KLU gave the same figures as the table, stress within 1 mV and every other figure to its printed digit, with the start-up ended after three pieces, and the run at ss_cold took 39 s on one core against 56 s (code of commit cd831a8).
+
+The optimiser (studies/optimiser) runs two short forms of the same deck: the start-up with its stop and a 1 us restart, and the settled window alone after a preset phase that starts from an estimated VNEG and settles at the coarse step.
 
 stress_v (the largest |VGS|, |VGD|, |VGB| or |VDS| of every MOS device) and junction_v (the largest forward bias of a drain or source junction of MP1, MP2, MN1 and MN2, p+ above its n-well or n+ below its isolated p-well) cover all four phases. ngspice keeps only their maxima, so no waveform is written.
 
-- startup_us runs from the first CLK edge to the first time VNEG reaches 90 % of the mean of the start-up's last microsecond. If that mean moves by more than 1 % against the microsecond before, or VNEG ends above -0.1 V, the bench fails the run instead of printing a start-up time.
+- startup_us runs from the first CLK edge to the first time VNEG reaches 90 % of the mean of the start-up's last piece. If that mean still moves by more than 1 % against the piece before after 12 pieces, or VNEG ends above -0.1 V, the bench fails the run instead of printing a start-up time.
 - iload is a leakage load, iload tanh(-VNEG/5 mV). It is iload from VSS into VNEG once |VNEG| passes a few tens of mV and reverses above 0 V, so it cannot drive VNEG positive when the clock stops. A stop phase in which VNEG still passes +10 mV is refused.
 - The first edge after the clock returns (A rising, B falling) is timed where each output has left its rail by 10 % of VDD, because with the limit engaged both outputs then slow down on the flying capacitors at rates that depend on the pump's state. Settled edges are timed at VDD/2 both ways. skew_first_ps and skew_settled_ps are the largest magnitudes.
 - Extraction gives every finger its own device, and the bench simulates every finger as extracted. An earlier version merged parallel fingers into one device with the widths, finger counts and junction areas summed. That is not exact for the kit's PSP devices: eight 5 um fingers merged into one showed 20 % less gate and 26 % less drain capacitance, and the merged runs read about 10 % less supply current than signoff's own run of the same netlists.
