@@ -7,7 +7,7 @@ PYTHON := $(VENV)/bin/python
 BUILD := build
 CONFIG := signoff/switch_driver.toml
 
-.PHONY: all venv gds grid images check-isolation test signoff studies lock clean
+.PHONY: all venv gds grid images check-isolation test signoff studies box lock clean
 
 all: signoff
 
@@ -60,6 +60,17 @@ studies: gds
 	$(PYTHON) studies/buffer_comparison/run.py --report
 	$(PYTHON) studies/mos_capacitor/run.py --workers 2
 	$(PYTHON) studies/mos_capacitor/run.py --report
+	$(PYTHON) studies/optimiser/run.py --run seeded --workers 2
+	$(PYTHON) studies/optimiser/run.py --run unseeded --workers 2
+	$(PYTHON) studies/optimiser/run.py --finalists --workers 2
+	$(PYTHON) studies/optimiser/run.py --report
+	$(MAKE) box
+
+# the cells that the optimiser sizes, drawn at both ends of its box in every capacitor kind
+BOX_ENDS := smallest_mim smallest_mos smallest_mos_mim largest_mim largest_mos largest_mos_mim
+box: venv
+	$(PYTHON) studies/optimiser/run.py --box $(BUILD)/box
+	for end in $(BOX_ENDS); do signoff run signoff/box.toml -D end=$$end --only drc,lvs,pex || exit 1; done
 
 signoff: gds
 	signoff run $(CONFIG); status=$$?; \

@@ -67,6 +67,37 @@ Each candidate of the seeded run is screened before it is simulated. It is scree
 
 The unseeded run starts from pymoo's Latin hypercube with the same seed and screens nothing. Both runs have the same budget.
 
+## MOS capacitors
+
+mos_capacitor (doc/primitives.md, studies/mos_capacitor) is an lv PMOS array with its gate on T and its source, drain and n-well on B, optionally under a cap_cmim stack on the same nets. A flying capacitor of kind mos puts its gate on N1 or N2 and its well on A or B, and the reservoir puts its gate on VNEG and its well on VSS, so the gate sits about VDD or |VNEG| below its channel and the device stays in inversion.
+
+| Unit | Footprint (um) | C (pF) | Each further unit of an array adds |
+|---|---|---|---|
+| MIM, cap_cmim of 40.8 um | 42.00 x 42.00 | 2.503 typical | 42.8 x 42.8 um (1,832 um2) |
+| MOS, w = 70 um, l = 3 um, 7 fingers | 27.60 x 11.365 | 2.570 at -1.08 V, tt | 24.17 x 11.425 um (276 um2) |
+| MOS under MIM (one 23.76 x 10.165 um MIM) | 27.60 x 11.365 | 2.935 | the same |
+
+- The gate gives 12.24 fF/um2 at -1.08 V and 12.21 fF/um2 at -1.32 V (tt, 27 C), 11.71 to 12.73 fF/um2 over the nine corners. The hand figure from the model card's oxide (toxo = 1.9704 nm, epsroxo = 3.9) is Cox = 17.53 fF/um2, and the simulated figure is 70 % of it, the rest being poly depletion and the inversion layer's own series term (studies/mos_capacitor/README.md). Near 0 V the gate gives about 2.5 fF/um2, which only matters at start-up.
+- The gate current is largest at ff, 125 C and 1.32 V: 0.491 nA/um2, 103 nA a unit. A MOS reservoir of the box's 1 to 36 units adds 0.1 to 3.7 uA of load to VNEG there, and the benches simulate it, so it is in the candidates' supply and VNEG.
+- Finger length is held to 3 um (finding S9). The devices carry rfmode=0, so the channel's series resistance is left out of every run here; the pick, if it uses a MOS capacitor, is run once with rfmode=1 (section Pick).
+- For the model, a MOS capacitor is taken at 12.24 fF/um2 of gate at every condition, and only its MIM part follows the corner's MIM scale.
+
+## The short bench against the full bench
+
+The settled form was run against the full driver bench on the schematic charge_pump at the design's first sizing (code of commit 19af91b, KLU in both). The short form started from -0.95 V (1.08 V) or -1.15 V (1.32 V) with 1 us of preset settling.
+
+| Condition | Figure | Full bench | Short form | Difference |
+|---|---|---|---|---|
+| ss_cold, 1.08 V | vneg_v | -0.9955 V | -0.9956 V | 0.01 % |
+| | supply_ua | 71.3727 uA | 71.3723 uA | 0.001 % |
+| | ripple_mv | 14.354 mV | 14.359 mV | 0.03 % |
+| ff_cold, 1.32 V | vneg_v | -1.2082 V | -1.2082 V | 0 |
+| | supply_ua | 96.8096 uA | 96.8102 uA | 0.001 % |
+| | ripple_mv | 19.413 mV | 19.425 mV | 0.06 % |
+| sf_cold, 1.32 V | junction_v, restart of 1 us against 3 us | 0.5477 V | 0.5477 V | 0 |
+
+Both agree within the 2 % that the plan asks on VNEG and supply. tests/test_driver_bench.py holds the same comparison on a stand-in pump (within 2 % from a preset 5 % off) in every `make test`.
+
 ## Run
 
 | Setting | Value |
