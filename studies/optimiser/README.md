@@ -84,7 +84,7 @@ mos_capacitor (doc/primitives.md, studies/mos_capacitor) is an lv PMOS array wit
 
 ## The short bench against the full bench
 
-The settled form was run against the full driver bench on the schematic charge_pump at the design's first sizing (code of commit 19af91b, KLU in both). The short form started from -0.95 V (1.08 V) or -1.15 V (1.32 V) with 1 us of preset settling.
+The settled form was run against the full driver bench on the schematic charge_pump at the design's first sizing, with the bench code of commit de3ea07 and KLU in both. The short form started from -0.95 V (1.08 V) or -1.15 V (1.32 V) with 1 us of preset settling.
 
 | Condition | Figure | Full bench | Short form | Difference |
 |---|---|---|---|---|
