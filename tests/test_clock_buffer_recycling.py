@@ -163,6 +163,69 @@ def test_ports_on_their_sides(cell):
         assert (box.left, box.right) == (pytest.approx(outline.left), pytest.approx(outline.right))
 
 
+# S3 AND THE DELAY RESISTOR ACROSS THE OPTIMISER'S BOX
+# one NMOS finger at s3_scale 0.25 puts the drain past the source bar, and three fingers at 1.5 end in a drain;
+# two PMOS fingers at 0.25 give a gate bar shorter than the ENB riser's offset
+NARROW = [
+    pytest.param({"n": 2.5, "p": 7.5, "n_fingers": 1, "p_fingers": 2}, id="s3_one_finger"),
+    pytest.param({"n": 15.0, "p": 45.0, "n_fingers": 3, "p_fingers": 9}, id="s3_three_fingers"),
+]
+
+
+@pytest.fixture(scope="module", params=NARROW)
+def resized(request, sizes):
+    changed = copy.deepcopy(sizes)
+    changed[NAME]["s3"] = request.param
+    return clock_buffer_recycling(pcell.new_layout(), changed), request.param
+
+
+def region(cell, layer):
+    return db.Region(cell.cell.begin_shapes_rec(layers.index(cell.layout, layer))).merged()
+
+
+def s3_port(cell, kind, size, pin):
+    """A port of S3's NMOS or PMOS, placed on the axis."""
+    name = mos_name(kind, size, kind[0])
+    for instance in cell.cell.each_inst():
+        box = instance.dbbox()
+        if instance.cell.name == name and box.left < 0 < box.right:
+            return instance.dcplx_trans * cell.children[name].port(pin).box
+    raise AssertionError(f"no {name} on the axis")
+
+
+def test_s3_drain_and_source_apart(resized):
+    cell, size = resized
+    metal = region(cell, "Metal3")
+    drain = metal.interacting(db.Region(s3_port(cell, "nmos", size, "D").to_itype(0.001)))
+    source = metal.interacting(db.Region(s3_port(cell, "nmos", size, "S").to_itype(0.001)))
+    assert not drain.is_empty() and not source.is_empty()
+    assert (drain & source).is_empty()
+
+
+def test_s3_gates_under_their_risers(resized):
+    cell, size = resized
+    metal, cuts = region(cell, "Metal2"), region(cell, "Via2")
+    for kind in ("nmos", "pmos"):
+        gate = db.Region(s3_port(cell, kind, size, "G").to_itype(0.001))
+        landed = cuts.interacting(metal.interacting(gate))
+        assert not landed.is_empty()
+        assert (landed.sized(50) - metal).is_empty()
+
+
+# the delay resistor's near head lands within a cut pitch of the a2 landing on the trunk at these lengths
+@pytest.mark.parametrize("length", [4.5, 5.0, 5.5])
+def test_delay_head_beside_a2_landing(sizes, length):
+    changed = copy.deepcopy(sizes)
+    changed[NAME]["delay_resistor"]["l"] = length
+    cell = clock_buffer_recycling(pcell.new_layout(), changed)
+    cuts = region(cell, "Via2")
+    assert all(polygon.bbox().width() == polygon.bbox().height() == 190 for polygon in cuts.each())
+    assert cuts.space_check(220).is_empty()
+    assert region(cell, "Metal2").space_check(210).is_empty()
+    line = next(line for line in cell.netlist().splitlines() if line.startswith("XRBD "))
+    assert line == f"XRBD b2 bdc VSS {unit_name({'w': 0.5, 'l': length, 'segments': 1})}"
+
+
 def test_labels_in_top_cell_only(cell, tmp_path):
     path = tmp_path / f"{NAME}.gds"
     cell.write_gds(path)

@@ -4,7 +4,7 @@ import klayout.db as db
 
 from pauk.cell import Cell, ParameterError, drawn, number_name
 from pauk.cells.clock_buffer import (
-    INNER, INNER_REACH, OUTPUT_SPINE, PAD, PINS, PITCH, POWER_RAIL, RAIL, SLICE_GAP, SPINE, TRACK, WIRE,
+    INNER, INNER_REACH, OUTPUT_SPINE, PAD, PINS, PITCH, POWER_RAIL, RAIL, SLICE_GAP, SPACE, SPINE, TRACK, WIRE,
     Chain, Half, Plan, SizingError, cross_buses, drain_overlay, drain_strap, entry, frame, gate_plate,
     inverter_size, listed, output_drains, pair_cells, read_detector, real_place, row_well, shared_resistor,
     single_resistor, slice_nets, slice_rows, soft_site, soft_start, tie_source, wire_half,
@@ -87,8 +87,8 @@ def recycling_plan(layout, buffer):
     # the gate extensions of the soft-start column reach inward, and B's riser to the S3 NMOS sources runs
     # between that column and S3
     gate = max(cell.port("G").box.right - centre(cell) for cell in s3)
-    source = s3[0].port("S").box.right - centre(s3[0])
-    soft = snap(max(gate + 0.35 + INNER_REACH, source + 2.00, INNER))
+    edge = max(s3[0].port(pin).box.right for pin in ("S", "D")) - centre(s3[0])
+    soft = snap(max(gate + 0.35 + INNER_REACH, edge + 2.00, INNER))
     soft_drain = max(inner[3][1].port("D").box.right, inner[3][0].port("D").box.right)
     a4_spine = snap(soft + soft_drain + 1.40)
     gaps = [1.30, 0.80]
@@ -330,8 +330,13 @@ def logic_slice(cell, s, halves, plan, logic, above):
             half.rect("Metal2", head.left, head.bottom, head.right, head.top)
             half.cuts("Via1", head.left, head.bottom, head.right, head.top)
         half.rect("Metal2", plus.left, plus.bottom, plan.trunk + WIRE / 2 + 0.05, plus.top)
-        half.cuts("Via2", plan.trunk - WIRE / 2, plus.bottom, plan.trunk + WIRE / 2, plus.top)
         low, high = min(plus.bottom, rows["a2"] - PAD / 2), max(plus.top, rows["a2"] + PAD / 2)
+        if high - low < plus.height() + PAD + SPACE:
+            # a head this near the a2 landing joins it on Metal2 and shares its Via2, as cuts of its own
+            # would overlap or crowd the landing's
+            half.rect("Metal2", plan.trunk - WIRE / 2, low, plan.trunk + WIRE / 2 + 0.05, high)
+        else:
+            half.cuts("Via2", plan.trunk - WIRE / 2, plus.bottom, plan.trunk + WIRE / 2, plus.top)
         half.rect("Metal3", plan.trunk - WIRE / 2, low, plan.trunk + WIRE / 2, high)
         half.rect("Metal2", delay_gate.right, minus.bottom, minus.right, minus.top)
 
@@ -426,8 +431,9 @@ def output_axis(cell, s, halves, placed, logic, straps, risers):
 
     # B ON THE SOURCES, UNDER THE NMOS DRAIN AND OVER THE PMOS DRAIN
     low, high = (b.real(d) for d in straps["B"][3]["drains"])
+    # with an odd finger count the outermost strip is a drain, which the riser must clear as well
     source = n.port("S")
-    u = snap(source.right + 0.40 + WIRE / 2)
+    u = snap(max(source.right, n.port("D").right) + 0.40 + WIRE / 2)
     if u + WIRE / 2 + 0.30 > low.left:
         raise ValueError(f"{NAME}: no room for B's riser between S3 and B's soft-start gate")
     rect(cell, "Metal3", u - WIRE / 2, low.bottom, low.left, low.top)
@@ -446,6 +452,10 @@ def output_axis(cell, s, halves, placed, logic, straps, risers):
     for cut in ("Via2", "Via3"):
         cuts(cell, cut, EN_X - WIRE / 2, gate.bottom, EN_X + WIRE / 2, gate.top, 0.05)
     gate = p.port("G")
+    reach = snap(ENB_X + WIRE / 2 + 0.05)
+    if gate.right < reach:
+        # a gate bar of two or three fingers ends short of the riser
+        rect(cell, "Metal2", gate.right, gate.bottom, reach, gate.top)
     row = s.row(0)
     rect(cell, "Metal4", ENB_X - WIRE / 2, risers["enb"], ENB_X + WIRE / 2, row + PAD / 2)
     cuts(cell, "Via3", ENB_X - WIRE / 2, row - TRACK / 2, ENB_X + WIRE / 2, row + TRACK / 2, 0.05)
