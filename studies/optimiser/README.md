@@ -22,6 +22,25 @@ The optimiser codes every variable on 0 to 1 and rounds it to its grid, so that 
 
 A MIM unit is one cap_cmim of 40.8 um (2.50 pF typical). A MOS unit is one lv PMOS capacitor of w = 70 um, l = 3 um and 7 fingers (210 um2 of gate), and a mos_mim unit is the same with a cap_cmim stacked over it (section MOS capacitors below). The widths that the scales multiply are those of the first sizing, held in pauk/optimiser.py, so that a scale does not depend on what designs/switch_driver.toml holds.
 
+## Layout across the box
+
+Every point of the box must draw clean, so that a pick never lands where the layout code breaks. `studies/optimiser/run.py --box build/box` draws both ends of the box in each capacitor kind, and signoff/box.toml checks pump_core, clock_buffer_recycling and the reservoir there:
+
+    signoff run signoff/box.toml -D end=smallest_mim --only drc,lvs,pex
+
+All six ends pass DRC, LVS and PEX. Between the ends, clock_buffer_recycling alone was drawn with pauk.optimiser.sizes on top of designs/switch_driver.toml and run through DRC, LVS and PEX at the 213 points below, and every one passed. Where a variable moves alone, the others stand at a scale of 1 and a delay_length of 10 um, which is the sizing file's own buffer.
+
+| Points | Values | Count |
+|---|---|---|
+| s3_scale, with last_scale and chain_scale at both ends and delay_length at 2 and 40 um | 0.25, 0.3, 0.35, 0.5, 0.55, 0.75, 1, 1.05, 1.5, 2, 2.05, 2.5, 3 | 104 |
+| the same at delay_length 5 um | s3_scale 0.25 and 3 | 8 |
+| last_scale alone | 0.25, 0.3, 0.35, 0.5, 0.75, 1.25, 1.5 | 7 |
+| chain_scale alone | 0.25, 0.3, 0.4, 0.5, 0.75, 1.25, 1.5, 1.75, 2 | 9 |
+| delay_length alone | every grid value from 2 to 40 um, some twice | 84 |
+| the sizing file's buffer | | 1 |
+
+Three breaks were found and mended in pauk/cells/clock_buffer_recycling.py before that run. An S3 NMOS of an odd finger count (one finger up to s3_scale 0.5, three from 1.05 to 1.5, five from 2.05 to 2.5) ends in a drain, and B's riser crossed it and shorted A to B. An S3 PMOS of two or three fingers (up to s3_scale 0.5) has a gate bar shorter than the ENB riser's offset, which left that Via2 off Metal2 (V2.c1). A delay_length of 4.5 to 5.5 um puts the delay resistor's near head within a cut pitch of the a2 landing on the trunk (V2.a, M2.b). pump_core and the reservoir were checked at the ends only.
+
 ## Objectives and constraints
 
 The area is that of the three cells drawn by PAUK at the candidate's sizes (their bounding boxes), plus an allowance of 15 % for the VSS ring around them and the wiring between them, since charge_pump is not laid out yet. The next issue compares it with the laid-out cell.
