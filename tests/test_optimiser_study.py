@@ -149,3 +149,30 @@ def test_convergence_counts_simulated_candidates_only():
     second = optimiser.Record("t", 0, 1, "simulated", CANDIDATE, area_um2=30000.0, supply_ua=100.0)
     second.violation = -abs(optimiser.violations(FIGURES, BOUNDS))
     assert study.convergence([first, second]) == [pytest.approx(30000.0 * 20.0)]
+
+
+# RFMODE
+NETLIST = """.subckt mos_capacitor_w70_l3_f7_r1_c2 T B
+XM1 B T B B sg13_lv_pmos w=70u l=3u ng=7
+XM2 B T B B sg13_lv_pmos w=70u l=3u ng=7
+XC1 T B cap_cmim w=23.76u l=10.165u
+.ends mos_capacitor_w70_l3_f7_r1_c2
+.subckt mos_pmos_w1_l0p13_f1 D G S B
+XM1 D G S B sg13_lv_pmos w=1u l=0.13u ng=1
+.ends mos_pmos_w1_l0p13_f1
+"""
+
+
+def test_rfmode_only_on_capacitor_devices():
+    text, count = study.with_rfmode(NETLIST)
+    assert count == 2
+    lines = text.splitlines()
+    assert lines[1].endswith("ng=7 rfmode=1") and lines[2].endswith("ng=7 rfmode=1")
+    assert "rfmode" not in lines[3] and "rfmode" not in lines[6]
+
+
+def test_rfmode_without_a_capacitor_or_set_twice_fails():
+    with pytest.raises(ReportError, match="no mos_capacitor device"):
+        study.with_rfmode(NETLIST.split(".subckt mos_pmos")[0].replace("mos_capacitor", "cap_array"))
+    with pytest.raises(ReportError, match="already sets rfmode"):
+        study.with_rfmode(NETLIST.replace("ng=7\nXM2", "ng=7 rfmode=0\nXM2"))

@@ -376,6 +376,57 @@ def report():
     return 0
 
 
+# RFMODE
+RFMODE_CORNER = "ss_hot"
+
+
+def with_rfmode(text):
+    """The netlist with rfmode=1 on every device of every mos_capacitor subcircuit, so that the channel's
+    series resistance is simulated (finding S9); a netlist without one fails."""
+    lines, inside, changed = [], False, 0
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            inside = words[1].startswith("mos_capacitor")
+        elif words and words[0].lower() == ".ends":
+            inside = False
+        elif inside and words and words[0].upper().startswith("XM") and "sg13_lv_pmos" in words:
+            if any(word.startswith("rfmode=") for word in words):
+                raise ReportError(f"{words[0]} already sets rfmode")
+            line += " rfmode=1"
+            changed += 1
+        lines.append(line)
+    if not changed:
+        raise ReportError("the netlist holds no mos_capacitor device")
+    return "\n".join(lines) + "\n", changed
+
+
+def rfmode(workers):
+    sizes = design.load()
+    _, _, netlist = optimiser.drawn(sizes)
+    folder = RUNS / "rfmode"
+    folder.mkdir(parents=True, exist_ok=True)
+    plain = folder / "charge_pump.spice"
+    plain.write_text(netlist)
+    text, count = with_rfmode(netlist)
+    rf = folder / "charge_pump_rfmode.spice"
+    rf.write_text(text)
+    period = 1 / design.frequency(sizes)
+    points = [(str(path.resolve()), RFMODE_CORNER, vdd, period) for path in (plain, rf) for vdd in SUPPLIES]
+    outcomes = batch.run_points(full_run, points, folder / "workers", workers)
+    with (HERE / "rfmode.csv").open("w", newline="") as handle:
+        writer = csv.writer(handle, lineterminator="\n")
+        writer.writerow(["rfmode", "corner", "vdd", *optimiser.FIGURES, "error"])
+        for (path, corner, vdd, _), outcome in zip(points, outcomes):
+            results = outcome.get("results", {})
+            writer.writerow([1 if path.endswith("_rfmode.spice") else 0, corner, f"{vdd:g}",
+                             *(f"{results[name]:.6g}" if name in results else "" for name in optimiser.FIGURES),
+                             outcome["error"]])
+    print(f"{count} capacitor devices with rfmode=1, {RFMODE_CORNER} at {', '.join(map(str, SUPPLIES))} V, "
+          f"commit {commit()}")
+    return 0 if all(not outcome["error"] for outcome in outcomes) else 1
+
+
 # BOX
 def box(folder):
     """The block cells at both ends of the box in each capacitor kind, each end in its own folder with its
@@ -402,6 +453,8 @@ def main(argv=None):
     parser.add_argument("--box", type=pathlib.Path, help="draw both ends of the box into this folder")
     parser.add_argument("--pick", action="store_true", help="write the pick into designs/switch_driver.toml")
     parser.add_argument("--report", action="store_true", help="plots and the README's tables")
+    parser.add_argument("--rfmode", action="store_true",
+                        help="the design's charge_pump at ss_hot with rfmode=1 on its MOS capacitors, and without")
     parser.add_argument("--workers", type=int, default=2)
     parser.add_argument("--budget", type=int, default=BUDGET)
     parser.add_argument("--population", type=int, default=POPULATION)
@@ -418,6 +471,8 @@ def main(argv=None):
             return pick()
         if arguments.report:
             return report()
+        if arguments.rfmode:
+            return rfmode(arguments.workers)
     except (ReportError, optimiser.OptimiserError, OSError) as error:
         print(f"optimiser: {error}", file=sys.stderr)
         return 1
