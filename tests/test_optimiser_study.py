@@ -176,3 +176,16 @@ def test_rfmode_without_a_capacitor_or_set_twice_fails():
         study.with_rfmode(NETLIST.split(".subckt mos_pmos")[0].replace("mos_capacitor", "cap_array"))
     with pytest.raises(ReportError, match="already sets rfmode"):
         study.with_rfmode(NETLIST.replace("ng=7\nXM2", "ng=7 rfmode=0\nXM2"))
+
+
+# BUDGET
+def test_budget_table_against_hand_figures(tmp_path):
+    from pauk import model
+    entry = entries_of(tmp_path, [95.0])[0]
+    table = study.budget_table(CANDIDATE, entry, 50000.0, model.load_fit(optimiser.FIT), BOUNDS)
+    # 16 units of 2.504 pF at 0.9 of typical MIM: 20 uA / (2 x 20 MHz x 36.05 pF) = 13.9 mV
+    assert "Iout / (2 f C_reservoir) = 13.9 mV" in table
+    # 10 pF a phase at low MIM takes 20 uA / (2 x 9.01 pF x 20 MHz) = 55 mV of load loss
+    assert "load loss 55 mV" in table
+    assert "95.0 uA worst (ff_hot at 1.32 V)" in table
+    assert "-1.0000 V worst" in table

@@ -372,8 +372,57 @@ def report():
     batch.replace_table(HERE / "README.md", run_table(summaries, runs), "<!-- runs: begin -->", "<!-- runs: end -->")
     batch.replace_table(HERE / "README.md", finalist_table(entries, records, bounds, picked),
                         "<!-- finalists: begin -->", "<!-- finalists: end -->")
+    if picked is not None:
+        from pauk import model
+        batch.replace_table(HERE / "README.md",
+                            budget_table(records[picked].candidate, entries[picked], records[picked].area_um2,
+                                         model.load_fit(optimiser.FIT), bounds),
+                            "<!-- budget: begin -->", "<!-- budget: end -->")
     print(f"pareto.png, convergence.png and the README's tables written; pick: finalist {picked}")
     return 0
+
+
+# BUDGET
+def budget_table(candidate, entry, area_estimate, fitted, bounds):
+    """The plan's budget table at a candidate: hand and model figures beside the worst simulated ones of
+    its 18-condition check."""
+    from pauk import model, spice
+
+    candidate_sizes = optimiser.sizes(candidate)
+    parts = {"flying": optimiser.capacitor_parts(candidate_sizes["pump_core"]["flying"]),
+             "reservoir": optimiser.capacitor_parts(candidate_sizes["reservoir"]["capacitor"])}
+    worst, places, _ = qualification(entry, bounds)
+    f = candidate["frequency"] * 1e6
+    low = optimiser.Condition("ss_cold", 1.08, "settled")
+    hot = optimiser.Condition("ff_hot", 1.32, "settled")
+    c, w, iout, _, vdd, alpha, beta = optimiser.model_inputs(candidate, low, parts)
+    vneg_model = float(model.vneg(c, w, iout, f, vdd, alpha, beta, fitted[low.name]))
+    quarter = float(model.vneg(c, w / 4, iout, f, vdd, alpha, beta, fitted[low.name]))
+    supply_model = 1e6 * float(model.supply(*optimiser.model_inputs(candidate, hot, parts), fitted[hot.name]))
+    tank = min(parts["reservoir"][0] * spice.mim_scale(cap) + parts["reservoir"][1] for cap in ("bcs", "wcs")) * 1e-12
+    ripple = iout / (2 * f * tank) * 1e3
+    settle = 2.3 * tank / (2 * c * f) * 1e6
+    rows = [
+        ("VNEG at ss_cold, 1.08 V", f"model {vneg_model:.3f} V (load loss {iout / (2 * c * f) * 1e3:.0f} mV)",
+         f"{worst['vneg_v']:.4f} V worst ({places['vneg_v']})", "-0.85 V"),
+        ("VNEG with MP1 and MP2 at a quarter width (finding R7)", f"model {quarter:.3f} V at ss_cold, 1.08 V",
+         "the fault transfer_pmos_quarter comes with the block", "-0.85 V"),
+        ("ripple", f"Iout / (2 f C_reservoir) = {ripple:.1f} mV at low MIM, plus spikes",
+         f"{worst['ripple_mv']:.2f} mV ({places['ripple_mv']})", "20 mV"),
+        ("supply at ff_hot, 1.32 V", f"model {supply_model:.1f} uA with the fitted buffer and no detector",
+         f"{worst['supply_ua']:.1f} uA worst ({places['supply_ua']})", "120 uA"),
+        ("area of charge_pump", f"{area_estimate:.0f} um2 drawn, with the 15 % allowance", "the layout comes next",
+         "60,000 um2"),
+        ("start-up", f"2.3 C_reservoir / (2 C f) = {settle:.2f} us", f"{worst['startup_us']:.3f} us ({places['startup_us']})",
+         "10 us"),
+        ("stress", "", f"{worst['stress_v']:.3f} V ({places['stress_v']})", "1.65 V"),
+        ("junction forward bias", "", f"{worst['junction_v']:.3f} V ({places['junction_v']})", "0.5 V (own row)"),
+        ("A and B skew, settled and first edge", "",
+         f"{worst['skew_settled_ps']:.1f} and {worst['skew_first_ps']:.1f} ps", "25 and 30 ps"),
+    ]
+    lines = ["| Budget | Hand or model | Simulated, 18 conditions, schematic | Limit |", "|---|---|---|---|"]
+    lines += [f"| {name} | {hand} | {simulated} | {limit} |" for name, hand, simulated, limit in rows]
+    return "\n".join(lines)
 
 
 # RFMODE
