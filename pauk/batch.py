@@ -21,14 +21,23 @@ def worker_folder():
     return _folder
 
 
-def run_points(function, points, root, workers):
-    """function(*point) for every point, each worker in a folder of its own under root."""
+def run_points(function, points, root, workers, done=None):
+    """function(*point) for every point, each worker in a folder of its own under root, in the order of the
+    points; done(index, result) is called as each one finishes, so that a long run can record it at once."""
     folders = multiprocessing.Queue()
     for number in range(workers):
         folders.put(pathlib.Path(root) / f"worker_{number}")
     with concurrent.futures.ProcessPoolExecutor(max_workers=workers, initializer=_claim,
                                                 initargs=(folders,)) as pool:
-        return list(pool.map(function, *zip(*points)))
+        if done is None:
+            return list(pool.map(function, *zip(*points)))
+        futures = {pool.submit(function, *point): index for index, point in enumerate(points)}
+        results = [None] * len(points)
+        for future in concurrent.futures.as_completed(futures):
+            index = futures[future]
+            results[index] = future.result()
+            done(index, results[index])
+        return results
 
 
 def claim_alone(folder):

@@ -1,6 +1,7 @@
 import copy
 import csv
 import dataclasses
+import json
 import math
 import pathlib
 import time
@@ -258,6 +259,12 @@ CONDITIONS = (
 # FIGURES AND CONSTRAINTS
 FIGURES = ("vneg_v", "supply_ua", "ripple_mv", "startup_us", "stress_v", "junction_v", "skew_settled_ps",
            "skew_first_ps")
+# The A and B skew figures are recorded beside every candidate but bound none. With the recycling buffer S3
+# pulls A and B toward VDD/2 at every edge, so their VDD/2 crossings read where the share ends rather than a
+# mismatch of the chains: the hand sizing reads 34 ps settled at ss_cold, 1.08 V with every row met, while a
+# gate-line delay that breaks ripple at sf_cold, 1.32 V reads 42 ps (studies/pump_bench, section Skew bound).
+# The rows that skew costs are constrained themselves.
+CONSTRAINED = tuple(figure for figure in FIGURES if not figure.startswith("skew_"))
 FORM_FIGURES = {
     "settled": ("vneg_v", "supply_ua", "ripple_mv", "stress_v", "junction_v", "skew_settled_ps"),
     "startup": ("startup_us", "stress_v", "junction_v", "skew_first_ps"),
@@ -288,8 +295,10 @@ def constraint_bounds(bounds=None):
 
 
 def violations(worst, bounds):
-    """Normalised violation of each constraint, positive when it is broken."""
-    return np.array([(worst[figure] - bounds[figure]) / abs(bounds[figure]) for figure in FIGURES])
+    """Normalised violation of each constraint, positive when it is broken; a figure that was not run
+    (the settled ones of a candidate stopped at start-up) counts as neither broken nor met, 0."""
+    return np.array([(worst[figure] - bounds[figure]) / abs(bounds[figure]) if figure in worst else 0.0
+                     for figure in CONSTRAINED])
 
 
 def judge(outcomes, conditions=CONDITIONS):
@@ -423,8 +432,52 @@ def run_condition(netlist, corner, vdd, form, period, start, settling):
     return {"results": results, "places": places, "error": "", "seconds": time.monotonic() - begin}
 
 
-def simulate(jobs, root, workers):
-    return batch.run_points(run_condition, jobs, root, workers)
+def simulate(jobs, root, workers, done=None):
+    return batch.run_points(run_condition, jobs, root, workers, done)
+
+
+# JOURNAL
+class Journal:
+    """Every finished run of a candidate at a condition, one JSON line each, appended as the run ends, so
+    that a stopped optimisation started again simulates only what it lacks and replays the same sequence.
+    A garbled line fails; a last line cut short by a stop has no newline and is run again."""
+
+    def __init__(self, path=None):
+        self.path = pathlib.Path(path) if path else None
+        self.entries = {}
+        self.cut = None
+        if self.path is None or not self.path.is_file():
+            return
+        text = self.path.read_text()
+        lines = text.split("\n")
+        if lines[-1]:
+            self.cut = lines[-1]
+            text = text[:len(text) - len(lines[-1])]
+            self.path.write_text(text)
+        for number, line in enumerate(lines[:-1], start=1):
+            try:
+                entry = json.loads(line)
+                candidate = parse_candidate({name: str(entry["candidate"][name]) for name in NAMES})
+                condition, outcome = entry["condition"], entry["outcome"]
+                if not isinstance(condition, str) or not isinstance(outcome.get("error"), str):
+                    raise ValueError("no condition or error text")
+                results = outcome.get("results", {})
+                if not outcome["error"] and not all(isinstance(value, (int, float)) and math.isfinite(value)
+                                                    for value in results.values()):
+                    raise ValueError("a figure that is not a finite number")
+            except (ValueError, KeyError, TypeError, AttributeError, OptimiserError) as error:
+                raise OptimiserError(f"{self.path}: line {number}: {error}") from None
+            self.entries[(key(candidate), condition)] = outcome
+
+    def get(self, candidate, condition):
+        return self.entries.get((key(candidate), condition.name + "_" + condition.form))
+
+    def add(self, candidate, condition, outcome):
+        name = condition.name + "_" + condition.form
+        self.entries[(key(candidate), name)] = outcome
+        if self.path is not None:
+            with self.path.open("a") as handle:
+                handle.write(json.dumps({"candidate": candidate, "condition": name, "outcome": outcome}) + "\n")
 
 
 # CANDIDATES
@@ -433,7 +486,7 @@ class Record:
     run: str
     generation: int
     number: int
-    status: str                 # simulated, failed, screened, or not drawable
+    status: str                 # simulated, stopped, failed, screened, or not drawable
     candidate: dict
     area_um2: float = math.nan
     worst: dict = dataclasses.field(default_factory=dict)
@@ -449,11 +502,14 @@ class Record:
         return self.status == "simulated" and bool(np.all(self.violation <= 0))
 
 
+SIMULATED = ("simulated", "stopped", "failed")     # the statuses that count against the budget
+
+
 class Evaluation:
     """Draws, screens and simulates the candidates of each generation, once each."""
 
     def __init__(self, run, root, workers=2, screening=False, fitted=None, bounds=None, base=None,
-                 simulator=None, conditions=CONDITIONS, margin=SCREEN_MARGIN):
+                 simulator=None, conditions=CONDITIONS, margin=SCREEN_MARGIN, journal=None):
         self.run = run
         self.root = pathlib.Path(root)
         self.workers = workers
@@ -461,7 +517,8 @@ class Evaluation:
         self.fitted = model.load_fit(FIT) if fitted is None else fitted
         self.bounds = constraint_bounds() if bounds is None else bounds
         self.base = design.load() if base is None else base
-        self.simulator = simulator or (lambda jobs: simulate(jobs, self.root, self.workers))
+        self.simulator = simulator or (lambda jobs, done: simulate(jobs, self.root, self.workers, done))
+        self.journal = journal if journal is not None else Journal()
         self.conditions = conditions
         self.margin = margin
         self.records = []
@@ -500,8 +557,51 @@ class Evaluation:
         for condition in self.conditions:
             start, settling = preset(candidate, condition, parts, self.fitted) if condition.form == "settled" \
                 else (0.0, 0.0)
-            jobs.append((str(path.resolve()), condition.corner, condition.vdd, condition.form, period, start, settling))
+            jobs.append((condition, (str(path.resolve()), condition.corner, condition.vdd, condition.form, period,
+                                     start, settling)))
         return record, jobs
+
+    def outcomes_of(self, entries):
+        """Outcomes of (record, condition, job) entries, from the journal where it holds them, each new one
+        written to the journal as its run ends."""
+        outcomes = [self.journal.get(record.candidate, condition) for record, condition, _ in entries]
+        missing = [index for index, outcome in enumerate(outcomes) if outcome is None]
+        if not missing:
+            return outcomes
+
+        def done(position, outcome):
+            record, condition, _ = entries[missing[position]]
+            self.journal.add(record.candidate, condition, outcome)
+
+        found = self.simulator([entries[index][2] for index in missing], done)
+        if len(found) != len(missing):
+            raise OptimiserError(f"{len(found)} outcomes for {len(missing)} runs")
+        for index, outcome in zip(missing, found):
+            outcomes[index] = outcome
+        return outcomes
+
+    def stop_early(self, record, outcomes):
+        """True when the start-up runs fail the candidate or break a constraint, so that its settled windows
+        are not run."""
+        conditions = tuple(condition for condition in self.conditions if condition.form == "startup")
+        if not conditions:
+            return False
+        try:
+            worst, places = judge(outcomes, conditions)
+        except CandidateFailed as error:
+            record.outcomes, record.status, record.reason = outcomes, "failed", str(error)
+            record.seconds = sum(outcome.get("seconds", 0.0) for outcome in outcomes.values())
+            return True
+        broken = [figure for figure in FORM_FIGURES["startup"] if figure in CONSTRAINED
+                  and worst[figure] > self.bounds[figure]]
+        if not broken:
+            return False
+        record.outcomes, record.worst, record.places = outcomes, worst, places
+        record.seconds = sum(outcome.get("seconds", 0.0) for outcome in outcomes.values())
+        record.status = "stopped"
+        record.reason = "start-up: " + ", ".join(f"{figure} {worst[figure]:.4g} at {places[figure]}" for figure in broken)
+        record.violation = violations(worst, self.bounds)
+        return True
 
     def finish(self, record, outcomes):
         record.outcomes = outcomes
@@ -518,11 +618,15 @@ class Evaluation:
     def objectives(self, record):
         if record.status in ("simulated", "screened"):
             return [record.area_um2, record.supply_ua], record.violation
+        if record.status == "stopped":
+            return [record.area_um2, FAILED * 100], record.violation
         area_value = record.area_um2 if math.isfinite(record.area_um2) else FAILED * 1e6
-        return [area_value, FAILED * 100], np.full(len(FIGURES), FAILED)
+        return [area_value, FAILED * 100], np.full(len(CONSTRAINED), FAILED)
 
     def __call__(self, coded, generation):
-        """Objectives and constraint violations of a generation, as arrays for the optimiser."""
+        """Objectives and constraint violations of a generation, as arrays for the optimiser. The start-up
+        runs of every new candidate come first, and only the candidates that pass them run their settled
+        windows."""
         records, pending = [], []
         for number, x in enumerate(coded):
             candidate = decode(x)
@@ -536,15 +640,19 @@ class Evaluation:
             if jobs:
                 pending.append((record, jobs))
 
-        flat = [job for _, jobs in pending for job in jobs]
-        outcomes = self.simulator(flat) if flat else []
-        if len(outcomes) != len(flat):
-            raise OptimiserError(f"{len(outcomes)} outcomes for {len(flat)} runs")
-        position = 0
-        for record, jobs in pending:
-            names = [condition.name + "_" + condition.form for condition in self.conditions]
-            self.finish(record, dict(zip(names, outcomes[position:position + len(jobs)])))
-            position += len(jobs)
+        # START-UP, THEN THE SETTLED WINDOWS OF WHAT PASSED IT
+        found = {id(record): {} for record, _ in pending}
+        for form in ("startup", "settled"):
+            entries = [(record, condition, job) for record, jobs in pending for condition, job in jobs
+                       if condition.form == form and record.status == ""]
+            for (record, condition, _), outcome in zip(entries, self.outcomes_of(entries)):
+                found[id(record)][condition.name + "_" + condition.form] = outcome
+            if form == "startup":
+                for record, _ in pending:
+                    self.stop_early(record, found[id(record)])
+        for record, _ in pending:
+            if record.status == "":
+                self.finish(record, found[id(record)])
             self.simulated += 1
 
         results = [self.objectives(record) for record in records]
@@ -565,7 +673,7 @@ def optimise(evaluation, seed, budget, population, initial=None, generation_limi
     from pymoo.operators.sampling.lhs import LHS
     from pymoo.problems.static import StaticProblem
 
-    problem = Problem(n_var=len(BOX), n_obj=2, n_ieq_constr=len(FIGURES), xl=0.0, xu=1.0)
+    problem = Problem(n_var=len(BOX), n_obj=2, n_ieq_constr=len(CONSTRAINED), xl=0.0, xu=1.0)
     algorithm = NSGA2(pop_size=population, sampling=LHS() if initial is None else np.asarray(initial),
                       eliminate_duplicates=True)
     algorithm.setup(problem, seed=seed, termination=NoTermination())
@@ -657,7 +765,7 @@ def first_feasible(records):
     """The count of simulated candidates up to and including the first feasible one, None without one."""
     count = 0
     for record in records:
-        if record.status in ("simulated", "failed"):
+        if record.status in SIMULATED:
             count += 1
             if record.feasible:
                 return count

@@ -54,8 +54,6 @@ def test_a_minimum_bound_is_refused():
     ("startup_us", "startup", 8.99, 9.01),
     ("stress_v", "startup", 1.6299, 1.6301),
     ("junction_v", "startup", 0.4799, 0.4801),
-    ("skew_settled_ps", "settled", 24.99, 25.01),
-    ("skew_first_ps", "startup", 29.99, 30.01),
 ])
 def test_a_candidate_just_past_each_constraint_is_infeasible(figure, form, inside, outside):
     condition = next(item for item in optimiser.CONDITIONS if item.form == form)
@@ -66,6 +64,15 @@ def test_a_candidate_just_past_each_constraint_is_infeasible(figure, form, insid
         assert bool(np.all(violation <= 0)) is feasible
         assert worst[figure] == value
         assert places[figure] == condition.name
+
+
+@pytest.mark.parametrize("figure, form, value", [("skew_settled_ps", "settled", 60.0), ("skew_first_ps", "startup", 90.0)])
+def test_skew_is_recorded_but_bounds_nothing(figure, form, value):
+    condition = next(item for item in optimiser.CONDITIONS if item.form == form)
+    worst, _ = optimiser.judge(outcomes({condition.name + "_" + form: {figure: value}}))
+    assert worst[figure] == value
+    assert np.all(optimiser.violations(worst, BOUNDS) <= 0)
+    assert len(optimiser.violations(worst, BOUNDS)) == len(optimiser.FIGURES) - 2
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -108,13 +115,19 @@ def test_a_missing_or_garbled_figure_fails(value):
 class Simulator:
     """Stand-in for the driver bench: every run passes with the figures given, or fails."""
 
-    def __init__(self, error=""):
+    def __init__(self, error="", changes=None):
         self.error = error
+        self.changes = changes or {}
         self.runs = 0
 
-    def __call__(self, jobs):
+    def __call__(self, jobs, done=None):
         self.runs += len(jobs)
-        return [{"results": dict(GOOD[job[3]]), "error": self.error, "seconds": 1.0} for job in jobs]
+        outcomes = [{"results": {**GOOD[job[3]], **self.changes.get(job[3], {})}, "error": self.error,
+                     "seconds": 1.0} for job in jobs]
+        for index, outcome in enumerate(outcomes):
+            if done is not None:
+                done(index, outcome)
+        return outcomes
 
 
 def test_a_failed_simulation_is_infeasible_never_a_pass(tmp_path):
@@ -137,6 +150,92 @@ def test_a_candidate_is_simulated_once(tmp_path):
     assert evaluation.records[0].feasible
     assert objectives[0][0] == objectives[1][0] > 0
     assert objectives[0][1] == GOOD["settled"]["supply_ua"]
+
+
+STARTUP_RUNS = sum(condition.form == "startup" for condition in optimiser.CONDITIONS)
+
+
+def test_a_failed_start_up_skips_the_settled_windows(tmp_path):
+    simulator = Simulator("ngspice exit 1")
+    evaluation = optimiser.Evaluation("test", tmp_path, simulator=simulator)
+    evaluation(np.array([optimiser.encode(CANDIDATE)]), 0)
+    assert simulator.runs == STARTUP_RUNS
+    assert evaluation.records[0].status == "failed"
+
+
+@pytest.mark.parametrize("figure, inside, outside", [("junction_v", 0.4799, 0.4801), ("stress_v", 1.6299, 1.6301)])
+def test_a_start_up_just_past_a_constraint_stops_the_candidate(tmp_path, figure, inside, outside):
+    for value, status in ((inside, "simulated"), (outside, "stopped")):
+        simulator = Simulator(changes={"startup": {figure: value}})
+        evaluation = optimiser.Evaluation("test", tmp_path / status, simulator=simulator)
+        objectives, violation = evaluation(np.array([optimiser.encode(CANDIDATE)]), 0)
+        record = evaluation.records[0]
+        assert record.status == status
+        if status == "stopped":
+            assert simulator.runs == STARTUP_RUNS
+            assert not record.feasible and evaluation.simulated == 1
+            broken = [name for name, amount in zip(optimiser.CONSTRAINED, violation[0]) if amount > 0]
+            assert broken == [figure]
+            assert objectives[0][1] == optimiser.FAILED * 100
+            assert figure in record.reason and "supply_ua" not in record.worst
+        else:
+            assert simulator.runs == len(optimiser.CONDITIONS) and record.feasible
+
+
+# JOURNAL
+def test_a_journal_replays_without_simulating(tmp_path):
+    path = tmp_path / "journal.jsonl"
+    first = optimiser.Evaluation("test", tmp_path / "a", simulator=Simulator(), journal=optimiser.Journal(path))
+    expected = first(np.array([optimiser.encode(CANDIDATE)]), 0)
+    assert len(path.read_text().splitlines()) == len(optimiser.CONDITIONS)
+    simulator = Simulator()
+    second = optimiser.Evaluation("test", tmp_path / "b", simulator=simulator, journal=optimiser.Journal(path))
+    found = second(np.array([optimiser.encode(CANDIDATE)]), 0)
+    assert simulator.runs == 0
+    assert np.array_equal(found[0], expected[0]) and np.array_equal(found[1], expected[1])
+
+
+def test_a_line_cut_short_is_run_again(tmp_path):
+    path = tmp_path / "journal.jsonl"
+    optimiser.Evaluation("test", tmp_path / "a", simulator=Simulator(), journal=optimiser.Journal(path))(
+        np.array([optimiser.encode(CANDIDATE)]), 0)
+    lines = path.read_text().splitlines(keepends=True)
+    path.write_text("".join(lines[:-1]) + lines[-1][:20])
+    journal = optimiser.Journal(path)
+    assert journal.cut == lines[-1][:20]
+    simulator = Simulator()
+    optimiser.Evaluation("test", tmp_path / "b", simulator=simulator, journal=journal)(
+        np.array([optimiser.encode(CANDIDATE)]), 0)
+    assert simulator.runs == 1
+    assert path.read_text().count("\n") == len(optimiser.CONDITIONS)
+
+
+@pytest.mark.parametrize("line", [
+    "not json",
+    '{"candidate": {}, "condition": "tt_1v32_settled", "outcome": {"error": "", "results": {}}}',
+    '{"candidate": CANDIDATE, "condition": "tt_1v32_settled", "outcome": {"error": "", "results": {"vneg_v": NaN}}}',
+    '{"candidate": CANDIDATE, "condition": "tt_1v32_settled", "outcome": {"results": {}}}',
+])
+def test_a_garbled_journal_line_fails(tmp_path, line):
+    import json
+    path = tmp_path / "journal.jsonl"
+    path.write_text(line.replace("CANDIDATE", json.dumps(CANDIDATE)) + "\n")
+    with pytest.raises(optimiser.OptimiserError, match="line 1"):
+        optimiser.Journal(path)
+
+
+def test_a_stopped_run_resumes_to_the_same_sequence(tmp_path):
+    whole = stand_in(tmp_path / "whole")
+    optimiser.optimise(whole, seed=5, budget=12, population=4)
+    path = tmp_path / "journal.jsonl"
+    first = optimiser.Evaluation("test", tmp_path / "first", simulator=Simulator(), journal=optimiser.Journal(path))
+    optimiser.optimise(first, seed=5, budget=5, population=4)
+    simulator = Simulator()
+    again = optimiser.Evaluation("test", tmp_path / "again", simulator=simulator, journal=optimiser.Journal(path))
+    optimiser.optimise(again, seed=5, budget=12, population=4)
+    assert [optimiser.key(record.candidate) for record in again.records] == \
+           [optimiser.key(record.candidate) for record in whole.records]
+    assert simulator.runs == (again.simulated - first.simulated) * len(optimiser.CONDITIONS)
 
 
 # SCREENING

@@ -71,7 +71,7 @@ def test_a_missing_column_or_file_fails(tmp_path):
 
 
 @pytest.mark.parametrize("figure, inside, outside", [
-    ("vneg_v", "-0.9351", "-0.9349"), ("junction_v", "0.4799", "0.4801"), ("skew_first_ps", "29.99", "30.01"),
+    ("vneg_v", "-0.9351", "-0.9349"), ("junction_v", "0.4799", "0.4801"), ("stress_v", "1.6299", "1.6301"),
 ])
 def test_a_finalist_just_past_a_constraint_does_not_qualify(tmp_path, figure, inside, outside):
     for value, qualifies in ((inside, True), (outside, False)):
@@ -79,6 +79,12 @@ def test_a_finalist_just_past_a_constraint_does_not_qualify(tmp_path, figure, in
         worst, places, broken = study.qualification(entry, BOUNDS)
         assert (broken == []) is qualifies
         assert worst[figure] == float(value) and places[figure] == "sf_hot at 1.32 V"
+
+
+def test_skew_alone_never_disqualifies(tmp_path):
+    entry = study.read_finalists(write(tmp_path / "f.csv", finalist_rows(0, {("sf_hot", 1.32): {"skew_first_ps": "90"}})))[0]
+    worst, _, broken = study.qualification(entry, BOUNDS)
+    assert broken == [] and worst["skew_first_ps"] == 90.0
 
 
 def test_a_failed_run_disqualifies(tmp_path):

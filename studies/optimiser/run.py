@@ -27,6 +27,10 @@ REFERENCE = (60000.0, 120.0)
 # pick rule: least worst supply among the finalists that meet every constraint at 18 conditions and whose
 # area estimate leaves a fifth of the area row to the laid-out floorplan; else the least area of those
 PICK_AREA = 48000.0
+# the first sizing as a candidate of the box
+HAND = {"frequency": 20.0, "flying_kind": "mim", "flying_rows": 2, "flying_columns": 2, "reservoir_kind": "mim",
+        "reservoir_rows": 4, "reservoir_columns": 4, "pmos_finger": 2.0, "pmos_fingers": 10, "nmos_finger": 2.0,
+        "nmos_fingers": 5, "last_scale": 1.0, "chain_scale": 1.0, "s3_scale": 1.0, "delay_length": 10.0}
 CONDITION_COLUMNS = ["run", "generation", "number", "condition", *optimiser.FIGURES, "seconds", "error"]
 FINALIST_COLUMNS = ["finalist", "run", "generation", "number", "corner", "vdd", *optimiser.FIGURES, "seconds",
                     "error"]
@@ -62,7 +66,10 @@ def run(name, workers, budget, population, seed):
     seeded = name == "seeded"
     root = RUNS / name
     root.mkdir(parents=True, exist_ok=True)
-    evaluation = optimiser.Evaluation(name, root, workers, screening=seeded)
+    journal = optimiser.Journal(HERE / f"{name}_journal.jsonl")
+    if journal.cut is not None:
+        print(f"{name}: the journal's last line was cut short by a stop, and its run is made again", flush=True)
+    evaluation = optimiser.Evaluation(name, root, workers, screening=seeded, journal=journal)
     revision = commit()
     start = time.monotonic()
     initial = optimiser.seed_population(evaluation, population, seed) if seeded else None
@@ -77,16 +84,27 @@ def run(name, workers, budget, population, seed):
 
     records = optimiser.optimise(evaluation, seed, budget, population, initial, after=after)
     wall = time.monotonic() - start
-    simulated = [record for record in records if record.status in ("simulated", "failed")]
+    simulated = [record for record in records if record.status in optimiser.SIMULATED]
     summary = {"run": name, "seed": seed, "budget": budget, "population": population, "workers": workers,
                "commit": revision, "wall_s": round(wall, 1), "seeding_s": round(seeding, 1),
-               "simulated": len(simulated), "screened": sum(record.status == "screened" for record in records),
+               "simulated": len(simulated), "stopped": sum(record.status == "stopped" for record in records),
+               "screened": sum(record.status == "screened" for record in records),
                "not_drawable": sum(record.status == "not drawable" for record in records),
                "candidate_s": round(sum(record.seconds for record in simulated) / max(1, len(simulated)), 1),
                "first_feasible": optimiser.first_feasible(records),
                "hypervolume": optimiser.hypervolume(records, REFERENCE)}
     (HERE / f"{name}_summary.json").write_text(json.dumps(summary, indent=2) + "\n")
     print(json.dumps(summary, indent=2))
+    return 0
+
+
+def hand(workers, target):
+    """The short form at every condition of the run on the first sizing, in a CSV of its own."""
+    evaluation = optimiser.Evaluation("hand", RUNS / "hand", workers)
+    evaluation(optimiser.encode(HAND)[None, :], 0)
+    record = evaluation.records[0]
+    write_conditions(target, [record])
+    print(f"first sizing: {record.status}, {record.reason or 'no constraint broken'}, commit {commit()}")
     return 0
 
 
@@ -115,6 +133,13 @@ def read_records(path):
                     record.violation = optimiser.violations(record.worst, optimiser.constraint_bounds())
                     if (row["feasible"] == "yes") != record.feasible:
                         raise ValueError(f"feasible reads {row['feasible']!r} against its figures")
+                elif record.status == "stopped":
+                    names = optimiser.FORM_FIGURES["startup"]
+                    record.worst = {figure: float(row[figure]) for figure in names}
+                    record.places = {figure: row[f"{figure}_at"] for figure in names}
+                    record.violation = optimiser.violations(record.worst, optimiser.constraint_bounds())
+                    if row["feasible"] != "no" or not any(record.violation > 0):
+                        raise ValueError("a stopped candidate that breaks no start-up constraint")
                 elif record.status not in ("failed", "screened", "not drawable"):
                     raise ValueError(f"status {record.status!r}")
             except (KeyError, ValueError, TypeError, optimiser.OptimiserError) as error:
@@ -217,7 +242,7 @@ def qualification(entry, bounds):
             if figure not in worst or values[figure] > worst[figure]:
                 worst[figure], places[figure] = values[figure], f"{corner} at {vdd:g} V"
     broken = [f"{figure} {worst[figure]:.4g} at {places[figure]}, bound {bounds[figure]:.4g}"
-              for figure in optimiser.FIGURES if worst[figure] > bounds[figure]]
+              for figure in optimiser.CONSTRAINED if worst[figure] > bounds[figure]]
     return worst, places, broken
 
 
@@ -240,7 +265,7 @@ def convergence(records, reference=REFERENCE):
     """Hypervolume after each simulated candidate, in the order they ran."""
     series, seen = [], []
     for record in records:
-        if record.status not in ("simulated", "failed"):
+        if record.status not in optimiser.SIMULATED:
             continue
         seen.append(record)
         series.append(optimiser.hypervolume(seen, reference))
@@ -327,17 +352,19 @@ def plots(runs, chosen, picked):
 
 
 def run_table(summaries, runs):
-    lines = ["| Run | Commit | Simulated | Screened | Failed | Not drawable | Feasible | First feasible | "
-             "Hypervolume (um2 x uA) | Wall time on 2 cores | Per candidate |",
-             "|---|---|---|---|---|---|---|---|---|---|---|"]
+    lines = ["| Run | Commit | Simulated | Stopped at start-up | Screened | Failed | Not drawable | Feasible | "
+             "First feasible | Hypervolume (um2 x uA) | Wall time | Per candidate |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for name, summary in summaries.items():
         records = runs[name]
         failed = sum(record.status == "failed" for record in records)
+        stopped = sum(record.status == "stopped" for record in records)
         feasible = sum(record.feasible for record in records)
         first = summary["first_feasible"] if summary["first_feasible"] is not None else "none"
-        lines.append(f"| {name} | {summary['commit']} | {summary['simulated']} | {summary['screened']} | {failed} | "
-                     f"{summary['not_drawable']} | {feasible} | {first} | {summary['hypervolume']:.4g} | "
-                     f"{summary['wall_s'] / 3600:.2f} h | {summary['candidate_s']:.0f} s of ngspice |")
+        lines.append(f"| {name} | {summary['commit']} | {summary['simulated']} | {stopped} | {summary['screened']} | "
+                     f"{failed} | {summary['not_drawable']} | {feasible} | {first} | {summary['hypervolume']:.4g} | "
+                     f"{summary['wall_s'] / 3600:.2f} h on {summary['workers']} workers | "
+                     f"{summary['candidate_s']:.0f} s of ngspice |")
     return "\n".join(lines)
 
 
@@ -499,6 +526,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 studies/optimiser/run.py")
     parser.add_argument("--run", choices=("seeded", "unseeded"))
     parser.add_argument("--finalists", action="store_true")
+    parser.add_argument("--hand", type=pathlib.Path, help="run the first sizing's short form into this CSV")
     parser.add_argument("--box", type=pathlib.Path, help="draw both ends of the box into this folder")
     parser.add_argument("--pick", action="store_true", help="write the pick into designs/switch_driver.toml")
     parser.add_argument("--report", action="store_true", help="plots and the README's tables")
@@ -514,6 +542,8 @@ def main(argv=None):
             return run(arguments.run, arguments.workers, arguments.budget, arguments.population, arguments.seed)
         if arguments.finalists:
             return finalists(arguments.workers)
+        if arguments.hand:
+            return hand(arguments.workers, arguments.hand)
         if arguments.box:
             return box(arguments.box)
         if arguments.pick:

@@ -53,10 +53,10 @@ The area is that of the three cells drawn by PAUK at the candidate's sizes (thei
 | startup_us | at most 9 us | startup row, 10 us, with a 10 % margin |
 | stress_v | at most 1.63 V | stress row, 1.65 V, less 20 mV |
 | junction_v | at most 0.48 V | the project's junction_v row, 0.5 V, less 20 mV |
-| skew_settled_ps | at most 25 ps | studies/pump_bench, skew bound |
-| skew_first_ps | at most 30 ps | studies/pump_bench, skew bound |
 
 The bounds are read from the locked limits and the project's configuration with the margins of "PAUK switch driver architecture", section Studies. Each constraint is the worst figure over the conditions, normalised by its bound. A candidate whose drawing fails or any of whose runs fails (an ngspice error, time-step trouble, a missing measure, a pump that has not settled) is infeasible with every constraint broken, and never passes.
+
+The settled and first-edge skew of A and B are recorded for every candidate but bound none, which departs from the 25 and 30 ps of studies/pump_bench. Those bounds were derived on the conventional buffer, and the same method run again on charge_pump shows that the skew read at VDD/2 does not rank the harm once S3 shares A and B at every edge (studies/pump_bench/README.md, section Skew bound of the recycling buffer). There the hand sizing reads 34 ps of settled skew at ss_cold, 1.08 V with every row met, and 63 ps with a 1 kOhm delay in one chain's gate lines still meets every row, while at sf_cold, 1.32 V a 700 Ohm delay breaks the ripple row at a reading of 42 ps. A bound of half that reading would refuse the undelayed hand sizing for no loss of any row. The rows that skew costs (ripple, supply, stress and junction_v) are constrained themselves at their worst conditions.
 
 ## Conditions
 
@@ -77,6 +77,8 @@ The short bench is the driver bench (pauk/driver_bench.py) run in one of two for
 
 - The settled window starts from the model's VNEG at that condition (N1 at VNEG, N2 at ground), settles at the 1 ns step for eight of the pump's output time constants C_reservoir / (2 C f), at least 1 us, and then runs the bench's own settled phase: 1 us and 20 periods at the 100 ps step. It gives vneg_v, supply_ua, ripple_mv, the settled skew, and the stress and junction figures of the settled phase.
 - The start-up runs the bench's start-up from 0 V (pieces of 1 us until VNEG moves by less than 1 % from one piece to the next, at most 12), its 10 us clock stop and its 3 us restart. It gives startup_us, the first-edge skew, and the stress and junction figures of all three phases.
+
+The start-up runs of every new candidate of a generation are made first. A candidate whose start-up runs fail, or break the start-up, stress or junction_v constraint, is not simulated further. It is recorded as stopped, infeasible, with the violations of its start-up figures and none for the figures it did not run, and it counts against the budget like any simulated candidate.
 
 ## Model seeding and screening
 
@@ -129,6 +131,8 @@ Both agree within the 2 % that the plan asks on VNEG and supply. tests/test_driv
 
     python3 studies/optimiser/run.py --run seeded --workers 2
     python3 studies/optimiser/run.py --run unseeded --workers 2
+
+Each run appends every finished condition of a candidate to its journal (seeded_journal.jsonl, unseeded_journal.jsonl) as the run ends, and writes its candidate and condition tables after each generation. The same command started again reads the journal back, replays the same sequence of candidates without simulating what the journal holds, and goes on from there. A last line cut short by a stop is run again, and any other garbled line fails the run. The worker count does not change the sequence.
 
 ## Pick rule
 
