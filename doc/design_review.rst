@@ -280,7 +280,7 @@ The weak pump's reach above the release level is shown only by the bench releasi
 Recycling clock buffer
 ----------------------
 
-clock_buffer_recycling is the conventional buffer with each last stage driven by a NAND and a NOR of a2 and a2 delayed by an rppd and MIM line, so that both devices of a last stage are off for a dead time after every edge, while S3 joins A and B. It is DRC, LVS and PEX clean in `signoff run`. The runs below used the extracted netlists of commit 5bb7bb6.
+clock_buffer_recycling is the conventional buffer with each last stage driven by a NAND and a NOR of a2 and a2 delayed by an rppd and MIM line, so that both devices of a last stage are off for a dead time after every edge, while S3 joins the two last-stage outputs. It is DRC, LVS and PEX clean in `signoff run`. The runs below used the extracted netlists of commit 5bb7bb6, where S3 joined A and B. S3 now joins a4 and b4 behind the soft-start resistors (section Optimiser below), and these runs have not been made again on it.
 
 .. list-table::
    :header-rows: 1

@@ -107,11 +107,20 @@ def test_shared_devices(cell, lines, sizes):
         f"XMENP1 en nga eq VDD {p}", f"XMENP2 eq ngb VDD VDD {p}",
         f"XMENBP1 enb pga VDD VDD {p}", f"XMENBP2 enb pgb VDD VDD {p}",
         f"XMENBN1 enb pga em VSS {n}", f"XMENBN2 em pgb VSS VSS {n}",
-        f"XMS3N A en B VSS {mos_name('nmos', s3, 'n')}",
-        f"XMS3P A enb B VDD {mos_name('pmos', s3, 'p')}",
+        f"XMS3N a4 en b4 VSS {mos_name('nmos', s3, 'n')}",
+        f"XMS3P a4 enb b4 VDD {mos_name('pmos', s3, 'p')}",
     ]
     for line in expected:
         assert line in lines
+
+
+def test_s3_off_the_outputs(lines):
+    # the charge that S3 shares at each edge must pass the soft-start resistors, so it never touches A or B
+    s3 = [line.split() for line in lines if line.startswith("XMS3")]
+    assert len(s3) == 2
+    for _, drain, gate, source, _, _ in s3:
+        assert (drain, source) == ("a4", "b4")
+        assert not {drain, gate, source} & {"A", "B"}
 
 
 def test_detector_shared(lines):
@@ -170,13 +179,43 @@ NARROW = [
     pytest.param({"n": 2.5, "p": 7.5, "n_fingers": 1, "p_fingers": 2}, id="s3_one_finger"),
     pytest.param({"n": 15.0, "p": 45.0, "n_fingers": 3, "p_fingers": 9}, id="s3_three_fingers"),
 ]
+CONDUCTORS = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5", "TopVia1", "TopMetal1"]
 
 
-@pytest.fixture(scope="module", params=NARROW)
+@pytest.fixture(scope="module", params=[pytest.param(None, id="s3_design")] + NARROW)
 def resized(request, sizes):
     changed = copy.deepcopy(sizes)
-    changed[NAME]["s3"] = request.param
-    return clock_buffer_recycling(pcell.new_layout(), changed), request.param
+    if request.param is not None:
+        changed[NAME]["s3"] = request.param
+    return clock_buffer_recycling(pcell.new_layout(), changed), changed[NAME]["s3"]
+
+
+class Wiring:
+    """Nets of the flattened metal alone, so that every device stands open between its terminals."""
+
+    def __init__(self, cell):
+        layout = db.Layout()
+        layout.dbu = cell.layout.dbu
+        top = layout.create_cell(cell.name)
+        top.copy_tree(cell.cell)
+        top.flatten(True)
+        self.extraction = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+        self.layers = {name: self.extraction.make_layer(layers.index(layout, name), name) for name in CONDUCTORS}
+        for name in CONDUCTORS:
+            self.extraction.connect(self.layers[name])
+        for lower, upper in zip(CONDUCTORS, CONDUCTORS[1:]):
+            self.extraction.connect(self.layers[lower], self.layers[upper])
+        self.extraction.extract_netlist()
+
+    def net(self, layer, box):
+        found = self.extraction.probe_net(self.layers[layer], box.center())
+        assert found is not None, f"no {layer} at {box}"
+        return found.cluster_id
+
+
+@pytest.fixture(scope="module")
+def wiring(resized):
+    return Wiring(resized[0])
 
 
 def region(cell, layer):
@@ -193,23 +232,35 @@ def s3_port(cell, kind, size, pin):
     raise AssertionError(f"no {name} on the axis")
 
 
-def test_s3_drain_and_source_apart(resized):
+def soft_source(cell, name, kind):
+    """The source bar of a soft-start gate, on a4 or b4."""
+    chains = cell.chains
+    return chains.halves[name].real(chains.placed[name, 3]["X" + kind[0].upper()].port("S"))
+
+
+def test_s3_drain_and_source_apart(resized, wiring):
     cell, size = resized
-    metal = region(cell, "Metal3")
-    drain = metal.interacting(db.Region(s3_port(cell, "nmos", size, "D").to_itype(0.001)))
-    source = metal.interacting(db.Region(s3_port(cell, "nmos", size, "S").to_itype(0.001)))
-    assert not drain.is_empty() and not source.is_empty()
-    assert (drain & source).is_empty()
+    outputs = {wiring.net("Metal3", cell.port(pin).box) for pin in ("A", "B")}
+    for kind in ("nmos", "pmos"):
+        a4, b4 = (wiring.net("Metal2", soft_source(cell, name, kind)) for name in ("A", "B"))
+        assert wiring.net("Metal2", s3_port(cell, kind, size, "D")) == a4
+        assert wiring.net("Metal2", s3_port(cell, kind, size, "S")) == b4
+        assert len({a4, b4} | outputs) == 4
 
 
-def test_s3_gates_under_their_risers(resized):
+def test_s3_gates_under_their_risers(resized, wiring):
     cell, size = resized
     metal, cuts = region(cell, "Metal2"), region(cell, "Via2")
+    gates = set()
     for kind in ("nmos", "pmos"):
-        gate = db.Region(s3_port(cell, kind, size, "G").to_itype(0.001))
+        port = s3_port(cell, kind, size, "G")
+        gate = db.Region(port.to_itype(0.001))
         landed = cuts.interacting(metal.interacting(gate))
         assert not landed.is_empty()
         assert (landed.sized(50) - metal).is_empty()
+        gates.add(wiring.net("Metal2", port))
+    others = {wiring.net("Metal2", s3_port(cell, kind, size, pin)) for kind in ("nmos", "pmos") for pin in "DS"}
+    assert len(gates) == 2 and not gates & others
 
 
 # the delay resistor's near head lands within a cut pitch of the a2 landing on the trunk at these lengths

@@ -4,8 +4,8 @@ import klayout.db as db
 
 from pauk.cell import Cell, ParameterError, drawn, number_name
 from pauk.cells.clock_buffer import (
-    INNER, INNER_REACH, OUTPUT_SPINE, PAD, PINS, PITCH, POWER_RAIL, RAIL, SLICE_GAP, SPACE, SPINE, TRACK, WIRE,
-    Chain, Half, Plan, SizingError, cross_buses, drain_overlay, drain_strap, entry, frame, gate_plate,
+    INNER, INNER_REACH, OUTPUT_SPINE, PAD, PINS, PITCH, POWER_RAIL, RAIL, SLICE_GAP, SPACE, SPINE, STACK, TRACK,
+    WIRE, Chain, Half, Plan, SizingError, cross_buses, drain_overlay, drain_strap, entry, frame, gate_plate,
     inverter_size, listed, output_drains, pair_cells, read_detector, real_place, row_well, shared_resistor,
     single_resistor, slice_nets, slice_rows, soft_site, soft_start, tie_source, wire_half,
 )
@@ -84,8 +84,8 @@ def recycling_plan(layout, buffer):
     s3 = pair_cells(layout, buffer["s3"])
 
     # SOFT-START COLUMN CLEAR OF S3 ON THE AXIS
-    # the gate extensions of the soft-start column reach inward, and B's riser to the S3 NMOS sources runs
-    # between that column and S3
+    # the gate extensions of the soft-start column reach inward, and a4's riser from the S3 NMOS drains runs
+    # between A's column and S3
     gate = max(cell.port("G").box.right - centre(cell) for cell in s3)
     edge = max(s3[0].port(pin).box.right for pin in ("S", "D")) - centre(s3[0])
     soft = snap(max(gate + 0.35 + INNER_REACH, edge + 2.00, INNER))
@@ -412,38 +412,51 @@ def output_half(half, name, s, below, plan, buffer, placed):
 
 
 def output_axis(cell, s, halves, placed, logic, straps, risers):
-    """S3 on the axis between the two soft-start columns, its gates on the risers from the logic slice."""
+    """S3 on the axis between the soft-start columns, from a4 to b4, its gates on the risers from the logic slice."""
     n_cell, p_cell = logic.s3
     axis = Half(cell, 1)
-    n = real_place(cell, n_cell, -centre(n_cell), s.n_origin, False, "MS3N", {"D": "A", "G": "en", "S": "B", "B": "VSS"})
-    p = real_place(cell, p_cell, -centre(p_cell), s.p_origin, True, "MS3P", {"D": "A", "G": "enb", "S": "B", "B": "VDD"})
+    n = real_place(cell, n_cell, -centre(n_cell), s.n_origin, False, "MS3N", {"D": "a4", "G": "en", "S": "b4", "B": "VSS"})
+    p = real_place(cell, p_cell, -centre(p_cell), s.p_origin, True, "MS3P", {"D": "a4", "G": "enb", "S": "b4", "B": "VDD"})
     row_well(cell, [(halves[name], placed[name, 3][role]) for name in halves for role in ("XP", "SP")] + [(axis, p)],
              True)
-    n_plate, p_plate = drain_overlay(axis, n), drain_overlay(axis, p)
+    plates = {"N": drain_overlay(axis, n), "P": drain_overlay(axis, p)}
+    devices = {"N": n, "P": p}
 
-    # A ON THE DRAINS, STRAIGHT IN FROM A's SOFT-START DRAINS
-    a, b = halves["A"], halves["B"]
-    for plate, own in zip((n_plate, p_plate), (a.real(d) for d in straps["A"][3]["drains"])):
-        low, high = max(plate.bottom, own.bottom), min(plate.top, own.top)
-        if high - low < WIRE:
-            raise ValueError(f"{NAME}: the drains of S3 and of A's soft-start gate do not face each other")
-        rect(cell, "Metal3", own.right, low, plate.right, high)
+    # a4 FROM THE DRAINS, UP OR DOWN A's SIDE OF S3 TO THE SOURCE BARS OF A's SOFT-START GATE
+    # A's exit stands over the inner end of the PMOS bar, so that bar is reached on Metal2 beneath it
+    a = halves["A"]
+    wiring = straps["A"][3]
+    for k, (kind, track) in enumerate((("N", s.row(1)), ("P", s.row(2)))):
+        plate = a.real(plates[kind])
+        soft = placed["A", 3]["X" + kind]
+        bar, gate = soft.port("S"), soft.port("G")
+        u = snap(max(a.real(devices[kind].port(pin)).right for pin in ("S", "D")) + 0.40 + WIRE / 2)
+        riser = db.DBox(u - WIRE / 2, min(plate.bottom, bar.bottom), u + WIRE / 2, max(plate.top, bar.top))
+        stack = soft.u - STACK
+        gate_riser = db.DBox(stack - WIRE / 2, min(gate.bottom, track - PAD / 2),
+                             stack + WIRE / 2, max(gate.top, track + PAD / 2))
+        if riser.right + SPACE > wiring["drains"][k].left or riser.enlarged(SPACE, SPACE).overlaps(gate_riser):
+            raise ValueError(f"{NAME}: no room for a4's riser between S3 and A's soft-start gate")
+        a.rect("Metal3", plate.right, plate.bottom, riser.right, plate.top)
+        a.rect("Metal3", riser.left, riser.bottom, riser.right, riser.top)
+        if kind == "N":
+            a.rect("Metal3", riser.left, bar.bottom, bar.left, bar.top)
+            continue
+        stop = wiring["exit"][0] - SPACE
+        a.rect("Metal3", riser.left, bar.bottom, stop, bar.top)
+        a.cuts("Via2", riser.left, bar.bottom, stop, bar.top)
+        a.rect("Metal2", riser.left, bar.bottom, bar.left, bar.top)
 
-    # B ON THE SOURCES, UNDER THE NMOS DRAIN AND OVER THE PMOS DRAIN
-    low, high = (b.real(d) for d in straps["B"][3]["drains"])
-    # with an odd finger count the outermost strip is a drain, which the riser must clear as well
-    source = n.port("S")
-    u = snap(max(source.right, n.port("D").right) + 0.40 + WIRE / 2)
-    if u + WIRE / 2 + 0.30 > low.left:
-        raise ValueError(f"{NAME}: no room for B's riser between S3 and B's soft-start gate")
-    rect(cell, "Metal3", u - WIRE / 2, low.bottom, low.left, low.top)
-    rect(cell, "Metal3", u - WIRE / 2, source.bottom, u + WIRE / 2, low.top)
-    rect(cell, "Metal3", source.left, source.bottom, u + WIRE / 2, source.top)
-    cuts(cell, "Via2", source.left, source.bottom, source.right, source.top, 0.05)
-    source = p.port("S")
+    # b4 ON THE SOURCES, ALONG THEIR BARS TO THOSE OF B's SOFT-START GATE, ON METAL2 UNDER B's EXIT
+    # with an odd finger count S3 ends in a drain on B's side, so the runs keep to the bars' level, clear of its strip
+    b = halves["B"]
     exit_left = straps["B"][3]["exit"][0]
-    rect(cell, "Metal3", source.left, source.bottom, exit_left + WIRE, source.top)
-    cuts(cell, "Via2", source.left, source.bottom, source.right, source.top, 0.05)
+    for kind in ("N", "P"):
+        source = devices[kind].port("S")
+        bar = b.real(placed["B", 3]["X" + kind].port("S"))
+        rect(cell, "Metal2", source.right, source.bottom, bar.left, source.top)
+        rect(cell, "Metal3", source.left, source.bottom, bar.left if kind == "N" else exit_left - SPACE, source.top)
+        cuts(cell, "Via2", source.left, source.bottom, source.right, source.top, 0.05)
 
     # EN ON THE NMOS GATE, ENB ON THE PMOS GATE ACROSS THE CHANNEL ON METAL3
     gate = n.port("G")
