@@ -16,8 +16,9 @@ CORNER, VDD = "sf_cold", 1.32          # the worst junction of the pump bench
 DELAYS = {"none": None, "b_300": ("b", 300), "b_1000": ("b", 1000), "a_300": ("a", 300), "a_1000": ("a", 1000)}
 # the recycling buffer's last stages are driven by a NOR and a NAND each, so both gate lines are delayed,
 # and the smaller steps find where its settled skew starts to cost
-RECYCLING_DELAYS = {"none": None, "b_100": ("b", 100), "b_300": ("b", 300), "b_1000": ("b", 1000),
-                    "a_100": ("a", 100), "a_300": ("a", 300), "a_1000": ("a", 1000)}
+RECYCLING_DELAYS = {"none": None, "b_100": ("b", 100), "b_300": ("b", 300), "b_500": ("b", 500), "b_700": ("b", 700),
+                    "b_1000": ("b", 1000), "a_100": ("a", 100), "a_300": ("a", 300), "a_500": ("a", 500),
+                    "a_700": ("a", 700), "a_1000": ("a", 1000)}
 # the recycling pump also runs at ss_cold, 1.08 V, where its undelayed settled skew reads highest
 CELLS = {"charge_pump_conventional": ("skew_bound.csv", DELAYS, ((CORNER, VDD),)),
          "charge_pump": ("skew_bound_recycling.csv", RECYCLING_DELAYS, ((CORNER, VDD), ("ss_cold", 1.08)))}

@@ -43,6 +43,17 @@ That sweep was drawn with S3 on A and B. S3 now joins a4 and b4 (section S3 behi
 
 Three breaks were found and mended in pauk/cells/clock_buffer_recycling.py before the first sweep. An S3 NMOS of an odd finger count (one finger up to s3_scale 0.5, three from 1.05 to 1.5, five from 2.05 to 2.5) ends in a drain, and B's riser crossed it and shorted A to B. An S3 PMOS of two or three fingers (up to s3_scale 0.5) has a gate bar shorter than the ENB riser's offset, which left that Via2 off Metal2 (V2.c1). A delay_length of 4.5 to 5.5 um puts the delay resistor's near head within a cut pitch of the a2 landing on the trunk (V2.a, M2.b). pump_core and the reservoir were checked at the ends only.
 
+## S3 behind the soft start
+
+The first sizing, run in the short form at the start-up conditions before the optimiser was started, broke the junction_v constraint in the start-up from 0 V itself, not in the restart. S3 then joined A and B, so at every edge the charge sharing moved half of the swing at full strength past the soft-start resistors that the soft start relies on. S3 now joins a4 and b4, the outputs of the last stages ahead of those resistors, so that while the soft start is engaged the sharing passes through them like the last stages do, and once released it passes through the soft-start pass gates. The circuit is otherwise unchanged.
+
+| S3 between | sf_cold, 1.32 V | ss_cold, 1.32 V | ff_cold, 1.32 V | Worst phase | Run |
+|---|---|---|---|---|---|
+| A and B | 0.548 V | 0.508 V | 0.486 V | start-up, n+ of MN2 | hand_s3_on_outputs.csv: cells of commit 34ba1be, run code of 8dd8783 |
+| a4 and b4 | 0.494 V | 0.458 V | 0.401 V | restart, n+ of MN2 | hand.csv, commit b5a9eae |
+
+Both come from `python3 studies/optimiser/run.py --hand FILE`, which runs the first sizing as a candidate, so it stops after its start-up conditions. The first sizing still breaks the 0.48 V constraint in the restart, while many candidates of both runs stay below it (section Runs), so no further repair came before the runs.
+
 ## Objectives and constraints
 
 The area is that of the three cells drawn by PAUK at the candidate's sizes (their bounding boxes), plus an allowance of 15 % for the VSS ring around them and the wiring between them, since charge_pump is not laid out yet. The next issue compares it with the laid-out cell.

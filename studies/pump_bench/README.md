@@ -117,6 +117,24 @@ The bench uses 1 ns and 100 ps, which keep ripple within 1.7 % of the 10 ps run.
 
 About 50 ps of settled skew already breaks the ripple and stress rows, so the 100 ps of the plan is too loose for this design. A first edge with A 66 ps late breaks the junction row, while B 88 ps late does not. We take half of each as the bound that the bench's figures are held to in run.py: 30 ps at the first edge and 25 ps settled. The worst extracted figures are 15.9 and 7.9 ps.
 
+### Skew bound of the recycling buffer
+
+`python3 studies/pump_bench/skew_bound.py --cell charge_pump --workers 2` ran the same method on the schematic charge_pump at commit b5a9eae's cells, with S3 between a4 and b4. The recycling buffer drives each last stage from a NOR and a NAND, so the resistor goes into both gate lines of one last stage. It ran at sf_cold, 1.32 V and at ss_cold, 1.08 V, where the undelayed pump reads its largest settled skew, and skew_bound_recycling.csv holds the runs.
+
+| Delay | sf_cold 1.32 V: settled skew (ps) | first-edge skew (ps) | ripple_mv | junction_v (V) | ss_cold 1.08 V: settled skew (ps) | first-edge skew (ps) | ripple_mv | junction_v (V) |
+|---|---|---|---|---|---|---|---|---|
+| none | 14.5 | 20.6 | 16.84 | 0.494 | 34.5 | 47.0 | 14.46 | 0.449 |
+| B, 300 Ohm | 19.2 | 28.0 | 17.41 | 0.493 | 44.4 | 33.8 | 14.38 | 0.448 |
+| B, 500 Ohm | 28.7 | 88.2 | 18.52 | 0.492 | 41.0 | 23.8 | 14.59 | 0.445 |
+| B, 700 Ohm | 42.2 | 165.2 | 20.32 | 0.491 | 53.0 | 14.9 | 14.92 | 0.442 |
+| B, 1 kOhm | 69.7 | 203.6 | 23.16 | 0.508 | 58.7 | 13.3 | 15.28 | 0.438 |
+| A, 300 Ohm | 32.9 | 27.7 | 17.74 | 0.496 | 48.9 | 58.4 | 14.70 | 0.456 |
+| A, 500 Ohm | 37.7 | 30.7 | 18.97 | 0.498 | 45.1 | 63.6 | 14.91 | 0.465 |
+| A, 700 Ohm | 49.0 | 30.9 | 20.81 | 0.503 | 56.8 | 66.3 | 15.26 | 0.475 |
+| A, 1 kOhm | 71.2 | 15.1 | 23.63 | 0.514 | 63.4 | 67.7 | 15.74 | 0.490 |
+
+At sf_cold, 1.32 V the ripple row breaks with 700 Ohm in either chain, at settled readings of 42 and 49 ps. At ss_cold, 1.08 V the undelayed pump already reads 34.5 ps, and 63 ps with 1 kOhm still meets every row. S3 pulls A and B toward VDD/2 at every edge, so their VDD/2 crossings mark where the share ends rather than a mismatch of the chains, and the reading does not rank the harm across conditions. The first-edge reading does not even grow with the delay (A with 1 kOhm breaks the junction row at sf_cold, 1.32 V with 15 ps). Half of the settled reading at the first break, as taken for the conventional buffer, would be 21 ps, which the undelayed pump exceeds at ss_cold, 1.08 V with every row met. No bound is therefore taken for the recycling buffer. The optimiser records both skew figures and constrains the rows that skew costs (studies/optimiser/README.md, section Objectives and constraints). The 25 and 30 ps bounds stay those of charge_pump_conventional.
+
 ## Checks of our own figures
 
 - Stress and junction against a hand calculation on a two-device deck (a stand-in pump_core whose N1 and N2 are held by sources), in both device orders: tests/test_driver_bench.py.
