@@ -51,6 +51,7 @@ studies: gds
 	$(PYTHON) studies/pump_bench/run.py
 	$(PYTHON) studies/pump_bench/convergence.py --workers 2
 	$(PYTHON) studies/pump_bench/skew_bound.py --workers 2
+	$(PYTHON) studies/pump_bench/skew_bound.py --cell charge_pump --workers 2
 	signoff run $(CONFIG) --only lvs,pex > /dev/null
 	$(PYTHON) studies/pump_bench/extracted.py --workers 2
 	$(PYTHON) studies/recycling_time/run.py --workers 2
@@ -62,7 +63,10 @@ studies: gds
 	$(PYTHON) studies/mos_capacitor/run.py --report
 	$(PYTHON) studies/optimiser/run.py --run seeded --workers 2
 	$(PYTHON) studies/optimiser/run.py --run unseeded --workers 2
+	$(PYTHON) studies/optimiser/run.py --hand studies/optimiser/hand.csv --workers 2
 	$(PYTHON) studies/optimiser/run.py --finalists --workers 2
+	$(PYTHON) studies/optimiser/run.py --pick
+	$(PYTHON) studies/optimiser/run.py --rfmode --workers 2
 	$(PYTHON) studies/optimiser/run.py --report
 	$(MAKE) box
 

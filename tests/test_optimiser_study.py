@@ -195,3 +195,42 @@ def test_budget_table_against_hand_figures(tmp_path):
     assert "load loss 55 mV" in table
     assert "95.0 uA worst (ff_hot at 1.32 V)" in table
     assert "-1.0000 V worst" in table
+
+
+# SHORT FORM AGAINST THE FULL BENCH
+def short_rows(index, vneg=-1.0, supply=90.0):
+    rows = []
+    for condition in optimiser.CONDITIONS:
+        row = {column: "" for column in study.CONDITION_COLUMNS}
+        row.update({"run": "seeded", "generation": 1, "number": index, "condition": f"{condition.name}_{condition.form}",
+                    "seconds": "1.0"})
+        if condition.form == "settled":
+            row.update({"vneg_v": f"{vneg:g}", "supply_ua": f"{supply:g}", "ripple_mv": "12"})
+        rows.append(row)
+    return rows
+
+
+def test_short_against_full_by_hand(tmp_path):
+    entries = study.read_finalists(write(tmp_path / "f.csv", finalist_rows(0)))
+    # full bench -1.0 V and 90 uA; short -1.01 V and 91.8 uA are 1 % and 2 % off
+    short = study.read_conditions(write(tmp_path / "c.csv", short_rows(0, -1.01, 91.8), study.CONDITION_COLUMNS))
+    table, worst = study.short_against_full(entries, short)
+    assert worst["vneg_v"] == pytest.approx(1.0) and worst["supply_ua"] == pytest.approx(2.0)
+    assert "| 0 | ss_cold, 1.08 V | -1 / -1.01 (-1.00 %) | 90 / 91.8 (+2.00 %) |" in table
+
+
+def test_short_against_full_needs_every_settled_condition(tmp_path):
+    entries = study.read_finalists(write(tmp_path / "f.csv", finalist_rows(0)))
+    rows = [row for row in short_rows(0) if row["condition"] != "tt_1v32_settled"]
+    short = study.read_conditions(write(tmp_path / "c.csv", rows, study.CONDITION_COLUMNS))
+    with pytest.raises(ReportError, match="no short-form figures at tt_1v32"):
+        study.short_against_full(entries, short)
+
+
+def test_a_garbled_conditions_row_fails(tmp_path):
+    rows = short_rows(0)
+    rows[0]["supply_ua"] = "90uA"
+    with pytest.raises(ReportError, match="line 2"):
+        study.read_conditions(write(tmp_path / "c.csv", rows, study.CONDITION_COLUMNS))
+    with pytest.raises(ReportError, match="file not found"):
+        study.read_conditions(tmp_path / "none.csv")

@@ -272,6 +272,58 @@ def convergence(records, reference=REFERENCE):
     return series
 
 
+def read_conditions(path):
+    """Each short-form figure of a run's conditions CSV by (run, generation, number, condition); a garbled
+    row fails."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise ReportError(f"{path}: file not found")
+    found = {}
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        missing = [column for column in CONDITION_COLUMNS if column not in (reader.fieldnames or [])]
+        if missing:
+            raise ReportError(f"{path}: missing columns {', '.join(missing)}")
+        for line, row in enumerate(reader, start=2):
+            try:
+                where = (row["run"], int(row["generation"]), int(row["number"]), row["condition"])
+                found[where] = {figure: float(row[figure]) for figure in optimiser.FIGURES if row[figure]}
+            except (KeyError, ValueError) as error:
+                raise ReportError(f"{path}: line {line}: {error}") from None
+    return found
+
+
+SHORT_FIGURES = ("vneg_v", "supply_ua", "ripple_mv")
+
+
+def short_against_full(entries, short):
+    """Table rows of each finalist's settled short-form figures beside the full bench's at the same corner
+    and supply, with the largest difference of VNEG and supply in percent."""
+    rows, worst = [], {"vneg_v": 0.0, "supply_ua": 0.0}
+    for index, entry in sorted(entries.items()):
+        run, generation, number = entry["source"]
+        for condition in optimiser.CONDITIONS:
+            if condition.form != "settled":
+                continue
+            key = (run, generation, number, condition.name + "_settled")
+            if key not in short:
+                raise ReportError(f"finalist {index}: no short-form figures at {condition.name}")
+            full = entry["conditions"].get((condition.corner, condition.vdd))
+            if full is None or "error" in full:
+                raise ReportError(f"finalist {index}: no full-bench figures at {condition.name}")
+            cells = []
+            for figure in SHORT_FIGURES:
+                quick, whole = short[key][figure], full[figure]
+                difference = 100 * (quick - whole) / abs(whole)
+                if figure in worst:
+                    worst[figure] = max(worst[figure], abs(difference))
+                cells.append(f"{whole:.4g} / {quick:.4g} ({difference:+.2f} %)")
+            rows.append(f"| {index} | {condition.corner}, {condition.vdd:g} V | " + " | ".join(cells) + " |")
+    head = ["| Finalist | Condition | vneg_v, full / short | supply_ua, full / short | ripple_mv, full / short |",
+            "|---|---|---|---|---|"]
+    return "\n".join(head + rows), worst
+
+
 # PICK
 def finalist_records(entries):
     """The candidate record of each finalist, found by its run, generation and number."""
@@ -399,6 +451,13 @@ def report():
     batch.replace_table(HERE / "README.md", run_table(summaries, runs), "<!-- runs: begin -->", "<!-- runs: end -->")
     batch.replace_table(HERE / "README.md", finalist_table(entries, records, bounds, picked),
                         "<!-- finalists: begin -->", "<!-- finalists: end -->")
+    short = {}
+    for name in runs:
+        short.update(read_conditions(HERE / f"{name}_conditions.csv"))
+    table, worst = short_against_full(entries, short)
+    batch.replace_table(HERE / "README.md", table, "<!-- short: begin -->", "<!-- short: end -->")
+    print(f"short form against the full bench: VNEG within {worst['vneg_v']:.2f} %, supply within "
+          f"{worst['supply_ua']:.2f} %")
     if picked is not None:
         from pauk import model
         batch.replace_table(HERE / "README.md",

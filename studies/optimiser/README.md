@@ -158,3 +158,29 @@ This rule was written before the runs.
 5. If no finalist qualifies, nothing is picked, the sizing stays, and the report says which constraint each finalist broke and where.
 
 The pick is written into designs/switch_driver.toml, with its budget table recomputed.
+
+## Runs
+
+The tables between the markers below are written by `python3 studies/optimiser/run.py --report` from the runs' CSV and summary files.
+
+<!-- runs: begin -->
+<!-- runs: end -->
+
+![Pareto front of both runs](pareto.png)
+
+![Hypervolume against simulated candidates](convergence.png)
+
+## Finalists
+
+<!-- finalists: begin -->
+<!-- finalists: end -->
+
+The settled short form of each finalist beside the full bench at the same condition:
+
+<!-- short: begin -->
+<!-- short: end -->
+
+## Pick
+
+<!-- budget: begin -->
+<!-- budget: end -->
