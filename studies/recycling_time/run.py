@@ -35,19 +35,20 @@ FREQUENCY = 1 / PERIOD
 
 # NETS OF THE RECYCLING BUFFER
 DELAY_NETS = ("adc", "bdc")
-LAST_GATES = {"pga": "vdd", "nga": "vss", "pgb": "vdd", "ngb": "vss"}    # forced off in the AC run
-SWITCH_RAILS = {"nmos": "vss", "pmos": "vdd"}                           # S3 gates, held open
+OUTPUTS = ("a", "b")
+RELEASE = "release"
+OFF_RAILS = {"nmos": "vss", "pmos": "vdd"}      # gate of an open switch, and source of a last-stage device
 
 # SMALL RUNS
-STEP = 5e-3                 # V, either side of VDD/2 at S3, and half the drain-source step of MP and MN
+STEP = 5e-3                 # V, either side of VDD/2 across S3 or the path, and half the step across MP and MN
 PROBE = 100e6               # Hz, of the AC run at A
 MIM_AREA = 1.5e-15          # F/um2, cap_carea of the kit's cap_typ
 MIM_EDGE = 40e-18           # F/um, CJSW of cmim_core, which the MIM corners leave alone
 
 CSV_FIGURES = ("t_r_ps", "a_start_v", "a_end_v", "supply_conventional_ua", "supply_recycling_ua", "saving_pct",
                "vneg_conventional_v", "vneg_recycling_v", "vneg_difference_mv", "ripple_recycling_mv")
-CONSTANT_FIGURES = ("vneg_v", "r_s3_ohm", "c_buffer_ff", "c_pump_ff", "c_a_ff", "r_mp_ohm", "r_mn_ohm", "c1_pf",
-                    "c2_pf", "c_reservoir_pf", "c_series_pf", "tau_share_ps", "tau_reversion_ps")
+CONSTANT_FIGURES = ("vneg_v", "r_s3_ohm", "r_share_ohm", "c_buffer_ff", "c_pump_ff", "c_a_ff", "r_mp_ohm",
+                    "r_mn_ohm", "c1_pf", "c2_pf", "c_reservoir_pf", "c_series_pf", "tau_share_ps", "tau_reversion_ps")
 DELAY_FIGURES = ("t_r_ps", "a_end_v", "saving_pct", "vneg_difference_mv", "tau_share_ps", "tau_reversion_ps")
 
 
@@ -70,7 +71,11 @@ def devices(lines, start, end):
     for index in range(start + 1, end):
         words = lines[index].split()
         if words[0].lower().startswith(("x", "m")):
-            yield index, instance_parts(words)
+            name, nodes, model = instance_parts(words)
+            expected = 4 if model in MOS_MODELS else 3 if model == "rppd" else None
+            if expected and len(nodes) != expected:
+                raise BenchError(f"netlist: {model} {words[0]} has {len(nodes)} nodes, {expected} expected")
+            yield index, (name, nodes, model)
 
 
 def delay_resistors(lines, cell=bench.RECYCLING):
@@ -88,23 +93,74 @@ def delay_resistors(lines, cell=bench.RECYCLING):
     return [found[net][0] for net in DELAY_NETS]
 
 
-def switches(lines, cell=bench.RECYCLING):
-    """S3 as {kind: (line indices, gate net)}, every MOS device whose drain and source are A and B."""
+def between(lines, cell, ends, what):
+    """The MOS devices whose drain and source are the two nets of ends, as {kind: (line indices, gate net)}."""
     start, end, _ = cell_span(lines, cell)
     found = {"nmos": [], "pmos": []}
-    for index, (name, nodes, model) in devices(lines, start, end):
-        if model in MOS_MODELS and len(nodes) == 4 and {nodes[0], nodes[2]} == {"a", "b"}:
+    for index, (_, nodes, model) in devices(lines, start, end):
+        if model in MOS_MODELS and {nodes[0], nodes[2]} == set(ends):
             found[MOS_MODELS[model]].append((index, nodes[1]))
+    shown = " and ".join(net.upper() if net in OUTPUTS else net for net in ends)
     result = {}
     for kind, entries in found.items():
         if not entries:
-            raise BenchError(f"{cell}: no {kind.upper()} device between A and B, S3 not found")
+            raise BenchError(f"{cell}: no {kind.upper()} device between {shown}, {what} not found")
         gates = sorted({gate for _, gate in entries})
         if len(gates) != 1:
-            raise BenchError(f"{cell}: the {kind.upper()} devices of S3 have gates {', '.join(gates)}, one expected")
+            raise BenchError(f"{cell}: the {kind.upper()} devices of {what} have gates {', '.join(gates)}, "
+                             f"one expected")
         result[kind] = ([index for index, _ in entries], gates[0])
     if result["nmos"][1] == result["pmos"][1]:
-        raise BenchError(f"{cell}: both halves of S3 are gated by {result['nmos'][1]}")
+        raise BenchError(f"{cell}: both halves of {what} are gated by {result['nmos'][1]}")
+    return result
+
+
+def last_stages(lines, cell=bench.RECYCLING):
+    """{output: (soft-start resistor indices, last-stage output, {kind: last-stage gate net})}."""
+    start, end, _ = cell_span(lines, cell)
+    listed = list(devices(lines, start, end))
+    result = {}
+    for output in OUTPUTS:
+        resistors = [(index, nodes) for index, (_, nodes, model) in listed if model == "rppd" and output in nodes[:2]]
+        if not resistors:
+            raise BenchError(f"{cell}: no rppd resistor on {output.upper()}, soft-start resistor not found")
+        far = sorted({node for _, nodes in resistors for node in nodes[:2] if node != output})
+        if len(far) != 1 or far[0] in OUTPUTS or far[0] in OFF_RAILS.values():
+            raise BenchError(f"{cell}: the rppd resistors on {output.upper()} lead to {', '.join(far) or 'itself'}, "
+                             f"one last-stage output expected")
+        drain = far[0]
+        gates = {}
+        for kind, source in OFF_RAILS.items():
+            found = sorted({nodes[1] for _, (_, nodes, model) in listed
+                            if MOS_MODELS.get(model) == kind and {nodes[0], nodes[2]} == {drain, source}})
+            if len(found) != 1:
+                raise BenchError(f"{cell}: {drain} behind {output.upper()} has {len(found)} {kind.upper()} gate "
+                                 f"nets from {source.upper()}, one last stage expected")
+            gates[kind] = found[0]
+        result[output] = ([index for index, _ in resistors], drain, gates)
+    if result["a"][1] == result["b"][1]:
+        raise BenchError(f"{cell}: A and B have the same last-stage output {result['a'][1]}")
+    return result
+
+
+def switches(lines, cell=bench.RECYCLING):
+    """S3, every MOS device whose drain and source are the two last-stage outputs."""
+    stages = last_stages(lines, cell)
+    return between(lines, cell, [stages[output][1] for output in OUTPUTS], "S3")
+
+
+def pass_gates(lines, cell=bench.RECYCLING):
+    """The soft-start pass gate across each soft-start resistor, as {output: {kind: (line indices, gate net)}}."""
+    stages = last_stages(lines, cell)
+    result = {output: between(lines, cell, [output, stages[output][1]], "the soft-start pass gate")
+              for output in OUTPUTS}
+    for kind in ("nmos", "pmos"):
+        gates = {result[output][kind][1] for output in OUTPUTS}
+        if len(gates) != 1:
+            raise BenchError(f"{cell}: the {kind.upper()} soft-start pass gates have gates "
+                             f"{', '.join(sorted(gates))}, one expected")
+    if result["a"]["nmos"][1] != RELEASE:
+        raise BenchError(f"{cell}: the NMOS soft-start pass gates are gated by {result['a']['nmos'][1]}, not RELEASE")
     return result
 
 
@@ -152,7 +208,7 @@ def with_switch_open(text, cell=bench.RECYCLING):
             # the gate is the second node, written before any parameter
             if words[2].lower() != gate:
                 raise BenchError(f"{cell}: {words[0]} does not give its gate as its second word")
-            words[2] = rail(pins, SWITCH_RAILS[kind], cell)
+            words[2] = rail(pins, OFF_RAILS[kind], cell)
             lines[index] = " ".join(words)
     return "\n".join(lines) + "\n"
 
@@ -160,33 +216,57 @@ def with_switch_open(text, cell=bench.RECYCLING):
 def with_last_stages_off(text, cell=bench.RECYCLING):
     """S3 open and both last stages held off by sources on their gate nets."""
     lines = logical_lines(with_switch_open(text, cell))
-    start, end, pins = cell_span(lines, cell)
-    nets = {node for _, (_, nodes, _) in devices(lines, start, end) for node in nodes}
-    missing = [net.upper() for net in LAST_GATES if net not in nets]
-    if missing:
-        raise BenchError(f"{cell}: no net {', '.join(missing)}")
-    forced = [f"VFORCE{net.upper()} {net} {rail(pins, level, cell)} 0" for net, level in LAST_GATES.items()]
+    _, end, pins = cell_span(lines, cell)
+    forced = []
+    for output, (_, _, gates) in last_stages(lines, cell).items():
+        forced += [f"VFORCE{gates[kind].upper()} {gates[kind]} {rail(pins, OFF_RAILS[kind], cell)} 0"
+                   for kind in ("pmos", "nmos")]
     lines[end:end] = forced
     return "\n".join(lines) + "\n"
 
 
-def switch_lines(text, cell=bench.RECYCLING):
-    """The instance lines of S3 on the deck's nets a, b, en, enb, vdd and ground."""
-    lines = logical_lines(text)
-    found = switches(lines, cell)
-    nets = {"a": "a", "b": "b", found["nmos"][1]: "en", found["pmos"][1]: "enb", "vss": "0", "vdd": "vdd"}
+def on_deck_nets(lines, indices, nets, cell, what):
     result = []
-    for kind in ("nmos", "pmos"):
-        for index in found[kind][0]:
-            words = lines[index].split()
-            for position in range(1, 5):
-                net = words[position].lower()
-                if net not in nets:
-                    raise BenchError(f"{cell}: {words[0]} of S3 is tied to {words[position]}, outside A, B, "
-                                     f"its gates and the rails")
-                words[position] = nets[net]
-            result.append(" ".join(words))
+    for index in indices:
+        words = lines[index].split()
+        _, nodes, _ = instance_parts(words)
+        for position in range(1, len(nodes) + 1):
+            net = words[position].lower()
+            if net not in nets:
+                raise BenchError(f"{cell}: {words[0]} of {what} is tied to {words[position]}, outside "
+                                 f"{', '.join(sorted(nets))}")
+            words[position] = nets[net]
+        result.append(" ".join(words))
     return result
+
+
+def switch_lines(text, cell=bench.RECYCLING):
+    """The instance lines of S3 alone, its two ends on the deck's nets a and b."""
+    lines = logical_lines(text)
+    stages = last_stages(lines, cell)
+    found = switches(lines, cell)
+    nets = {stages["a"][1]: "a", stages["b"][1]: "b", found["nmos"][1]: "en", found["pmos"][1]: "enb",
+            "vss": "0", "vdd": "vdd"}
+    indices = found["nmos"][0] + found["pmos"][0]
+    return on_deck_nets(lines, indices, nets, cell, "S3")
+
+
+def sharing_lines(text, cell=bench.RECYCLING):
+    """The instance lines of the whole path from A to B during EN: both soft-start resistors with their pass
+    gates, and S3 between the last-stage outputs."""
+    lines = logical_lines(text)
+    stages = last_stages(lines, cell)
+    found = switches(lines, cell)
+    gates = pass_gates(lines, cell)
+    nets = {"a": "a", "b": "b", stages["a"][1]: "a4", stages["b"][1]: "b4", found["nmos"][1]: "en",
+            found["pmos"][1]: "enb", gates["a"]["nmos"][1]: "release", gates["a"]["pmos"][1]: "soft",
+            "vss": "0", "vdd": "vdd"}
+    if len(nets) != 10:
+        raise BenchError(f"{cell}: S3, the soft-start pass gates and the rails share a net")
+    indices = found["nmos"][0] + found["pmos"][0]
+    for output in OUTPUTS:
+        indices += stages[output][0] + gates[output]["nmos"][0] + gates[output]["pmos"][0]
+    return on_deck_nets(lines, indices, nets, cell, "the path from A to B")
 
 
 # NETLISTS OF THE PUMP AND RESERVOIR
@@ -247,20 +327,23 @@ def pump_capacitances(pump_path, reservoir_path, scale):
 
 
 # DECKS OF THE TIME CONSTANTS
-def switch_deck(header, lines, vdd):
+def resistance_deck(header, lines, vdd, name):
+    """DC resistance of lines between a and b about VDD/2, with EN and RELEASE high, ENB and SOFT low."""
     return "\n".join([
-        "S3 closed with A and B about VDD/2",
+        f"{name} between A and B about VDD/2, EN high and the soft start released",
         f".include {header}",
         f"VDD vdd 0 {vdd:g}",
         f"VA a 0 {vdd / 2 + STEP:g}",
         f"VB b 0 {vdd / 2 - STEP:g}",
         f"VEN en 0 {vdd:g}",
         "VENB enb 0 0",
+        f"VRELEASE release 0 {vdd:g}",
+        "VSOFT soft 0 0",
         *lines,
         ".control",
         "op",
-        f"let r_s3 = {2 * STEP:g}/abs(i(va))",
-        'echo "value r_s3 = $&r_s3"',
+        f"let {name} = {2 * STEP:g}/abs(i(va))",
+        f'echo "value {name} = $&{name}"',
         "quit",
         ".endc",
         ".end",
@@ -321,9 +404,9 @@ def buffer_deck(header, buffer_path, pins, vdd, vneg):
     ])
 
 
-def time_constants(r_s3, c_buffer, c_pump, r_mp, r_mn, c1, c2, c_reservoir):
-    """tau_share = R_S3 C_A / 2 and tau_reversion = (R_S3 + R_MP + R_MN) (C1, C2, reservoir in series)."""
-    given = dict(r_s3=r_s3, c_buffer=c_buffer, r_mp=r_mp, r_mn=r_mn, c1=c1, c2=c2, c_reservoir=c_reservoir)
+def time_constants(r_share, c_buffer, c_pump, r_mp, r_mn, c1, c2, c_reservoir):
+    """tau_share = R_share C_A / 2 and tau_reversion = (R_share + R_MP + R_MN) (C1, C2, reservoir in series)."""
+    given = dict(r_share=r_share, c_buffer=c_buffer, r_mp=r_mp, r_mn=r_mn, c1=c1, c2=c2, c_reservoir=c_reservoir)
     for name, value in given.items():
         if not (math.isfinite(value) and value > 0):
             raise BenchError(f"{name} is {value!r}, not a positive number")
@@ -331,8 +414,8 @@ def time_constants(r_s3, c_buffer, c_pump, r_mp, r_mn, c1, c2, c_reservoir):
         raise BenchError(f"c_pump is {c_pump!r}")
     c_a = c_buffer + c_pump
     series = 1 / (1 / c1 + 1 / c2 + 1 / c_reservoir)
-    return {"c_a": c_a, "c_series": series, "tau_share": r_s3 * c_a / 2,
-            "tau_reversion": (r_s3 + r_mp + r_mn) * series}
+    return {"c_a": c_a, "c_series": series, "tau_share": r_share * c_a / 2,
+            "tau_reversion": (r_share + r_mp + r_mn) * series}
 
 
 def recycled_current(c_a, a_start, a_end):
@@ -460,27 +543,30 @@ def constant_jobs(corner, header, vdd, vneg, paths, text, forced_path):
     pump_pins = read_netlist(paths["pump_core"].read_text())["pump_core"].pins
     buffer_pins = read_netlist(forced_path.read_text())[bench.RECYCLING].pins
     return [
-        (f"{corner}_s3", deck_job, (switch_deck(header, switch_lines(text), vdd),)),
+        (f"{corner}_s3", deck_job, (resistance_deck(header, switch_lines(text), vdd, "r_s3"),)),
+        (f"{corner}_share", deck_job, (resistance_deck(header, sharing_lines(text), vdd, "r_share"),)),
         (f"{corner}_pump", deck_job, (pump_deck(header, paths["pump_core"], pump_pins, vdd, vneg),)),
         (f"{corner}_buffer", deck_job, (buffer_deck(header, forced_path, buffer_pins, vdd, vneg),)),
     ]
 
 
 def constants_of(corner, vdd, vneg, outcomes, paths):
-    for part in ("s3", "pump", "buffer"):
+    parts = ("s3", "share", "pump", "buffer")
+    for part in parts:
         if isinstance(outcomes[f"{corner}_{part}"], Exception):
             raise BenchError(f"{corner}: the {part} run failed")
-    values = {**outcomes[f"{corner}_s3"], **outcomes[f"{corner}_pump"], **outcomes[f"{corner}_buffer"]}
-    missing = [name for name in ("r_s3", "r_mp", "r_mn", "c_buffer") if name not in values]
+    values = {name: value for part in parts for name, value in outcomes[f"{corner}_{part}"].items()}
+    missing = [name for name in ("r_s3", "r_share", "r_mp", "r_mn", "c_buffer") if name not in values]
     if missing:
         raise BenchError(f"{corner}: missing value {missing[0]}")
     capacitances = pump_capacitances(paths["pump_core"], paths["reservoir"], spice.mim_scale(spice.corner(corner).cap))
-    taus = time_constants(values["r_s3"], values["c_buffer"], capacitances["c_pump"], values["r_mp"], values["r_mn"],
-                          capacitances["c1"], capacitances["c2"], capacitances["c_reservoir"])
+    taus = time_constants(values["r_share"], values["c_buffer"], capacitances["c_pump"], values["r_mp"],
+                          values["r_mn"], capacitances["c1"], capacitances["c2"], capacitances["c_reservoir"])
     return {
-        "vneg_v": vneg, "r_s3_ohm": values["r_s3"], "c_buffer_ff": values["c_buffer"] * 1e15,
-        "c_pump_ff": capacitances["c_pump"] * 1e15, "c_a_ff": taus["c_a"] * 1e15, "r_mp_ohm": values["r_mp"],
-        "r_mn_ohm": values["r_mn"], "c1_pf": capacitances["c1"] * 1e12, "c2_pf": capacitances["c2"] * 1e12,
+        "vneg_v": vneg, "r_s3_ohm": values["r_s3"], "r_share_ohm": values["r_share"],
+        "c_buffer_ff": values["c_buffer"] * 1e15, "c_pump_ff": capacitances["c_pump"] * 1e15,
+        "c_a_ff": taus["c_a"] * 1e15, "r_mp_ohm": values["r_mp"], "r_mn_ohm": values["r_mn"],
+        "c1_pf": capacitances["c1"] * 1e12, "c2_pf": capacitances["c2"] * 1e12,
         "c_reservoir_pf": capacitances["c_reservoir"] * 1e12, "c_series_pf": taus["c_series"] * 1e12,
         "tau_share_ps": taus["tau_share"] * 1e12, "tau_reversion_ps": taus["tau_reversion"] * 1e12,
     }
@@ -538,6 +624,7 @@ def sweep(paths, workers, source):
         vneg = settled_vneg(runs[f"{corner}_l{label(own)}"], corner, vdd)
         constants[corner] = (vdd, constants_of(corner, vdd, vneg, small, paths))
     write_constants(CONSTANTS, source, constants)
+    refuse_failures(runs)
     return own
 
 
@@ -576,6 +663,15 @@ def delays(paths, workers, source):
                 note = ""
             writer.writerow([source, corner, f"{vdd:g}", f"{own:g}", *figures,
                              f"{constants['tau_share_ps']:.5g}", f"{constants['tau_reversion_ps']:.5g}", note])
+    refuse_failures(runs)
+
+
+def refuse_failures(outcomes):
+    # the CSV files keep every failed run with its note, and the study still stops
+    failed = sorted(name for name, outcome in outcomes.items() if isinstance(outcome, Exception))
+    if failed:
+        raise BenchError(f"{len(failed)} of {len(outcomes)} bench runs failed, first {failed[0]}: "
+                         f"{str(outcomes[failed[0]]).splitlines()[0]}")
 
 
 # PLOT
@@ -633,10 +729,11 @@ def table(header, rows):
 
 
 def constants_table(constants):
-    return table(["Condition", "VNEG (V)", "R_S3 (Ohm)", "C_A buffer (fF)", "C_A pump (fF)", "C_A (fF)",
-                  "tau_share (ps)", "R_MP (Ohm)", "R_MN (Ohm)", "C1, C2 (pF)", "reservoir (pF)", "in series (pF)",
-                  "tau_reversion (ps)"],
+    return table(["Condition", "VNEG (V)", "R_S3 (Ohm)", "R_share (Ohm)", "C_A buffer (fF)", "C_A pump (fF)",
+                  "C_A (fF)", "tau_share (ps)", "R_MP (Ohm)", "R_MN (Ohm)", "C1, C2 (pF)", "reservoir (pF)",
+                  "in series (pF)", "tau_reversion (ps)"],
                  [[f"{row['condition']}, {row['vdd']} V", cell(row["vneg_v"], 3), cell(row["r_s3_ohm"], 0),
+                   cell(row["r_share_ohm"], 0),
                    cell(row["c_buffer_ff"], 0), cell(row["c_pump_ff"], 0), cell(row["c_a_ff"], 0),
                    cell(row["tau_share_ps"], 1), cell(row["r_mp_ohm"], 0), cell(row["r_mn_ohm"], 0),
                    f"{float(row['c1_pf']):.2f}, {float(row['c2_pf']):.2f}", cell(row["c_reservoir_pf"], 1),
@@ -715,10 +812,10 @@ def delays_table(delays_rows):
 
 def commands(source):
     if source == "extracted":
-        return ("`python3 studies/recycling_time/run.py --workers 4`",
-                "`python3 studies/recycling_time/run.py --delays --workers 4`")
-    return ("`python3 studies/recycling_time/run.py --netlists FOLDER --suffix .schematic.spice --workers 4`",
-            "`python3 studies/recycling_time/run.py --netlists FOLDER --suffix .schematic.spice --delays --workers 4`")
+        return ("`python3 studies/recycling_time/run.py --netlists FOLDER`",
+                "`python3 studies/recycling_time/run.py --netlists FOLDER --delays`")
+    return ("`python3 studies/recycling_time/run.py --netlists FOLDER --suffix .schematic.spice`",
+            "`python3 studies/recycling_time/run.py --netlists FOLDER --suffix .schematic.spice --delays`")
 
 
 def source_text(rows, delays_rows):
@@ -728,6 +825,9 @@ def source_text(rows, delays_rows):
              f"through {commands(source)[0]}, which wrote results.csv, time_constants.csv and recycling_time.png."]
     lines.append(f"The delays at every corner come from the {delays_source} netlists, through "
                  f"{commands(delays_source)[1]}, which wrote delays.csv.")
+    if "extracted" in (source, delays_source):
+        lines.append("FOLDER held copies of the four netlists that "
+                     "`signoff run signoff/switch_driver.toml --only drc,lvs,pex` extracted.")
     if "schematic" in (source, delays_source):
         lines.append("FOLDER held the schematic netlists of the four cells (schematic, not extracted), so every "
                      "figure here is a schematic figure until the run is repeated on the extracted netlists.")
