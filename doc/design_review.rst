@@ -35,7 +35,7 @@ Findings of the design review
      - Breaks ripple and vneg for a weak S3, and weakens the t_r study and the stretch row.
      - During EN the core keeps MP1 and MN2 on, so S3 closes the loop GND, MP1, C1, A, S3, B, C2, MN2, VNEG. At tt, 1.08 V, S3 at 1 kOhm with t_r of 0.3 ns raised supply by 19 % and lost 46 mV of VNEG, and a 0.5 ns VDD/2 plateau at ff_hot, 1.32 V raised ripple from 18 to 29 mV.
      - S3 much stronger than the pump switches (100 Ohm with t_r of 0.05 to 0.25 ns cut supply by 18 % for a loss of 6 to 10 mV), and t_r near the sharing time constant and under the reversion one, both stated. Gating the pump switches off during EN stays a design option.
-     - studies/recycling_time/README.md, from commit 5bb7bb6 on the extracted netlists: S3 is 159 to 707 Ohm against 59 to 162 Ohm for MP1 and MN2, tau_share is 36 to 157 ps and tau_reversion 1.2 to 4.8 ns at tt, ss_hot and ff_cold. The reversion loop costs 11 to 43 mV of VNEG over the t_r sweep and nothing with S3 open, so the case stands and is not fixed: the recycling pump loses 9 to 28 mV against the conventional one at the design's own t_r (studies/buffer_comparison/README.md, pauk:miss:buffers_equal_vneg). Holding the pump switches off during EN is not built.
+     - studies/recycling_time/README.md, on the extracted cells of commit b5a9eae, where S3 joins a4 and b4 behind the soft start: the sharing path through S3 and both soft-start pass gates is 237 to 1033 Ohm against 59 to 162 Ohm for MP1 and MN2, tau_share is 54 to 228 ps and tau_reversion 1.5 to 6.4 ns at tt, ss_hot and ff_cold. The reversion loop costs 12 to 44 mV of VNEG over the t_r sweep and at most 2.3 mV with S3 open, so the case stands and is not fixed: the recycling pump loses 10.9 to 30.0 mV against the conventional one at the design's own t_r over the nine corners (pauk:miss:buffers_equal_vneg). Holding the pump switches off during EN is not built. The earlier figures, from commit 5bb7bb6 with S3 across A and B, were 159 to 707 Ohm, 36 to 157 ps and 1.2 to 4.8 ns.
    * - R4
      - A and B skew breaks ripple and supply
      - Breaks the ripple and supply rows.
@@ -71,7 +71,7 @@ Findings of the design review
      - Weakens a proof.
      - rppd runs 234 to 286 Ohm/sq and the MIM 0.9 to 1.1 times nominal. With high resistance paired with low MIM and the reverse, an RC delay stayed within 1 % of nominal at every corner, while its real spread is 0.81 to 1.21.
      - The locked corners pair both passives high at ss_hot and both low at ff_cold, and the crossings run adds hot at 1.08 V with both high.
-     - The locked corners, which are in place (ss_hot with resistor and MIM at wcs, ff_cold with both at bcs), and the delay of clock_buffer_recycling at all nine corners (studies/recycling_time/README.md, section Delay at every corner, commit 5bb7bb6, extracted): t_r is 249 to 561 ps, and the rppd and MIM make only about a fifth of it, so ss_cold and ss_hot differ by 13 ps while the MOS corners and VDD move t_r by a factor of 2.3. The crossings run is not built (pauk:study:corner_crossings).
+     - The locked corners, which are in place (ss_hot with resistor and MIM at wcs, ff_cold with both at bcs), and the delay of clock_buffer_recycling at all nine corners (studies/recycling_time/README.md, section Delay at every corner, commit b5a9eae, extracted): t_r is 248 to 560 ps, and the rppd and MIM make only about a fifth of it, so ss_cold and ss_hot differ by 15 ps while the MOS corners and VDD move t_r by a factor of 2.3. The crossings run is not built (pauk:study:corner_crossings).
    * - R10
      - The mismatch row and the plan disagreed on the held VNEG
      - Breaks a row.
@@ -291,10 +291,10 @@ clock_buffer_recycling is the conventional buffer with each last stage driven by
      - Result
    * - R3
      - studies/recycling_time/run.py, the t_r sweep at tt, ss_hot and ff_cold with R_S3, C_A, R_MP, R_MN and the series capacitance taken from the extracted netlists, and the S3-open runs
-     - S3 is two to six times stronger than MP1 and MN2. Supply is least at 4 to 7 tau_share (0.13 to 0.21 tau_reversion), and VNEG is lost as soon as S3 closes: 11 to 21 mV at the shortest pulse, none with S3 open. The loss stands (pauk:miss:buffers_equal_vneg).
+     - At commit b5a9eae (S3 behind the soft start) the sharing path is 1.5 to 4 times the resistance of MP1 and MN2 together. The saving stays within the conventional copy's own scatter of 1.7 % at every pulse up to 3.8 to 5.8 tau_share, so no optimum can be read, and the shortest pulse the cell makes is already 1.9 to 3.4 tau_share. VNEG is lost as soon as S3 closes: 12 to 21 mV at the shortest pulse, at most 2.3 mV with S3 open. The loss stands (pauk:miss:buffers_equal_vneg). At commit 5bb7bb6, with S3 across A and B, supply was least at 4 to 7 tau_share.
    * - R9
      - studies/recycling_time/run.py --delays, the EN width at all nine corners
-     - t_r 249 to 561 ps, mostly gate delay. The passive pairing of ss_hot and ff_cold moves it far less than the MOS corners do.
+     - t_r 248 to 560 ps at commit b5a9eae (249 to 561 ps at 5bb7bb6), mostly gate delay. The passive pairing of ss_hot and ff_cold moves it far less than the MOS corners do.
    * - Stretch row
      - The buffers bench in `signoff run` at 18 conditions, and studies/buffer_comparison/run.py on the same netlists
      - saving_pct -1.3 to 3.2 %, against 15 %. The ceiling of perfect sharing is about 12 % for this buffer (studies/buffer_comparison/README.md, section Why the saving stays under 15 %).
