@@ -39,7 +39,7 @@ All six ends pass DRC, LVS and PEX. Between the ends, clock_buffer_recycling alo
 | delay_length alone | every grid value from 2 to 40 um, some twice | 84 |
 | the sizing file's buffer | | 1 |
 
-That sweep was drawn with S3 on A and B. S3 now joins a4 and b4 (section S3 behind the soft start), and the rewired cell was run through DRC, LVS and PEX at both box ends in the MIM kind and at 96 points: s3_scale at 0.25, 0.3, 0.5, 0.55, 1.05, 1.5, 2.05 and 3 with last_scale at 0.25 and 1.5 (chain_scale 1, delay_length 10 um), the same s3_scale values with last_scale at 0.25 and 1.5, chain_scale at 0.25 and 2 and delay_length at 2 and 40 um, and last_scale at 0.3, 0.35, 0.75 and 1.25 with s3_scale at 1, 1.05, 2 and 3. Every one passed, and a further 624 points drew without error.
+That sweep was drawn with S3 on A and B. S3 now joins a4 and b4 (section S3 behind the soft start). All six ends passed DRC, LVS and PEX again with the cells of commit 1a4eac4 (`make box`), and the rewired cell alone was run through the same checks at 96 points: s3_scale at 0.25, 0.3, 0.5, 0.55, 1.05, 1.5, 2.05 and 3 with last_scale at 0.25 and 1.5 (chain_scale 1, delay_length 10 um), the same s3_scale values with last_scale at 0.25 and 1.5, chain_scale at 0.25 and 2 and delay_length at 2 and 40 um, and last_scale at 0.3, 0.35, 0.75 and 1.25 with s3_scale at 1, 1.05, 2 and 3. Every one passed, and a further 624 points drew without error.
 
 Three breaks were found and mended in pauk/cells/clock_buffer_recycling.py before the first sweep. An S3 NMOS of an odd finger count (one finger up to s3_scale 0.5, three from 1.05 to 1.5, five from 2.05 to 2.5) ends in a drain, and B's riser crossed it and shorted A to B. An S3 PMOS of two or three fingers (up to s3_scale 0.5) has a gate bar shorter than the ENB riser's offset, which left that Via2 off Metal2 (V2.c1). A delay_length of 4.5 to 5.5 um puts the delay resistor's near head within a cut pitch of the a2 landing on the trunk (V2.a, M2.b). pump_core and the reservoir were checked at the ends only.
 
