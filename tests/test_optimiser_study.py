@@ -234,3 +234,9 @@ def test_a_garbled_conditions_row_fails(tmp_path):
         study.read_conditions(write(tmp_path / "c.csv", rows, study.CONDITION_COLUMNS))
     with pytest.raises(ReportError, match="file not found"):
         study.read_conditions(tmp_path / "none.csv")
+
+
+def test_a_garbled_candidate_source_fails():
+    for source in ("seeded", "seeded:1", "seeded:one:2"):
+        with pytest.raises(ReportError, match="is not run:generation:number"):
+            study.hand(1, "unused.csv", source)

@@ -98,13 +98,29 @@ def run(name, workers, budget, population, seed):
     return 0
 
 
-def hand(workers, target):
-    """The short form at every condition of the run on the first sizing, in a CSV of its own."""
+def hand(workers, target, source=None):
+    """The short form at every condition of the run on the first sizing, or on a candidate of a run named
+    run:generation:number, in a CSV of its own, with the wall time of the whole candidate."""
+    candidate, name = HAND, "first sizing"
+    if source:
+        try:
+            run, generation, number = source.split(":")
+            where = (run, int(generation), int(number))
+        except ValueError:
+            raise ReportError(f"{source!r} is not run:generation:number") from None
+        found = [record for record in read_records(HERE / f"{run}_candidates.csv")
+                 if (record.run, record.generation, record.number) == where]
+        if not found:
+            raise ReportError(f"no candidate {source}")
+        candidate, name = found[0].candidate, f"candidate {source}"
     evaluation = optimiser.Evaluation("hand", RUNS / "hand", workers)
-    evaluation(optimiser.encode(HAND)[None, :], 0)
+    start = time.monotonic()
+    evaluation(optimiser.encode(candidate)[None, :], 0)
+    wall = time.monotonic() - start
     record = evaluation.records[0]
     write_conditions(target, [record])
-    print(f"first sizing: {record.status}, {record.reason or 'no constraint broken'}, commit {commit()}")
+    print(f"{name}: {record.status}, {record.reason or 'no constraint broken'}, {wall:.0f} s on {workers} workers, "
+          f"{record.seconds:.0f} s of ngspice, commit {commit()}")
     return 0
 
 
@@ -586,6 +602,7 @@ def main(argv=None):
     parser.add_argument("--run", choices=("seeded", "unseeded"))
     parser.add_argument("--finalists", action="store_true")
     parser.add_argument("--hand", type=pathlib.Path, help="run the first sizing's short form into this CSV")
+    parser.add_argument("--from", dest="source", help="with --hand, a candidate of a run, as run:generation:number")
     parser.add_argument("--box", type=pathlib.Path, help="draw both ends of the box into this folder")
     parser.add_argument("--pick", action="store_true", help="write the pick into designs/switch_driver.toml")
     parser.add_argument("--report", action="store_true", help="plots and the README's tables")
@@ -602,7 +619,7 @@ def main(argv=None):
         if arguments.finalists:
             return finalists(arguments.workers)
         if arguments.hand:
-            return hand(arguments.workers, arguments.hand)
+            return hand(arguments.workers, arguments.hand, arguments.source)
         if arguments.box:
             return box(arguments.box)
         if arguments.pick:
