@@ -5,13 +5,14 @@ import re
 import pytest
 
 from pauk import buffers_bench as buffers
+from pauk import design
 from pauk.driver_bench import BenchError, values_of, write_header
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CELLS = ROOT / "tests" / "cases" / "buffers" / "fake_cells.spice"
 
 VDD = 1.2
-FREQUENCY = 20e6
+FREQUENCY = design.frequency(design.load())   # the bench runs at the design frequency
 # name: parameter changes of the stand-in cells
 VARIANTS = {
     "base": {},

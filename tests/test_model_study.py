@@ -7,7 +7,8 @@ import sys
 import numpy as np
 import pytest
 
-from pauk import model
+from pauk import model, pcell
+from pauk.cells.pump_core import pump_core
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 STUDY = ROOT / "studies" / "model"
@@ -47,9 +48,18 @@ def test_short_form_tracks_the_model(start_points):
         assert abs(supply - row["supply_ua"]) / row["supply_ua"] * 100 < LIMIT_PCT, row
 
 
-def test_runner_agrees_with_signoff_sim(start_points):
-    # the same bench at ss_cold on the schematic netlist, run by the sign-off command's own simulation
-    run = subprocess.run(["signoff", "sim", "signoff/studies.toml", "pump_point", "--corner", "ss_cold", "--schematic"],
+def test_runner_agrees_with_signoff_sim(start_points, tmp_path):
+    # the same bench at ss_cold on the same pump_core, drawn at the sweeps' start, run by the sign-off
+    # command's own simulation
+    start = sweep.START
+    sizes = bench.sizes_for(start["c_pf"], start["w_um"])
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "gds").mkdir()
+    cell = pump_core(pcell.new_layout(), sizes)
+    (tmp_path / "spice" / "pump_core.spice").write_text(cell.netlist())
+    cell.write_gds(tmp_path / "gds" / "pump_core.gds")
+    run = subprocess.run(["signoff", "sim", "signoff/studies.toml", "pump_point", "--corner", "ss_cold", "--schematic",
+                          "-D", f"folder={tmp_path}", "--out", str(tmp_path / "signoff")],
                          cwd=ROOT, capture_output=True, text=True)
     assert run.returncode == 0, run.stdout + run.stderr
     found = dict(re.findall(r"(vneg_v|supply_ua)=([-0-9.e+]+)", run.stdout))

@@ -7,7 +7,7 @@ import pytest
 from pauk import design, pcell
 from pauk.build import build
 from pauk.capacitor import capacitor
-from pauk.cell import ParameterError
+from pauk.cell import ParameterError, number_name
 from pauk.primitives.cap_array import cap_array
 from pauk.primitives.isolated_nmos import isolated_nmos
 from pauk.primitives.mos import mos
@@ -82,10 +82,15 @@ def test_pump_core_netlist(tmp_path):
     names = build(tmp_path, design.load())
     assert names[0] == "pump_core"
     text = (tmp_path / "spice" / "pump_core.spice").read_text()
+    core = design.load()["pump_core"]
+    pmos, nmos = core["transfer_pmos"], core["transfer_nmos"]
+    flying = capacitor(layout(), core["flying"], "pump_core.flying").name
     assert ".subckt pump_core A B VNEG VDD VSS N1 N2" in text
-    assert "XMP N1 N2 VSS VSS switch_pair_pmos_w20_l0p13_f10" in text
-    assert "XMN N1 N2 VNEG VNEG VDD isolated_pair_w10_l0p13_f5_r1" in text
-    assert "XC1 N1 A cap_array" in text and "XC2 N2 B cap_array" in text
+    assert (f"XMP N1 N2 VSS VSS switch_pair_pmos_w{number_name(pmos['w'])}_l{number_name(pmos['l'])}"
+            f"_f{pmos['fingers']}") in text
+    assert (f"XMN N1 N2 VNEG VNEG VDD isolated_pair_w{number_name(nmos['w'])}_l{number_name(nmos['l'])}"
+            f"_f{nmos['fingers']}_r{number_name(core['ring_width'])}") in text
+    assert f"XC1 N1 A {flying}" in text and f"XC2 N2 B {flying}" in text
     # the schematic compositions have a netlist and no layout
     for name in names:
         assert (tmp_path / "spice" / f"{name}.spice").stat().st_size > 0
@@ -100,8 +105,9 @@ def test_no_multiplier_on_own_subcircuits(tmp_path):
                 assert not re.search(r"\bm\s*=", line), f"{path.name}: {line}"
 
 
-def test_flying_capacitance_matches_sizing():
-    cell = capacitor(layout(), design.load()["pump_core"]["flying"], "pump_core.flying")
+def test_flying_capacitance_of_the_first_sizing():
+    # 2 x 2 cap_cmim units of 40.8 um, the plan's 10 pF a phase
+    cell = capacitor(layout(), {"kind": "mim", "unit": 40.8, "rows": 2, "columns": 2}, "pump_core.flying")
     assert cell.name == "cap_array_u40p8_r2_c2"
     assert cell.capacitance == pytest.approx(10.0, rel=0.01)
 

@@ -333,7 +333,7 @@ def test_time_constants_refuse_a_bad_resistance(r_share):
 
 def test_recycled_current_by_hand():
     # 400 fF moved by 0.6 V at A and at B, once each 50 ns
-    assert study.recycled_current(400e-15, 0.0, 0.6) == pytest.approx(9.6e-6)
+    assert study.recycled_current(400e-15, 0.0, 0.6, 20e6) == pytest.approx(9.6e-6)
 
 
 def test_missing_pulse_value_fails():

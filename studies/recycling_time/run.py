@@ -418,9 +418,9 @@ def time_constants(r_share, c_buffer, c_pump, r_mp, r_mn, c1, c2, c_reservoir):
             "tau_reversion": (r_share + r_mp + r_mn) * series}
 
 
-def recycled_current(c_a, a_start, a_end):
+def recycled_current(c_a, a_start, a_end, frequency=FREQUENCY):
     """The current that sharing saves: C_A times A's move during EN, at both outputs once a period."""
-    return 2 * FREQUENCY * c_a * (a_end - a_start)
+    return 2 * frequency * c_a * (a_end - a_start)
 
 
 # BENCH LINES
