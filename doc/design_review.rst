@@ -103,7 +103,7 @@ A second review of the plan was made by reading it, and nothing was simulated. I
    * - 3. No bench checks the latch power-up state
      - Level shifter, and the driver and latch benches.
      - The plan requires the latch to resolve to CON from any start, because VNEG is at 0 V at power-up. The latch bench holds VNEG at -0.85 V throughout, and the driver bench measures the rails only after CON has toggled, which forces the latch. A latch that powers up in the wrong state and recovers only on a toggle passes both.
-     - Met. The latch bench ramps VNEG from 0 V to -0.85 V in 1 us with CON held at 0 and at 1 and every latch net preset to the other state, fails a preset that never resolves, and counts the outputs in rail_error_mv once VNEG is held. At all nine corners the outputs end within 2 mV of their rails (studies/level_shifter, extracted), and tests/test_latch_bench.py fails a stand-in whose preset never resolves.
+     - Not met. The bench's preset to the other state gives the translators an input edge. At ss_cold and sf_cold with VNEG held at -0.85 V, a latch started in either state stays there until a CON edge.
    * - 4. The pump PMOS junctions conduct at start-up
      - Pump core (PMOS wells at GND) and the forward-bias figure of the driver bench.
      - With VNEG near 0 V, a rising A lifts N1 on an empty C1 to about 1.28 V above GND. The p+ of MP1 at N1 is then above its n-well at GND, the junction conducts and the parasitic vertical pnp injects into the substrate. MP2 at N2 is the same on the other phase. The forward-bias figure watches only the isolated NMOS junctions.

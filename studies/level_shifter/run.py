@@ -15,7 +15,7 @@ from pauk.batch import ReportError  # noqa: E402
 from pauk.driver_bench import BenchError  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot", "sf_cold", "sf_hot", "fs_cold", "fs_hot")
-# VNEG held by the bench: the rails row's -0.85 V at 1.08 V, and at 1.32 V the most negative settled
+# VNEG held by the bench: the rails_mismatch row's -0.85 V at 1.08 V, and at 1.32 V the most negative settled
 # VNEG of the extracted conventional pump over the 18 conditions (-1.248 V at ss_hot,
 # studies/pump_bench/results_extracted.csv), rounded out
 CONDITIONS = ((1.08, -0.85), (1.32, -1.25))
