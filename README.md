@@ -2,7 +2,7 @@
 
 PAUK (Primitives And Unit Kit) is a Python library of parameterised SG13G2 layout primitives, and the blocks built from them. Every device comes from the kit's SG13_dev PCells, and every cell writes its own SPICE subcircuit for LVS. The first block is a negative bias generator and antenna-switch driver for RF front ends: a single-stage cross-coupled negative charge pump that makes VNEG of about -VDD, a clock buffer with shared-charge recycling, and a three-state level shifter that drives an antenna-switch channel with +VDD, GND or VNEG. It works from 1.08 to 1.32 V and from -40 to 125 C. Sizes come from one file, designs/switch_driver.toml, which the layout, the netlists and the benches all read, the design frequency of CLK among them. Each capacitor in it is one table with a kind (mim, mos or mos_mim).
 
-This release has the primitives mos, switch_pair, isolated_nmos, cap_array, guard_ring, resistor, matched_pair, current_mirror and mos_capacitor (an lv PMOS capacitor, optionally under a MIM, studies/mos_capacitor), each proved over a grid of its parameters alone and abutted (designs/grid.toml, doc/primitives.md), the cells pump_core, clock_buffer (the conventional buffer with its soft start), clock_buffer_recycling (the shared-charge recycling buffer), reservoir and level_shifter (the three-state level shifter, studies/level_shifter), the schematic compositions charge_pump_conventional and charge_pump (with the recycling buffer), and the layout isolation check. The sizes of charge_pump come from an NSGA-II optimiser (pauk/optimiser.py, studies/optimiser) that runs short forms of the driver bench on the schematic charge_pump, seeded and screened by the fitted pump model (pauk/model.py, studies/model). The driver bench (benches/driver.py, with its code in pauk/driver_bench.py) runs its pump phases on charge_pump_conventional through `signoff sim signoff/pump_bench.toml driver` (studies/pump_bench). The buffers bench (deck benches/buffers.sp, code in pauk/buffers_bench.py) runs both buffers on their own copies of pump_core in `signoff run` for the stretch row recycling_saving (studies/buffer_comparison, studies/recycling_time). The latch bench (benches/latch.py, code in pauk/latch_bench.py) holds VNEG at -0.85 V and runs the level shifter's power-ups and CON toggles for the row rails_mismatch. What is not built yet is listed in signoff/pending, which every sign-off run prints.
+This release has the primitives mos, switch_pair, isolated_nmos, cap_array, guard_ring, resistor, matched_pair, current_mirror and mos_capacitor (an lv PMOS capacitor, optionally under a MIM, studies/mos_capacitor), each proved over a grid of its parameters alone and abutted (designs/grid.toml, doc/primitives.md), the cells pump_core, clock_buffer (the conventional buffer with its soft start), clock_buffer_recycling (the shared-charge recycling buffer), reservoir and level_shifter (the three-state level shifter, studies/level_shifter), the schematic compositions charge_pump_conventional and charge_pump (with the recycling buffer), and the layout isolation check. The NSGA-II optimiser of charge_pump's sizes (pauk/optimiser.py, studies/optimiser) runs short forms of the driver bench on the schematic charge_pump, seeded and screened by the fitted pump model (pauk/model.py, studies/model); no run of it is committed yet, and designs/switch_driver.toml holds the plan's starting point. The driver bench (benches/driver.py, with its code in pauk/driver_bench.py) runs its pump phases on charge_pump_conventional through `signoff sim signoff/pump_bench.toml driver` (studies/pump_bench). The buffers bench (deck benches/buffers.sp, code in pauk/buffers_bench.py) runs both buffers on their own copies of pump_core in `signoff run` for the stretch row recycling_saving (studies/buffer_comparison, studies/recycling_time). The latch bench (benches/latch.py, code in pauk/latch_bench.py) holds VNEG at -0.85 V and runs the level shifter's power-ups and CON toggles for the row rails_mismatch. What is not built yet is listed in signoff/pending, which every sign-off run prints.
 
 ## Use
 
