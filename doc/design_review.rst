@@ -297,5 +297,5 @@ clock_buffer_recycling is the conventional buffer with each last stage driven by
      - t_r 248 to 560 ps at commit b5a9eae (249 to 561 ps at 5bb7bb6), mostly gate delay. The passive pairing of ss_hot and ff_cold moves it far less than the MOS corners do.
    * - Stretch row
      - The buffers bench in `signoff run` at 18 conditions, and studies/buffer_comparison/run.py on the same netlists
-     - saving_pct -1.3 to 3.2 %, against 15 %. The ceiling of perfect sharing is about 12 % for this buffer (studies/buffer_comparison/README.md, section Why the saving stays under 15 %).
+     - saving_pct -2.9 to 2.0 % at commit b5a9eae (-1.3 to 3.2 % at 5bb7bb6), against 15 %. The ceiling of perfect sharing is about 12 % for this buffer (studies/buffer_comparison/README.md, section Why the saving stays under 15 %).
 
