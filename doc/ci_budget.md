@@ -55,6 +55,22 @@ The tests of the bench (tests/test_driver_bench.py) run it on a stand-in pump of
 
 The buffers bench runs in `signoff run` at all 18 conditions on the extracted netlists, for the stretch row recycling_saving. One run simulates both buffers, each with its own pump_core and reservoir, over 16 clock periods of settling and 10 periods of window at a 100 ps step. At ss_cold, 1.08 V it took 141 s on one core (`python3 studies/buffer_comparison/run.py --netlists build/extracted --budget`, code of commit 5bb7bb6, one core of an 8-core machine with other runs on the remaining cores), against the plan's 20 s. The 18 runs therefore add about 21 minutes on 2 cores, and the whole sign-off run took 1023 s for the spec step on 4 cores at the same commit. This is listed as pauk:miss:buffers_bench_time. The bench cannot start from a settled state of the extracted pumps, because its .ic reaches only VNEG, so most of the time is the settling.
 
+At commit bbf4748, with the cells of b5a9eae (S3 between a4 and b4), the same run took 416 s on one core of an otherwise idle 8-core machine (`python3 studies/buffer_comparison/run.py --budget`), nearly three times the figure above. The deck does not set `.options klu`. The 18 runs make most of the spec step below.
+
+A whole `.ci/run` on a fresh clone of bbf4748 with an empty HOME (`env -i`, `taskset -c 0,1`) ended with exit 0 after 70 min 2 s, over the 60 minutes:
+
+| Step | Measured |
+|---|---|
+| make test (1200 tests) | 278 s |
+| signoff drc, 67 cells | 77 s |
+| signoff lvs, 67 cells | 97 s |
+| signoff pex, 67 cells | 97 s |
+| signoff spec (18 buffers runs, 20 latch samples) | 3848 s |
+| signoff faults | 12 s |
+| whole `.ci/run` | 4202 s |
+
+This is listed with pauk:miss:buffers_bench_time.
+
 ## Latch bench
 
 The latch bench runs once for each of the 20 mismatch samples of the row rails_mismatch, on the extracted level_shifter. In a `signoff run` of the latch bench alone (a scratch configuration with level_shifter as its only cell) the spec step took 60 to 66 s for the 20 samples on 2 cores with 300 ns toggle windows, and 36 s on 4 cores with the 600 ns windows of the commit that adds the bench to the sign-off configuration (taskset to cores of an 8-core machine), against the plan's 20 samples at 5 s. On the schematic one run takes 5.1 s of wall time on one core.
