@@ -17,7 +17,7 @@ The bench prints, for each copy, the mean supply current over the window (supply
 
 - On the stand-in cells of tests/cases/buffers (inverter chains on a two-phase diode pump), the conventional buffer charges 1 pF more at A and at B on every edge. The hand figure for the supply difference is 2 x 1 pF x 1.2 V x 20 MHz = 48.0 uA, and the bench measures 47.6 uA (tests/test_buffers_bench.py, within 3 %).
 - The conventional copy against the driver bench on the same schematic at tt, 1.08 V: 76.53 uA, -1.0107 V and 11.43 mV in a schematic run of the buffers bench from the code of commit 5bb7bb6 (`--netlists build/spice --suffix .spice`, not kept), against 76.64 uA, -1.0107 V and 11.40 mV in the driver bench's settled phase (studies/pump_bench/results.csv).
-- The conventional copy against the driver bench on the same extracted netlists (commit 5bb7bb6): 79.5 uA, -1.0081 V and 11.4 mV at tt, 1.08 V in the table below, against 79.54 uA, -1.0080 V and 11.38 mV in the driver bench's settled phase (studies/pump_bench/results_extracted.csv), and 107.0 uA against 106.97 uA at ff_hot, 1.32 V.
+- The conventional copy against the driver bench on the same extracted netlists (commit 5bb7bb6): 79.5 uA, -1.0081 V and 11.4 mV at tt, 1.08 V in that commit's table, against 79.54 uA, -1.0080 V and 11.38 mV in the driver bench's settled phase (studies/pump_bench/results_extracted.csv), and 107.0 uA against 106.97 uA at ff_hot, 1.32 V.
 - At commit 5bb7bb6 the saving of every condition agreed within 0.05 % with the one that `signoff run signoff/switch_driver.toml` printed for the stretch row on the same extracted netlists (for example -0.56 % at tt, 1.08 V and 3.16 % at ss_cold, 1.08 V). For the table below, the least and greatest saving (-2.879 % at ff_hot, 1.32 V and 2.045 % at ss_cold, 1.08 V) equal the range that the same row printed in `.ci/run` at commit bbf4748 on its own extraction (-2.879 to 2.0447 %, least at ff_hot, 1.32 V). Both run the same deck, so this checks the study's own code against signoff's handling of the deck, not the bench.
 - The charge that S3 recycles is held to a hand figure in studies/recycling_time (section Hand check) at tt, 1.2 V: the move that S3 adds to A during EN, times C_A at both outputs once a period, gives 5.3 uA, against 7.0 uA between the S3-open and the normal run (5.2 against 8.5 uA at commit 5bb7bb6).
 
@@ -52,14 +52,14 @@ Saving from -2.9 % (ff_hot, 1.32 V) to 2.0 % (ss_cold, 1.08 V), against the stre
 VNEG of the recycling pump differs by up to +30.2 mV (sf_hot, 1.32 V).
 <!-- table: end -->
 
-- The recycling buffer saves -2.9 to 2.0 %, against the stretch row's 15 %, so the row is missed at every condition by 13 % or more.
+- The recycling buffer saves -2.9 to 2.0 %, against the stretch row's 15 %, so the row is missed at every condition by 12.9 % or more.
 - Its pump loses 11 to 30 mV of VNEG against the conventional copy, not the few millivolts within which the two were meant to be compared, so the saving is quoted at a weaker VNEG.
 - Its ripple is 2.4 to 6.3 mV higher, and reaches 20.8 mV at ff_cold, 1.32 V, above the ripple row's 20 mV, which charge_pump will have to hold with this buffer.
 - Its A to B skew, timed at the end of each swing, is 15 to 43 ps against 1 to 7 ps. After sharing both outputs sit near VDD/2, so the last stages finish the swing from there and the end-of-swing timing measures their own mismatch in start time. The figure is not comparable with the 25 ps bound of studies/pump_bench/skew_bound.py, which is timed at VDD/2 on the conventional buffer.
 
 ## Why the saving stays under 15 %
 
-Sharing can recycle at most half of each output's swing. With C_A the capacitance at A (and at B) and f the clock frequency, perfect sharing saves f C_A VDD of supply current. The recycling-time study measured C_A at 442 to 454 fF on the extracted netlists, of which 382 to 394 fF is the buffer's own last stage and routing and 60 fF is pump_core's side of A (the MIM's bottom-plate parasitic and its wiring). At 20 MHz this gives 9.5 uA at 1.08 V and 12.0 uA at 1.32 V, that is 12 % of the conventional buffer's 79.5 uA at tt, 1.08 V and 12 % of its 98.8 uA at tt, 1.32 V. Even a lossless S3 and dead time would stay under 15 %, because sharing does not touch the rest of the buffer's current (the charge that the flying capacitors pass towards VNEG, the earlier stages and the crossover current).
+Sharing can recycle at most half of each output's swing. With C_A the capacitance at A (and at B) and f the clock frequency, perfect sharing saves f C_A VDD of supply current. The recycling-time study measured C_A at 442 to 454 fF on the extracted netlists, of which 382 to 394 fF is the buffer's own last stage and routing and 60 fF is pump_core's side of A (the MIM's bottom-plate parasitic and its wiring). At 20 MHz this gives 9.5 uA at 1.08 V and 12.0 uA at 1.32 V, that is 12 % of the conventional buffer's 80.3 uA at tt, 1.08 V and 12 % of its 98.8 uA at tt, 1.32 V. Even a lossless S3 and dead time would stay under 15 %, because sharing does not touch the rest of the buffer's current (the charge that the flying capacitors pass towards VNEG, the earlier stages and the crossover current).
 
 What the cell keeps of that ceiling is smaller again.
 
